@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile : netlists, sequencer build and project tests
+# ==============================================================================
+
+PDK        ?= ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD      := build
+
+CELLS      := sampler mux ota cmfb int1_bank int2_bank comparator bias
+NETLISTS   := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
+RTL        := $(wildcard rtl/*.sv)
+
+export PDK PDK_ROOT
+
+.PHONY: all netlists rtl test signoff clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# Each leaf is netlisted as a subcircuit. Undo is kept in memory because
+# parallel xschem runs that share ~/.xschem otherwise exit without a netlist.
+$(BUILD)/spice/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -n -s -q -x -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+rtl: $(BUILD)/seq.vvp
+
+$(BUILD)/seq.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adaplex_seq_cosim $(RTL)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/adaplex.toml
+
+clean:
+	rm -rf $(BUILD)
