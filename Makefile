@@ -2,20 +2,22 @@
 # Makefile : netlists, sequencer build and project tests
 # ==============================================================================
 
-PDK        ?= ihp-sg13g2
+PDK        := ihp-sg13g2
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD      := build
 
-CELLS      := sampler mux ota cmfb int1_bank int2_bank comparator bias
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
 RTL        := $(wildcard rtl/*.sv)
 
 export PDK PDK_ROOT
 
-.PHONY: all netlists rtl test signoff clean
+.DELETE_ON_ERROR:
 
-all: netlists rtl
+.PHONY: all netlists rtl test signoff check clean
+
+all: netlists $(if $(RTL),rtl)
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -28,7 +30,8 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -n -s -q -x -o $(abspath $(@D)) -N $(@F) $<
-	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "unresolved symbols in $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -47,6 +50,16 @@ test: all
 
 signoff: all
 	signoff run signoff/adaplex.toml
+
+# Every check of a landing: netlists and RTL from source, the project's own
+# tests, then each sign-off configuration whole, then the open items.
+check: all
+	python3 -m pytest -q tests
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,68 @@
+Adaplex use case 1: three rails from reset on transistors
+* ==============================================================================
+* modulator.sp : whole circuit, use case 1, 64 frames from reset
+* ==============================================================================
+
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/adaplex.spice
+
+.param fs_volt  = 0.5
+.param in1_fs   = 0.5
+.param in2_fs   = -0.25
+.param in3_fs   = 0.125
+.param vin_cm   = 0.6
+.param rsource  = 25k
+.param rref     = 100
+.param tclk     = {1/33.554432meg}
+.param tframe   = {64*tclk}
+.param trst     = 1u
+* The transient runs to 129 us: the reset, its extra frame and 64 frames.
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and clock
+* ------------------------------------------------------------------------------
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vrefp vrefp_src 0 0.85
+vrefn vrefn_src 0 0.35
+rrefp vrefp_src vrefp {rref}
+rrefn vrefn_src vrefn {rref}
+vclk  clk 0 pulse(0 {vddd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+vrst  rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vddd})
+
+* ------------------------------------------------------------------------------
+* Rail dividers as Thevenin sources
+* ------------------------------------------------------------------------------
+vinp1 sp1 0 {vin_cm + in1_fs*fs_volt/2}
+vinn1 sn1 0 {vin_cm - in1_fs*fs_volt/2}
+vinp2 sp2 0 {vin_cm + in2_fs*fs_volt/2}
+vinn2 sn2 0 {vin_cm - in2_fs*fs_volt/2}
+vinp3 sp3 0 {vin_cm + in3_fs*fs_volt/2}
+vinn3 sn3 0 {vin_cm - in3_fs*fs_volt/2}
+rinp1 sp1 inp1 {rsource}
+rinn1 sn1 inn1 {rsource}
+rinp2 sp2 inp2 {rsource}
+rinn2 sn2 inn2 {rsource}
+rinp3 sp3 inp3 {rsource}
+rinn3 sn3 inn3 {rsource}
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut vdda vddd 0 clk rst_n vrefp vrefn inp1 inn1 inp2 inn2 inp3 inn3
++    bit1 bit2 bit3 frame adaplex
+cbit1  bit1  0 20f
+cbit2  bit2  0 20f
+cbit3  bit3  0 20f
+cframe frame 0 20f
+
+.control
+save v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
+tran 1n 129u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
+rusage totaltime
+.endc
+.end

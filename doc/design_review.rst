@@ -1,0 +1,98 @@
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was read before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. The plan was then fixed, and no limit was eased. The table below lists each finding with its severity, its fix, and the test or run that covers it. A run that belongs to a part not built yet is named with that part, and the part stands in the list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With a1 = 0.5 a +0.5 FS input from reset drives integrator 1 to 0.625 V differential and a -6 dBFS sine to 0.68 V, beyond OTA1's swing at 1.08 V.
+     - blocker at slow
+     - a1 = b1 = 0.25, a separate input capacitor (g2 = 0.5) and reference capacitor (b2 = 0.25) in integrator 2, so the peak swings are 0.34 V and 0.26 V.
+     - modulator bench prints int1_swing_v and int2_swing_v at every corner. The OTA's gain over 0.4 V differential and the model's swing check come with the OTA bench and the model.
+   * - R2
+     - OTA1's summing node (about 1 pF) hands each channel's state to the next bank, which puts a -6 dBFS tone of channel 1 on channel 2 at -75.6 dB.
+     - blocker for crosstalk
+     - Each OTA's inputs and outputs are shorted (eq) while no bank is connected on the summing side. Carry-over budget 3e-5 referred to the input.
+     - carry-over deck of the model bench, feeding the crosstalk row (comes with the model).
+   * - R3
+     - 2 kohm in the Cs1 path, wcs capacitors and a 194 ns window give 225 to 270 ns of settling at slow.
+     - blocker for int1_settling
+     - OTA1 gm 450 uS at slow, phase margin 65 deg, 1 kohm or less in the Cs1 path, 0.4 pF of wiring in the budget.
+     - int1_step at every corner, on the extracted core once it is drawn.
+   * - R4
+     - A deselected bank's output plate floats and follows OTA1's output through off-state leakage at 85 C, about -48 to -68 dB of crosstalk.
+     - major
+     - Each deselected bank's output plate is parked at vcmo by its own switch (pk1..pk3).
+     - carry-over deck of the model bench at the fast corner (comes with the model).
+   * - R5
+     - The first decision after reset is made on exactly 0 V, and dyadic inputs return to exact ties every 8 samples, which moves channel 1 by 0.031 FS.
+     - major
+     - Comparator with a deliberate offset of about 5 mV, taken into the model.
+     - agree_ch1..3 at every corner and a model test with an exact tie (come with the model). The comparator's offset is printed by its characterisation deck.
+   * - R6
+     - A bias stuck at zero or a dead integrator shows a flat output that already sits at its final value, so two benches could pass on nothing.
+     - major
+     - int1_step checks the settled step against Cs1/Cf1 after a long hold. bias_start times from the end of the ramp and checks the final current against its design value.
+     - planted fault that removes the bias start-up (must fail bias_startup), and a planted swapped phase for int1_settling.
+   * - R7
+     - OTA1's noise was left out of the budget, which at the fast corner gives 82.8 dB in band with 3 pF.
+     - minor
+     - Cs1 = 4 pF, OTA noise in the budget, the model's noise from a .noise run of the whole integrator in its transfer phase.
+     - model bench at every corner (comes with the model).
+   * - R8
+     - The whole-circuit run's CPU time was not estimated.
+     - minor
+     - A CPU budget for each corner on one thread, measured and recorded.
+     - the modulator bench prints cpu_s at each corner, and the README records it.
+   * - R9
+     - A bank opened on the edge that closed eq, so driver skew decided the overlap. One nanosecond of overlap discharges integrator 2 by 8% a frame and costs about 14 dB of SNDR.
+     - blocker for SNDR
+     - Summing-side and output-side bank switches driven separately, half-tick gaps around a one-tick eq, no summing-side switch closed while eq is on, no eq in the idle slot. The model applies each integrator's retention as a leak.
+     - the sequencer's Icarus bench checks that no summing-side bank switch is ever closed with eq. The retention figure of the carry-over deck comes with the model.
+   * - R10
+     - Phase margin measured only in the transfer phase reads 65 deg, while at tick 8 (Cs1 and Cs2 off) the crossover rises about three times and the margin falls to about 37 deg.
+     - blocker for ota1_pm and ota2_pm
+     - Both loop benches run in phi2, in phi1 and at tick 8 with only the bank connected, and print the lowest margin.
+     - ota1_loop and ota2_loop at every corner.
+   * - R11
+     - Cs1 samples against vcmi, so OTA1's flicker noise is not cancelled. 7 uV/rtHz at 1 Hz gives 77.7 dB at -6 dBFS, while a model that adds one rms figure per sample prints 83 dB. The sampling phase's kT/C was missing.
+     - major
+     - A flicker budget of 3e-11 V^2 in band sets the input pair's area. The model adds OTA1's flicker noise as a fitted spectrum from a seeded generator, and the sampling kT/C from its own .noise run.
+     - model bench at every corner (comes with the model).
+   * - R12
+     - A probe of 256 devices cost 0.04 s of CPU per device per simulated microsecond, so 500 devices would take about 40 minutes a corner.
+     - major for CI time
+     - 400 devices or fewer including the gate drivers, a 1 ns step limit, an 8-frame run while designing.
+     - modulator bench prints cpu_s at each corner.
+   * - R13
+     - eq empties the summing node's parasitic capacitance every frame, so OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1, about 1.25.
+     - major
+     - Flicker budget of 1.66 uV/rtHz at 1 Hz at OTA1's input. The model refers OTA1's noise and offset by (Cs1 + Cp)/Cs1 with Cp from the netlist.
+     - model test with 1 mV of OTA offset and the model bench (come with the model).
+   * - R14
+     - The noise budget left out flicker noise. All three parts give 81.9 dB at -6 dBFS, so the 84 dB stretch row cannot be met from this budget.
+     - minor
+     - The budget states 81.9 dB and a 3.9 dB margin on the 78 dB row.
+     - model bench and the datasheet's noise table (come with the model).
+   * - R15
+     - A 400-device run of 124 us takes about 33 minutes, past signoff's default time-out of 30 minutes, which would fail every density row.
+     - minor, a blocker for CI if left
+     - The modulator bench sets minutes above its measured slow-corner time.
+     - modulator bench at every corner, its CPU time in the README.
+
+2 Cases of the second reading
+=============================
+
+A second reading of the plan raised three cases, which are R9, R10 and R11 above. Each held for the plan as it then stood, and the plan was changed as the table says. The first is covered by the sequencer's own bench, the second by the three-state loop benches, and the third waits for the model.

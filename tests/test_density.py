@@ -1,0 +1,153 @@
+# ==============================================================================
+# test_density.py : known answers for the modulator measurement
+# ==============================================================================
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import density  # noqa: E402
+
+SUPPLY = 1.2
+NAMES = ["time", "v(frame)", "v(bit1)", "v(bit2)", "v(bit3)", "i(vdda)",
+         "v(xdut.op1)", "v(xdut.on1)", "v(xdut.op2)", "v(xdut.on2)"]
+
+
+# ------------------------------------------------------------------------------
+# Synthetic run
+# ------------------------------------------------------------------------------
+def synthetic_run(patterns, frames=70, current=-0.5e-3, swing=(0.3, -0.2)):
+    """Frame pulses with given bit patterns, a steady supply current and swings."""
+    period, width, edge = 1.0, 0.25, 0.01
+    points = []
+    for index in range(frames):
+        start = 1.0 + index * period
+        bits = [pattern[index % len(pattern)] for pattern in patterns]
+        for offset, high in ((0.0, 0), (edge, 1), (width, 1), (width + edge, 0)):
+            level = SUPPLY * high
+            points.append([start + offset, level] + [SUPPLY * bit * high for bit in bits])
+    points.insert(0, [0.0, 0.0, 0.0, 0.0, 0.0])
+    table = np.array(points)
+    time = table[:, 0]
+    rows = len(time)
+    columns = [time, table[:, 1], table[:, 2], table[:, 3], table[:, 4],
+               np.full(rows, current),
+               0.6 + np.where(np.arange(rows) == rows // 2, swing[0], 0.0),
+               np.full(rows, 0.6),
+               0.6 + np.where(np.arange(rows) == rows // 3, swing[1], 0.0),
+               np.full(rows, 0.6)]
+    return dict(zip(NAMES, columns))
+
+
+def write_table(folder, table):
+    path = os.path.join(folder, "modulator.dat")
+    data = np.column_stack([table[name] for name in NAMES])
+    np.savetxt(path, data, header=" ".join(NAMES), comments="")
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Total analysis time (seconds) = 12.5\n")
+    return path
+
+
+THREE_QUARTERS = [1, 1, 1, 0]
+ONE_QUARTER = [1, 0, 0, 0]
+HALF = [1, 0]
+
+
+# ------------------------------------------------------------------------------
+# Densities
+# ------------------------------------------------------------------------------
+def test_known_densities():
+    table = synthetic_run([THREE_QUARTERS, ONE_QUARTER, HALF])
+    result = density.figures(table, [0.5, -0.5, 0.0], SUPPLY)
+    assert result["density_ch1"] == pytest.approx(0.5)
+    assert result["density_ch2"] == pytest.approx(-0.5)
+    assert result["density_ch3"] == pytest.approx(0.0)
+    for channel in (1, 2, 3):
+        assert result[f"err_ch{channel}"] == pytest.approx(0.0)
+
+
+def test_factor_of_two_is_caught():
+    table = synthetic_run([THREE_QUARTERS, HALF, HALF])
+    result = density.figures(table, [0.25, 0.0, 0.0], SUPPLY)
+    assert result["err_ch1"] == pytest.approx(0.25)
+
+
+def test_swapped_sign_is_caught():
+    table = synthetic_run([ONE_QUARTER, HALF, HALF])
+    result = density.figures(table, [0.5, 0.0, 0.0], SUPPLY)
+    assert result["err_ch1"] == pytest.approx(1.0)
+
+
+def test_only_first_frames_count():
+    table = synthetic_run([[1] * 64 + [0] * 6, HALF, HALF], frames=70)
+    result = density.figures(table, [1.0, 0.0, 0.0], SUPPLY)
+    assert result["err_ch1"] == pytest.approx(0.0)
+
+
+def test_short_run_fails():
+    table = synthetic_run([HALF, HALF, HALF], frames=40)
+    with pytest.raises(density.MeasurementError):
+        density.figures(table, [0.0, 0.0, 0.0], SUPPLY)
+
+
+# ------------------------------------------------------------------------------
+# Current and swing
+# ------------------------------------------------------------------------------
+def test_current_is_drawn_current_in_milliamps():
+    table = synthetic_run([HALF, HALF, HALF], current=-0.42e-3)
+    result = density.figures(table, [0.0, 0.0, 0.0], SUPPLY)
+    assert result["ianalog_ma"] == pytest.approx(0.42)
+
+
+def test_current_window_is_time_weighted():
+    time = np.array([0.0, 1.0, 1.1, 4.0])
+    current = np.array([-1.0, -1.0, -3.0, -3.0])
+    assert density.mean_current(time, current, 2.0, 4.0) == pytest.approx(3.0)
+    assert density.mean_current(time, current, 0.0, 1.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("swing", [(0.3, -0.2), (-0.3, 0.2)])
+def test_peak_swing_takes_largest_magnitude(swing):
+    table = synthetic_run([HALF, HALF, HALF], swing=swing)
+    result = density.figures(table, [0.0, 0.0, 0.0], SUPPLY)
+    assert result["int1_swing_v"] == pytest.approx(0.3)
+    assert result["int2_swing_v"] == pytest.approx(0.2)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+def test_main_prints_figures(tmp_path, capsys):
+    write_table(tmp_path, synthetic_run([THREE_QUARTERS, ONE_QUARTER, HALF]))
+    code = density.main(["--inputs", "0.5", "-0.25", "0.125",
+                         "--folder", str(tmp_path), "--supply", str(SUPPLY)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(printed["err_ch2"]) == pytest.approx(0.25)
+    assert float(printed["err_ch3"]) == pytest.approx(0.125)
+    assert float(printed["cpu_s"]) == pytest.approx(12.5)
+
+
+def test_missing_table_fails(tmp_path):
+    code = density.main(["--inputs", "0", "0", "0", "--folder", str(tmp_path),
+                         "--supply", str(SUPPLY)])
+    assert code == 1
+
+
+def test_garbled_row_fails(tmp_path):
+    path = write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
+    with open(path, "a") as handle:
+        handle.write("1e-3 0.0 garbled\n")
+    with pytest.raises(density.MeasurementError):
+        density.load_table(path)
+
+
+def test_missing_log_time_fails(tmp_path):
+    write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
+    with open(os.path.join(tmp_path, "run.log"), "w") as handle:
+        handle.write("no timing here\n")
+    code = density.main(["--inputs", "0", "0", "0", "--folder", str(tmp_path),
+                         "--supply", str(SUPPLY)])
+    assert code == 1
