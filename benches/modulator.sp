@@ -3,6 +3,7 @@ Adaplex use case 1: three rails from reset on transistors
 * modulator.sp : whole circuit, use case 1, 64 frames from reset
 * ==============================================================================
 
+.include $ROOT/spice/drive.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/adaplex.spice
@@ -17,7 +18,9 @@ Adaplex use case 1: three rails from reset on transistors
 .param tclk     = {1/33.554432meg}
 .param tframe   = {64*tclk}
 .param trst     = 1u
-* The transient runs to 129 us: the reset, its extra frame and 64 frames.
+.param frames   = 64
+* The run covers the reset, its extra frame, the frames and a little more.
+.param tstop    = {trst + (frames + 2.5)*tframe}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and clock
@@ -57,9 +60,12 @@ cbit2  bit2  0 20f
 cbit3  bit3  0 20f
 cframe frame 0 20f
 
+.tran 1n {tstop} 0 5n
+
 .control
+set num_threads=1
 save v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
-tran 1n 129u 0 5n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)

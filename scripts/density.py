@@ -139,8 +139,9 @@ def figures(table, inputs, supply, frames=FRAMES):
     result.update({f"density_ch{index + 1}": float(np.mean(row))
                    for index, row in enumerate(signs)})
 
+    # A short design run averages over its second half
     last = len(windows) - 1
-    start = windows[last - CURRENT_FRAMES][0]
+    start = windows[max(0, last - min(CURRENT_FRAMES, frames // 2))][0]
     result["ianalog_ma"] = 1e3 * mean_current(time, column(table, "i(vdda)"),
                                               start, windows[last][0])
 
@@ -157,6 +158,9 @@ def main(argv=None):
     parser.add_argument("--inputs", type=float, nargs=CHANNELS, required=True,
                         help="channel inputs in full scale")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--frames", type=int,
+                        default=int(float(os.environ.get("SIGNOFF_FRAMES", FRAMES))),
+                        help="frames counted from reset")
     parser.add_argument("--supply", type=float,
                         default=float(os.environ["SIGNOFF_VDDD"])
                         if "SIGNOFF_VDDD" in os.environ else None)
@@ -166,7 +170,7 @@ def main(argv=None):
 
     try:
         table = load_table(os.path.join(args.folder, "modulator.dat"))
-        result = figures(table, args.inputs, args.supply)
+        result = figures(table, args.inputs, args.supply, args.frames)
         result["cpu_s"] = analysis_seconds(os.path.join(args.folder, "run.log"))
     except MeasurementError as error:
         print(f"density: {error}", file=sys.stderr)

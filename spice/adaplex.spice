@@ -2,16 +2,6 @@
 * adaplex.spice : Adaplex top level with sequencer and switch drivers
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Switch driver: two kit inverters give both gate polarities
-* ------------------------------------------------------------------------------
-* Two inverters in a chain cost four devices a line, where a buffer and an
-* inverter cost six; the whole-circuit run is priced by its device count.
-.subckt adaplex_drive a y yb vddd vss
-xfirst   yb a  vddd vss sg13g2_inv_4
-xsecond  y  yb vddd vss sg13g2_inv_4
-.ends adaplex_drive
-
 .subckt adaplex vdda vddd vss clk rst_n vrefp vrefn inp1 inn1 inp2 inn2 inp3 inn3
 + bit1 bit2 bit3 frame
 
