@@ -13,3 +13,15 @@ A kit buffer and an inverter on each control line would have cost six devices a 
 ## 3 Switch resistance sweep that did not converge
 
 A DC sweep of every switch path at once, with tight tolerances, failed its operating point at the slow corner and then ran for more than ten minutes without finishing. The deck was removed. The switch sizes stand on their written reasons until the integrator benches show their settling, and a per-switch check is listed as open.
+
+## 4 Bias reference that started without its start-up
+
+During a 100 us supply ramp at tt the constant-gm core started with its start-up path removed. In weak inversion its loop gain near zero current is about four, so leakage grew on its own, and the planted fault could not be caught. A long NMOS (W 0.15 um, L 40 um) gated by vdda now shunts the core's NMOS gate node, which holds the zero-current state at tt and slow. At ff and 85 C leakage still starts the core alone, so the planted fault is caught at tt and slow only.
+
+## 5 Shunt that cut the reference current
+
+The first shunt, at L 20 um, took 17% of the reference current. Its length was doubled to 40 um and the rppd resistor set to l = 61 um (15.8 kohm) for 5.0 uA at tt.
+
+## 6 Comparator threshold that moved with the last decision
+
+The comparator's threshold first moved about 6 mV with its previous decision, because the NAND latch loaded the StrongARM outputs with a gate capacitance that changed with q. Each StrongARM output now drives the grounded NMOS of its NAND gate, and the hysteresis fell to 0.6 to 1.2 mV (comparator_char, tt, slow and fast).
