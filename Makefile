@@ -10,14 +10,15 @@ BUILD      := build
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
 RTL        := $(wildcard rtl/*.sv)
+TB         := tb/adaplex_seq_tb.sv
 
 export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl test signoff check clean
+.PHONY: all netlists rtl seq-bench test signoff check clean
 
-all: netlists $(if $(RTL),rtl)
+all: netlists rtl
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -41,6 +42,13 @@ rtl: $(BUILD)/seq.vvp
 $(BUILD)/seq.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adaplex_seq_cosim $(RTL)
+
+seq-bench: $(BUILD)/seq_tb.vvp
+	vvp -n $<
+
+$(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adaplex_seq_tb rtl/adaplex_seq.sv $(TB)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

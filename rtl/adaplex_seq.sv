@@ -1,0 +1,222 @@
+// =============================================================================
+// adaplex_seq.sv : Adaplex phase sequencer and bit demultiplexer
+// =============================================================================
+`timescale 1ns / 1ps
+
+module adaplex_seq (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic cmp,
+
+  output logic sh,
+  output logic she,
+  output logic ref1p,
+  output logic ref1n,
+  output logic ref2p,
+  output logic ref2n,
+  output logic ref3p,
+  output logic ref3n,
+  output logic sel1,
+  output logic sel2,
+  output logic sel3,
+  output logic bs1,
+  output logic bs2,
+  output logic bs3,
+  output logic bo1,
+  output logic bo2,
+  output logic bo3,
+  output logic pk1,
+  output logic pk2,
+  output logic pk3,
+  output logic eq,
+  output logic rst,
+  output logic phi1,
+  output logic phi1e,
+  output logic phi2,
+  output logic phi2e,
+  output logic refp,
+  output logic refn,
+  output logic cmp_clk,
+  output logic bit1,
+  output logic bit2,
+  output logic bit3,
+  output logic frame
+);
+
+  // ---------------------------------------------------------------------------
+  // Slot numbering
+  // ---------------------------------------------------------------------------
+  localparam logic [1:0] SLOT1 = 2'd0;
+  localparam logic [1:0] SLOT2 = 2'd1;
+  localparam logic [1:0] SLOT3 = 2'd2;
+  localparam logic [1:0] IDLE  = 2'd3;
+
+  // ---------------------------------------------------------------------------
+  // Reset synchroniser
+  // ---------------------------------------------------------------------------
+  logic [1:0] sync;
+  logic       reset;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  assign reset = ~sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Tick and slot counters
+  // ---------------------------------------------------------------------------
+  logic [3:0] tick, tick_next;
+  logic [1:0] slot, slot_next;
+
+  assign tick_next = tick + 4'd1;
+  assign slot_next = (tick == 4'd15) ? slot + 2'd1 : slot;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      tick <= 4'd0;
+      slot <= SLOT1;
+    end else begin
+      tick <= tick_next;
+      slot <= slot_next;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Rising-edge phases
+  // ---------------------------------------------------------------------------
+  // Each flop is loaded with the level it must hold in the coming tick, so
+  // every decode below looks at slot_next and tick_next.
+  logic       active_next;
+  logic [3:1] bank_sum, bank_out, transfer;
+  logic       sample;
+
+  assign active_next = (slot_next != IDLE);
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      bank_sum <= '0;
+      bank_out <= '0;
+      transfer <= '0;
+      phi1     <= 1'b0;
+      cmp_clk  <= 1'b0;
+      phi2     <= 1'b0;
+      sample   <= 1'b0;
+    end else begin
+      bank_sum[1] <= (slot_next == SLOT1) && (tick_next >= 4'd2);
+      bank_sum[2] <= (slot_next == SLOT2) && (tick_next >= 4'd2);
+      bank_sum[3] <= ((slot_next == SLOT3) && (tick_next >= 4'd2)) || (slot_next == IDLE);
+
+      bank_out[1] <= (slot_next == SLOT1) && (tick_next >= 4'd1);
+      bank_out[2] <= (slot_next == SLOT2) && (tick_next >= 4'd1);
+      bank_out[3] <= ((slot_next == SLOT3) && (tick_next >= 4'd1)) || (slot_next == IDLE);
+
+      transfer[1] <= (slot_next == SLOT1) && (tick_next >= 4'd9);
+      transfer[2] <= (slot_next == SLOT2) && (tick_next >= 4'd9);
+      transfer[3] <= (slot_next == SLOT3) && (tick_next >= 4'd9);
+
+      phi1    <= active_next && (tick_next >= 4'd3) && (tick_next <= 4'd7);
+      cmp_clk <= active_next && (tick_next == 4'd8);
+      phi2    <= active_next && (tick_next >= 4'd9);
+      sample  <= (slot_next == IDLE) && (tick_next >= 4'd1) && (tick_next <= 4'd14);
+    end
+
+  // ---------------------------------------------------------------------------
+  // Falling-edge phases and bit capture
+  // ---------------------------------------------------------------------------
+  // The bank_tail flops carry the output side of a bank half a tick into
+  // the next slot. They rise at 15.5, while the rising-edge part is still
+  // high, so the OR below never glitches.
+  logic       active;
+  logic [3:1] bank_tail;
+  logic       cut_phi1, cut_phi2, cut_sample;
+  logic       decision;
+  logic [3:1] captured;
+
+  assign active = (slot != IDLE);
+
+  always_ff @(negedge clk or posedge reset)
+    if (reset) begin
+      eq         <= 1'b0;
+      bank_tail  <= '0;
+      cut_phi1   <= 1'b0;
+      cut_phi2   <= 1'b0;
+      cut_sample <= 1'b0;
+      decision   <= 1'b0;
+      captured   <= '0;
+    end else begin
+      eq <= active && (tick == 4'd0);
+
+      bank_tail[1] <= (slot == SLOT1) && (tick == 4'd15);
+      bank_tail[2] <= (slot == SLOT2) && (tick == 4'd15);
+      bank_tail[3] <= (slot == IDLE)  && (tick == 4'd15);
+
+      cut_phi1   <= (tick == 4'd7);
+      cut_phi2   <= (tick == 4'd15);
+      cut_sample <= (tick == 4'd14);
+
+      if (active && (tick == 4'd8)) begin
+        decision <= cmp;
+        case (slot)
+          SLOT1:   captured[1] <= cmp;
+          SLOT2:   captured[2] <= cmp;
+          default: captured[3] <= cmp;
+        endcase
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Reset stretch and framed bits
+  // ---------------------------------------------------------------------------
+  logic [3:1] bits;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      rst   <= 1'b1;
+      bits  <= '0;
+      frame <= 1'b0;
+    end else begin
+      if ((slot_next == SLOT1) && (tick_next == 4'd0))
+        rst <= 1'b0;
+      if (!rst && (slot_next == IDLE) && (tick_next == 4'd0))
+        bits <= captured;
+      frame <= !rst && (slot_next == IDLE) && (tick_next >= 4'd4) && (tick_next <= 4'd11);
+    end
+
+  // ---------------------------------------------------------------------------
+  // Output gating
+  // ---------------------------------------------------------------------------
+  // Each gate below combines flops that never change on the same edge, so
+  // no output can glitch.
+  assign {bs1, bs2, bs3} = {bank_sum[1], bank_sum[2], bank_sum[3]};
+
+  assign bo1 = bank_out[1] | bank_tail[1];
+  assign bo2 = bank_out[2] | bank_tail[2];
+  assign bo3 = bank_out[3] | bank_tail[3];
+
+  assign pk1 = ~bo1;
+  assign pk2 = ~bo2;
+  assign pk3 = ~bo3;
+
+  assign phi1e = phi1 & ~cut_phi1;
+  assign phi2e = phi2 & ~cut_phi2;
+
+  assign sel1 = transfer[1] & ~cut_phi2;
+  assign sel2 = transfer[2] & ~cut_phi2;
+  assign sel3 = transfer[3] & ~cut_phi2;
+
+  assign ref1p = transfer[1] &  decision;
+  assign ref1n = transfer[1] & ~decision;
+  assign ref2p = transfer[2] &  decision;
+  assign ref2n = transfer[2] & ~decision;
+  assign ref3p = transfer[3] &  decision;
+  assign ref3n = transfer[3] & ~decision;
+
+  assign refp = phi2 &  decision;
+  assign refn = phi2 & ~decision;
+
+  assign sh  = sample;
+  assign she = sample & ~cut_sample;
+
+  assign {bit1, bit2, bit3} = {bits[1], bits[2], bits[3]};
+
+endmodule

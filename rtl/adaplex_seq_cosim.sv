@@ -1,0 +1,79 @@
+// =============================================================================
+// adaplex_seq_cosim.sv : sequencer with packed ports for d_cosim
+// =============================================================================
+`timescale 1ns / 1ps
+
+// The output vector is split in two ports because the Icarus shim of d_cosim
+// carries each port in one 32-bit word and hangs on a wider one. Ports are
+// packed in order of declaration, so the node list in SPICE is still
+// dout[32] first and dout[0] last.
+module adaplex_seq_cosim (
+  input  logic [2:0]   din,
+  output logic [32:16] dout_high,
+  output logic [15:0]  dout_low
+);
+
+  logic [32:0] dout;
+
+  assign dout_high = dout[32:16];
+  assign dout_low  = dout[15:0];
+
+  // ---------------------------------------------------------------------------
+  // Input levels
+  // ---------------------------------------------------------------------------
+  // adc_bridge reports X while a node is between its thresholds. Each input
+  // keeps its last known level, because 0-X-1 would clock every flop twice.
+  logic clk;
+  logic rst_n;
+  logic cmp;
+
+  always @(din) begin
+    if (!$isunknown(din[2])) clk   = din[2];
+    if (!$isunknown(din[1])) rst_n = din[1];
+    if (!$isunknown(din[0])) cmp   = din[0];
+  end
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+  adaplex_seq core (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .cmp     (cmp),
+
+    .sh      (dout[32]),
+    .she     (dout[31]),
+    .ref1p   (dout[30]),
+    .ref1n   (dout[29]),
+    .ref2p   (dout[28]),
+    .ref2n   (dout[27]),
+    .ref3p   (dout[26]),
+    .ref3n   (dout[25]),
+    .sel1    (dout[24]),
+    .sel2    (dout[23]),
+    .sel3    (dout[22]),
+    .bs1     (dout[21]),
+    .bs2     (dout[20]),
+    .bs3     (dout[19]),
+    .bo1     (dout[18]),
+    .bo2     (dout[17]),
+    .bo3     (dout[16]),
+    .pk1     (dout[15]),
+    .pk2     (dout[14]),
+    .pk3     (dout[13]),
+    .eq      (dout[12]),
+    .rst     (dout[11]),
+    .phi1    (dout[10]),
+    .phi1e   (dout[9]),
+    .phi2    (dout[8]),
+    .phi2e   (dout[7]),
+    .refp    (dout[6]),
+    .refn    (dout[5]),
+    .cmp_clk (dout[4]),
+    .bit1    (dout[3]),
+    .bit2    (dout[2]),
+    .bit3    (dout[1]),
+    .frame   (dout[0])
+  );
+
+endmodule

@@ -1,0 +1,362 @@
+// =============================================================================
+// adaplex_seq_tb.sv : self-checking testbench for the Adaplex sequencer
+// =============================================================================
+`timescale 1ns / 1ps
+
+module adaplex_seq_tb;
+
+  // ---------------------------------------------------------------------------
+  // Clock and frame constants
+  // ---------------------------------------------------------------------------
+  localparam realtime HALF         = 14.901161;   // half of 1/33.554432 MHz
+  localparam realtime PERIOD       = 2.0 * HALF;
+  localparam int      SLOT_HALVES  = 32;
+  localparam int      FRAME_HALVES = 128;
+  localparam int      REPORT_LIMIT = 25;
+
+  // Decisions per frame as {ch3, ch2, ch1}, frame 0 in the low bits
+  localparam logic [23:0] PATTERN = {3'b100, 3'b011, 3'b001, 3'b110,
+                                     3'b000, 3'b111, 3'b010, 3'b101};
+
+  // ---------------------------------------------------------------------------
+  // Device under test
+  // ---------------------------------------------------------------------------
+  logic        clk   = 1'b0;
+  logic        rst_n;
+  logic        cmp   = 1'b0;
+  wire  [32:0] dout;
+
+  adaplex_seq dut (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .cmp     (cmp),
+    .sh      (dout[32]),
+    .she     (dout[31]),
+    .ref1p   (dout[30]),
+    .ref1n   (dout[29]),
+    .ref2p   (dout[28]),
+    .ref2n   (dout[27]),
+    .ref3p   (dout[26]),
+    .ref3n   (dout[25]),
+    .sel1    (dout[24]),
+    .sel2    (dout[23]),
+    .sel3    (dout[22]),
+    .bs1     (dout[21]),
+    .bs2     (dout[20]),
+    .bs3     (dout[19]),
+    .bo1     (dout[18]),
+    .bo2     (dout[17]),
+    .bo3     (dout[16]),
+    .pk1     (dout[15]),
+    .pk2     (dout[14]),
+    .pk3     (dout[13]),
+    .eq      (dout[12]),
+    .rst     (dout[11]),
+    .phi1    (dout[10]),
+    .phi1e   (dout[9]),
+    .phi2    (dout[8]),
+    .phi2e   (dout[7]),
+    .refp    (dout[6]),
+    .refn    (dout[5]),
+    .cmp_clk (dout[4]),
+    .bit1    (dout[3]),
+    .bit2    (dout[2]),
+    .bit3    (dout[1]),
+    .frame   (dout[0])
+  );
+
+  string names [33] = '{"frame", "bit3", "bit2", "bit1", "cmp_clk", "refn", "refp",
+                        "phi2e", "phi2", "phi1e", "phi1", "rst", "eq",
+                        "pk3", "pk2", "pk1", "bo3", "bo2", "bo1", "bs3", "bs2", "bs1",
+                        "sel3", "sel2", "sel1", "ref3n", "ref3p", "ref2n", "ref2p",
+                        "ref1n", "ref1p", "she", "sh"};
+
+  localparam int FRAME = 0,  BIT3 = 1,   BIT2 = 2,   BIT1 = 3,  CMP_CLK = 4;
+  localparam int REFN  = 5,  REFP = 6,   PHI2E = 7,  PHI2 = 8,  PHI1E = 9;
+  localparam int PHI1  = 10, RST  = 11,  EQ = 12,    PK3 = 13,  PK2 = 14, PK1 = 15;
+  localparam int BO3   = 16, BO2  = 17,  BO1 = 18,   BS3 = 19,  BS2 = 20, BS1 = 21;
+  localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
+  localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
+
+  localparam logic [32:0] RESET_STATE = (33'b1 << RST) | (33'b1 << PK1) |
+                                        (33'b1 << PK2) | (33'b1 << PK3);
+
+  // ---------------------------------------------------------------------------
+  // Scoreboard
+  // ---------------------------------------------------------------------------
+  int passed   = 0;
+  int failed   = 0;
+  int unknowns = 0;
+
+  task automatic check(input bit condition, input string message);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= REPORT_LIMIT)
+        $display("FAIL %0t: %s", $realtime, message);
+    end
+  endtask
+
+  function automatic string differences(input logic [32:0] seen, input logic [32:0] wanted);
+    string text = "";
+    for (int i = 32; i >= 0; i--)
+      if (seen[i] !== wanted[i])
+        text = {text, $sformatf(" %s=%b(want %b)", names[i], seen[i], wanted[i])};
+    return text;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Reference schedule
+  // ---------------------------------------------------------------------------
+  // Position is counted in half ticks from 0.0 of slot 1 of the first frame
+  // after reset, which is the second rising clk edge after rst_n rises.
+  function automatic logic decision(input int frame_index, input int channel);
+    return PATTERN[3 * (frame_index % 8) + channel - 1];
+  endfunction
+
+  function automatic logic [32:0] expected(input int position);
+    logic [32:0] level = '0;
+    int  frame_index = position / FRAME_HALVES;
+    int  slot        = (position / SLOT_HALVES) % 4 + 1;
+    int  half        = position % SLOT_HALVES;
+    bit  active      = (slot != 4);
+    bit  bit_now     = active ? decision(frame_index, slot) : 1'b0;
+    bit  transfer    = active && (half >= 18);
+
+    level[BS1] = (slot == 1) && (half >= 4);
+    level[BS2] = (slot == 2) && (half >= 4);
+    level[BS3] = ((slot == 3) && (half >= 4)) || (slot == 4);
+
+    level[BO1] = ((slot == 1) && (half >= 2)) || ((slot == 2) && (half < 1));
+    level[BO2] = ((slot == 2) && (half >= 2)) || ((slot == 3) && (half < 1));
+    level[BO3] = ((slot == 3) && (half >= 2)) || (slot == 4) ||
+                 ((slot == 1) && (half < 1) && (frame_index > 0));
+    level[PK1] = !level[BO1];
+    level[PK2] = !level[BO2];
+    level[PK3] = !level[BO3];
+
+    level[EQ]      = active && (half >= 1) && (half < 3);
+    level[RST]     = (frame_index == 0);
+    level[PHI1]    = active && (half >= 6) && (half < 16);
+    level[PHI1E]   = active && (half >= 6) && (half < 15);
+    level[CMP_CLK] = active && (half >= 16) && (half < 18);
+    level[PHI2]    = transfer;
+    level[PHI2E]   = active && (half >= 18) && (half < 31);
+
+    level[SEL1] = (slot == 1) && (half >= 18) && (half < 31);
+    level[SEL2] = (slot == 2) && (half >= 18) && (half < 31);
+    level[SEL3] = (slot == 3) && (half >= 18) && (half < 31);
+
+    level[REF1P] = transfer && (slot == 1) &&  bit_now;
+    level[REF1N] = transfer && (slot == 1) && !bit_now;
+    level[REF2P] = transfer && (slot == 2) &&  bit_now;
+    level[REF2N] = transfer && (slot == 2) && !bit_now;
+    level[REF3P] = transfer && (slot == 3) &&  bit_now;
+    level[REF3N] = transfer && (slot == 3) && !bit_now;
+    level[REFP]  = transfer &&  bit_now;
+    level[REFN]  = transfer && !bit_now;
+
+    level[SH]  = (slot == 4) && (half >= 2) && (half < 30);
+    level[SHE] = (slot == 4) && (half >= 2) && (half < 29);
+
+    // Framed bits change at 0.0 of the idle slot, never while rst is high
+    if (slot == 4 && frame_index >= 1) begin
+      level[BIT1] = decision(frame_index, 1);
+      level[BIT2] = decision(frame_index, 2);
+      level[BIT3] = decision(frame_index, 3);
+    end else if (slot != 4 && frame_index >= 2) begin
+      level[BIT1] = decision(frame_index - 1, 1);
+      level[BIT2] = decision(frame_index - 1, 2);
+      level[BIT3] = decision(frame_index - 1, 3);
+    end
+    level[FRAME] = (slot == 4) && (frame_index >= 1) && (half >= 8) && (half < 24);
+
+    return level;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Clock, position and comparator stimulus
+  // ---------------------------------------------------------------------------
+  always #(HALF) clk = ~clk;
+
+  bit       running    = 0;
+  int       position   = 0;
+  int       sync_edges = 0;
+  realtime  last_edge  = 0.0;
+  realtime  last_reset = -1.0;
+  logic [2:0] sampled [16];
+  int         frame_now, slot_now, half;
+  logic       wanted;
+
+  always @(negedge rst_n) begin
+    running    = 0;
+    sync_edges = 0;
+    last_reset = $realtime;
+  end
+
+  // The comparator shows the decision only from 8.0 + 5 ns to 8.5 + 7 ns and
+  // its complement otherwise, so a capture on any other edge reads wrong.
+  always @(clk) begin
+    last_edge = $realtime;
+
+    if (!rst_n) begin
+      running = 0;
+    end else if (!running) begin
+      if (clk) begin
+        sync_edges++;
+        if (sync_edges == 2) begin
+          running  = 1;
+          position = 0;
+        end
+      end
+    end else begin
+      position++;
+    end
+
+    if (running) begin
+      frame_now = position / FRAME_HALVES;
+      slot_now  = (position / SLOT_HALVES) % 4 + 1;
+      half      = position % SLOT_HALVES;
+
+      if (slot_now != 4) begin
+        wanted = decision(frame_now, slot_now);
+        if (half == 0)  cmp <= ~wanted;
+        if (half == 16) cmp <= #5 wanted;
+        if (half == 17) cmp <= #7 ~wanted;
+        if (half == 0 && slot_now == 1) sampled[frame_now % 16] = 'x;
+        if (half == 17) sampled[frame_now % 16][slot_now - 1] = cmp;
+      end else begin
+        if (half == 16) cmp <= #5 ~cmp;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Level checks a quarter tick after every edge
+  // ---------------------------------------------------------------------------
+  bit          checking = 0;
+  logic [32:0] schedule;
+
+  task automatic check_exclusions(input int slot);
+    check(!(dout[EQ] && (dout[BS1] || dout[BS2] || dout[BS3])), "eq with a bank summing switch");
+    check((dout[BS1] + dout[BS2] + dout[BS3]) <= 1, "two bank summing switches");
+    check(!(dout[PHI1] && dout[PHI2]), "phi1 overlaps phi2");
+    check(!(dout[SEL1] && slot != 1), "sel1 outside slot 1");
+    check(!(dout[SEL2] && slot != 2), "sel2 outside slot 2");
+    check(!(dout[SEL3] && slot != 3), "sel3 outside slot 3");
+  endtask
+
+  always @(clk) begin
+    #(HALF / 2);
+    if (checking) begin
+      if ($isunknown(dout)) unknowns++;
+      check(!$isunknown(dout), $sformatf("unknown output %b", dout));
+
+      if (!running) begin
+        check(dout === RESET_STATE,
+              {"reset state", differences(dout, RESET_STATE)});
+        check(dut.tick === 4'd0 && dut.slot === 2'd0, "counters move in reset");
+      end else begin
+        schedule = expected(position);
+        check(dout === schedule,
+              $sformatf("frame %0d slot %0d half %0d:%s", position / FRAME_HALVES,
+                        (position / SLOT_HALVES) % 4 + 1, position % SLOT_HALVES,
+                        differences(dout, schedule)));
+        check_exclusions((position / SLOT_HALVES) % 4 + 1);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Edge timing and glitch checks
+  // ---------------------------------------------------------------------------
+  // Every output edge must fall on a clk edge or on the fall of rst_n, and
+  // no output may change twice in one time step.
+  logic [32:0] previous = 'x;
+  realtime     changed [33];
+
+  initial for (int i = 0; i < 33; i++) changed[i] = -1.0;
+
+  always @(dout) begin
+    if (checking) begin
+      for (int i = 0; i < 33; i++) begin
+        if (dout[i] !== previous[i]) begin
+          check($realtime == last_edge || $realtime == last_reset,
+                $sformatf("%s moves off a clk edge", names[i]));
+          check($realtime != changed[i], $sformatf("%s glitches", names[i]));
+          changed[i] = $realtime;
+        end
+      end
+      if (running)
+        check_exclusions((position / SLOT_HALVES) % 4 + 1);
+    end
+    previous = dout;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Framed bits against the comparator
+  // ---------------------------------------------------------------------------
+  always @(posedge dout[FRAME])
+    check(running && {dout[BIT3], dout[BIT2], dout[BIT1]} === sampled[(position / FRAME_HALVES) % 16],
+          $sformatf("frame %0d bits %b%b%b", position / FRAME_HALVES,
+                    dout[BIT3], dout[BIT2], dout[BIT1]));
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  int frame_pulses = 0;
+
+  always @(posedge dout[FRAME]) frame_pulses++;
+
+  task automatic wait_frames(input int count);
+    repeat (count * 64) @(posedge clk);
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+
+    // Power-up in reset
+    rst_n = 1'b0;
+    #1;
+    checking = 1;
+    check(!$isunknown(dout), "unknown output at power-up reset");
+    check(dout === RESET_STATE, {"power-up reset", differences(dout, RESET_STATE)});
+
+    // Release in mid-tick and run several frames
+    #(3 * PERIOD + 7.3);
+    rst_n = 1'b1;
+    wait_frames(7);
+
+    // Reset during a frame pulse, in mid-tick
+    wait (dout[FRAME] === 1'b1);
+    #(3 * PERIOD + 3.1);
+    check(dout[FRAME] === 1'b1, "reset lands in a frame pulse");
+    rst_n = 1'b0;
+    #0.5;
+    check(!$isunknown(dout), "unknown output just after reset");
+    check(dout === RESET_STATE, {"asynchronous reset", differences(dout, RESET_STATE)});
+    #(2.5 * PERIOD);
+    rst_n = 1'b1;
+    wait_frames(4);
+
+    // Reset pulse shorter than half a tick, clear of every clk edge
+    @(negedge clk);
+    #4;
+    rst_n = 1'b0;
+    #5;
+    check(dout === RESET_STATE, {"short reset pulse", differences(dout, RESET_STATE)});
+    rst_n = 1'b1;
+    wait_frames(3);
+
+    // Closing figures
+    check(frame_pulses == 7 + 3 + 2, $sformatf("%0d frame pulses", frame_pulses));
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknowns);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed > 0)
+      $fatal(1, "sequencer bench failed");
+    $finish;
+  end
+
+endmodule

@@ -25,3 +25,11 @@ The first shunt, at L 20 um, took 17% of the reference current. Its length was d
 ## 6 Comparator threshold that moved with the last decision
 
 The comparator's threshold first moved about 6 mV with its previous decision, because the NAND latch loaded the StrongARM outputs with a gate capacitance that changed with q. Each StrongARM output now drives the grounded NMOS of its NAND gate, and the hysteresis fell to 0.6 to 1.2 mV (comparator_char, tt, slow and fast).
+
+## 7 Co-simulation that hung on a wide port
+
+ngspice hung at the first step with the sequencer's 33-bit output vector. Its Icarus link carries each port in one 32-bit word and loops on a wider one. The wrapper now has two output ports (bits 32 to 16 and 15 to 0), packed in the order they are declared, so the 33-node list in the top level is unchanged.
+
+## 8 Flip-flops clocked twice
+
+The analog-to-digital bridge reports an unknown level while clk lies between its two thresholds, so each clk edge reached Icarus as 0, unknown, 1, which is two edges. The wrapper now holds the last known level of each input.
