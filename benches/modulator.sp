@@ -19,8 +19,9 @@ Adaplex use case 1: three rails from reset on transistors
 .param tframe   = {64*tclk}
 .param trst     = 1u
 .param frames   = 64
+.param count    = {frames}
 * The run covers the reset, its extra frame, the frames and a little more.
-.param tstop    = {trst + (frames + 2.5)*tframe}
+.param tstop    = {trst + (count + 2.5)*tframe}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and clock

@@ -81,7 +81,14 @@ xdbit3  s_bit3  bit3  bit3b  vddd 0 seq_drive
 .meas tran rst_reset    find v(rst) at=500n
 .meas tran eq_reset     find v(eq)  at=500n
 
-.meas tran t_eq_rise    when v(eq)=0.6        rise=1
+* Reset frame, 8.0 of slot 1, 8.0 of slot 3 and 8.0 of the idle slot
+.meas tran pk1_frame0   find v(pk1) at={tstart+8*tclk}
+.meas tran eq_frame0    find v(eq)  at={tstart+40*tclk}
+.meas tran bs3_frame0   find v(bs3) at={tstart+56*tclk}
+
+* eq is high from the start of the run, so its first rise is taken in slot 2
+* of the first frame after reset.
+.meas tran t_eq_rise    when v(eq)=0.6        rise=1 td={tstart+72*tclk}
 .meas tran t_eq_fall    when v(eq)=0.6        fall=1
 .meas tran t_phi1_rise  when v(phi1)=0.6      rise=1
 .meas tran t_cmp_rise   when v(s_cmp_clk)=0.6 rise=1
@@ -90,6 +97,8 @@ xdbit3  s_bit3  bit3  bit3b  vddd 0 seq_drive
 .meas tran t_sel2_fall  when v(sel2)=0.6      fall=1
 .meas tran t_sh_rise    when v(s_sh)=0.6      rise=1
 .meas tran t_she_fall   when v(s_she)=0.6     fall=1
+* bs3 is high through reset, so its first rise is taken after the reset frame
+.meas tran t_bs3_rise   when v(bs3)=0.6       rise=1 td={tstart+72*tclk}
 .meas tran t_bs3_fall   when v(bs3)=0.6       fall=1
 .meas tran t_rst_fall   when v(rst)=0.6       fall=1
 .meas tran t_frame_rise when v(frame)=0.6     rise=1

@@ -85,16 +85,23 @@ module adaplex_seq (
   // Rising-edge phases
   // ---------------------------------------------------------------------------
   // Each flop is loaded with the level it must hold in the coming tick, so
-  // every decode below looks at slot_next and tick_next.
+  // every decode below looks at slot_next and tick_next. While rst is high
+  // every summing side is closed, so the reset switches hold each OTA's inputs
+  // at vcmi, but no output side is, because an OTA whose outputs are tied to
+  // vcmo by the reset switches drives vcmo to a rail. No charge is transferred.
   logic       active_next;
+  logic       rst_next;
+  logic       run_next;
   logic [3:1] bank_sum, bank_out, transfer;
   logic       sample;
 
   assign active_next = (slot_next != IDLE);
+  assign rst_next    = rst && !((slot_next == SLOT1) && (tick_next == 4'd0));
+  assign run_next    = !rst_next;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      bank_sum <= '0;
+      bank_sum <= '1;
       bank_out <= '0;
       transfer <= '0;
       phi1     <= 1'b0;
@@ -102,17 +109,19 @@ module adaplex_seq (
       phi2     <= 1'b0;
       sample   <= 1'b0;
     end else begin
-      bank_sum[1] <= (slot_next == SLOT1) && (tick_next >= 4'd2);
-      bank_sum[2] <= (slot_next == SLOT2) && (tick_next >= 4'd2);
-      bank_sum[3] <= ((slot_next == SLOT3) && (tick_next >= 4'd2)) || (slot_next == IDLE);
+      bank_sum[1] <= rst_next || ((slot_next == SLOT1) && (tick_next >= 4'd2));
+      bank_sum[2] <= rst_next || ((slot_next == SLOT2) && (tick_next >= 4'd2));
+      bank_sum[3] <= rst_next || ((slot_next == SLOT3) && (tick_next >= 4'd2)) ||
+                                 (slot_next == IDLE);
 
-      bank_out[1] <= (slot_next == SLOT1) && (tick_next >= 4'd1);
-      bank_out[2] <= (slot_next == SLOT2) && (tick_next >= 4'd1);
-      bank_out[3] <= ((slot_next == SLOT3) && (tick_next >= 4'd1)) || (slot_next == IDLE);
+      bank_out[1] <= run_next && (slot_next == SLOT1) && (tick_next >= 4'd1);
+      bank_out[2] <= run_next && (slot_next == SLOT2) && (tick_next >= 4'd1);
+      bank_out[3] <= run_next && (((slot_next == SLOT3) && (tick_next >= 4'd1)) ||
+                                  (slot_next == IDLE));
 
-      transfer[1] <= (slot_next == SLOT1) && (tick_next >= 4'd9);
-      transfer[2] <= (slot_next == SLOT2) && (tick_next >= 4'd9);
-      transfer[3] <= (slot_next == SLOT3) && (tick_next >= 4'd9);
+      transfer[1] <= run_next && (slot_next == SLOT1) && (tick_next >= 4'd9);
+      transfer[2] <= run_next && (slot_next == SLOT2) && (tick_next >= 4'd9);
+      transfer[3] <= run_next && (slot_next == SLOT3) && (tick_next >= 4'd9);
 
       phi1    <= active_next && (tick_next >= 4'd3) && (tick_next <= 4'd7);
       cmp_clk <= active_next && (tick_next == 4'd8);
@@ -125,7 +134,9 @@ module adaplex_seq (
   // ---------------------------------------------------------------------------
   // The bank_tail flops carry the output side of a bank half a tick into
   // the next slot. They rise at 15.5, while the rising-edge part is still
-  // high, so the OR below never glitches.
+  // high, so the OR below never glitches. Here rst already holds its level
+  // for the current tick. eq is held high through the reset frame and runs
+  // on into its normal pulse in slot 1 without a gap.
   logic       active;
   logic [3:1] bank_tail;
   logic       cut_phi1, cut_phi2, cut_sample;
@@ -136,7 +147,7 @@ module adaplex_seq (
 
   always_ff @(negedge clk or posedge reset)
     if (reset) begin
-      eq         <= 1'b0;
+      eq         <= 1'b1;
       bank_tail  <= '0;
       cut_phi1   <= 1'b0;
       cut_phi2   <= 1'b0;
@@ -144,11 +155,11 @@ module adaplex_seq (
       decision   <= 1'b0;
       captured   <= '0;
     end else begin
-      eq <= active && (tick == 4'd0);
+      eq <= rst || (active && (tick == 4'd0));
 
-      bank_tail[1] <= (slot == SLOT1) && (tick == 4'd15);
-      bank_tail[2] <= (slot == SLOT2) && (tick == 4'd15);
-      bank_tail[3] <= (slot == IDLE)  && (tick == 4'd15);
+      bank_tail[1] <= !rst && (slot == SLOT1) && (tick == 4'd15);
+      bank_tail[2] <= !rst && (slot == SLOT2) && (tick == 4'd15);
+      bank_tail[3] <= !rst && (slot == IDLE)  && (tick == 4'd15);
 
       cut_phi1   <= (tick == 4'd7);
       cut_phi2   <= (tick == 4'd15);
@@ -175,8 +186,7 @@ module adaplex_seq (
       bits  <= '0;
       frame <= 1'b0;
     end else begin
-      if ((slot_next == SLOT1) && (tick_next == 4'd0))
-        rst <= 1'b0;
+      rst <= rst_next;
       if (!rst && (slot_next == IDLE) && (tick_next == 4'd0))
         bits <= captured;
       frame <= !rst && (slot_next == IDLE) && (tick_next >= 4'd4) && (tick_next <= 4'd11);
@@ -186,7 +196,12 @@ module adaplex_seq (
   // Output gating
   // ---------------------------------------------------------------------------
   // Each gate below combines flops that never change on the same edge, so
-  // no output can glitch.
+  // no output can glitch. phi2 keeps running in the reset frame for the
+  // CMFB refresh, so the transfer phases are taken from the transfer flops.
+  logic transferring;
+
+  assign transferring = |transfer;
+
   assign {bs1, bs2, bs3} = {bank_sum[1], bank_sum[2], bank_sum[3]};
 
   assign bo1 = bank_out[1] | bank_tail[1];
@@ -198,7 +213,7 @@ module adaplex_seq (
   assign pk3 = ~bo3;
 
   assign phi1e = phi1 & ~cut_phi1;
-  assign phi2e = phi2 & ~cut_phi2;
+  assign phi2e = transferring & ~cut_phi2;
 
   assign sel1 = transfer[1] & ~cut_phi2;
   assign sel2 = transfer[2] & ~cut_phi2;
@@ -211,8 +226,8 @@ module adaplex_seq (
   assign ref3p = transfer[3] &  decision;
   assign ref3n = transfer[3] & ~decision;
 
-  assign refp = phi2 &  decision;
-  assign refn = phi2 & ~decision;
+  assign refp = transferring &  decision;
+  assign refn = transferring & ~decision;
 
   assign sh  = sample;
   assign she = sample & ~cut_sample;

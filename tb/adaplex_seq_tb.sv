@@ -78,8 +78,10 @@ module adaplex_seq_tb;
   localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
   localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
 
-  localparam logic [32:0] RESET_STATE = (33'b1 << RST) | (33'b1 << PK1) |
-                                        (33'b1 << PK2) | (33'b1 << PK3);
+  localparam logic [32:0] RESET_STATE = (33'b1 << RST) | (33'b1 << EQ)  |
+                                        (33'b1 << PK1) | (33'b1 << PK2) |
+                                        (33'b1 << PK3) | (33'b1 << BS1) |
+                                        (33'b1 << BS2) | (33'b1 << BS3);
 
   // ---------------------------------------------------------------------------
   // Scoreboard
@@ -110,7 +112,10 @@ module adaplex_seq_tb;
   // Reference schedule
   // ---------------------------------------------------------------------------
   // Position is counted in half ticks from 0.0 of slot 1 of the first frame
-  // after reset, which is the second rising clk edge after rst_n rises.
+  // after reset, which is the second rising clk edge after rst_n rises. In that
+  // reset frame every summing side is closed, every output side open, no
+  // transfer is made, and eq stays high until its normal fall at 1.5 of slot 1
+  // of frame 1.
   function automatic logic decision(input int frame_index, input int channel);
     return PATTERN[3 * (frame_index % 8) + channel - 1];
   endfunction
@@ -122,40 +127,44 @@ module adaplex_seq_tb;
     int  half        = position % SLOT_HALVES;
     bit  active      = (slot != 4);
     bit  bit_now     = active ? decision(frame_index, slot) : 1'b0;
+    bit  resetting   = (frame_index == 0);
+    bit  banks       = !resetting;
     bit  transfer    = active && (half >= 18);
+    bit  charge      = transfer && !resetting;
 
-    level[BS1] = (slot == 1) && (half >= 4);
-    level[BS2] = (slot == 2) && (half >= 4);
-    level[BS3] = ((slot == 3) && (half >= 4)) || (slot == 4);
+    level[BS1] = resetting || ((slot == 1) && (half >= 4));
+    level[BS2] = resetting || ((slot == 2) && (half >= 4));
+    level[BS3] = resetting || ((slot == 3) && (half >= 4)) || (slot == 4);
 
-    level[BO1] = ((slot == 1) && (half >= 2)) || ((slot == 2) && (half < 1));
-    level[BO2] = ((slot == 2) && (half >= 2)) || ((slot == 3) && (half < 1));
-    level[BO3] = ((slot == 3) && (half >= 2)) || (slot == 4) ||
-                 ((slot == 1) && (half < 1) && (frame_index > 0));
+    level[BO1] = banks && (((slot == 1) && (half >= 2)) || ((slot == 2) && (half < 1)));
+    level[BO2] = banks && (((slot == 2) && (half >= 2)) || ((slot == 3) && (half < 1)));
+    level[BO3] = banks && (((slot == 3) && (half >= 2)) || (slot == 4) ||
+                           ((slot == 1) && (half < 1) && (frame_index > 1)));
     level[PK1] = !level[BO1];
     level[PK2] = !level[BO2];
     level[PK3] = !level[BO3];
 
-    level[EQ]      = active && (half >= 1) && (half < 3);
-    level[RST]     = (frame_index == 0);
+    level[EQ]      = resetting || (active && (half >= 1) && (half < 3)) ||
+                     ((frame_index == 1) && (slot == 1) && (half < 1));
+    level[RST]     = resetting;
     level[PHI1]    = active && (half >= 6) && (half < 16);
     level[PHI1E]   = active && (half >= 6) && (half < 15);
     level[CMP_CLK] = active && (half >= 16) && (half < 18);
     level[PHI2]    = transfer;
-    level[PHI2E]   = active && (half >= 18) && (half < 31);
+    level[PHI2E]   = charge && (half < 31);
 
-    level[SEL1] = (slot == 1) && (half >= 18) && (half < 31);
-    level[SEL2] = (slot == 2) && (half >= 18) && (half < 31);
-    level[SEL3] = (slot == 3) && (half >= 18) && (half < 31);
+    level[SEL1] = charge && (slot == 1) && (half < 31);
+    level[SEL2] = charge && (slot == 2) && (half < 31);
+    level[SEL3] = charge && (slot == 3) && (half < 31);
 
-    level[REF1P] = transfer && (slot == 1) &&  bit_now;
-    level[REF1N] = transfer && (slot == 1) && !bit_now;
-    level[REF2P] = transfer && (slot == 2) &&  bit_now;
-    level[REF2N] = transfer && (slot == 2) && !bit_now;
-    level[REF3P] = transfer && (slot == 3) &&  bit_now;
-    level[REF3N] = transfer && (slot == 3) && !bit_now;
-    level[REFP]  = transfer &&  bit_now;
-    level[REFN]  = transfer && !bit_now;
+    level[REF1P] = charge && (slot == 1) &&  bit_now;
+    level[REF1N] = charge && (slot == 1) && !bit_now;
+    level[REF2P] = charge && (slot == 2) &&  bit_now;
+    level[REF2N] = charge && (slot == 2) && !bit_now;
+    level[REF3P] = charge && (slot == 3) &&  bit_now;
+    level[REF3N] = charge && (slot == 3) && !bit_now;
+    level[REFP]  = charge &&  bit_now;
+    level[REFN]  = charge && !bit_now;
 
     level[SH]  = (slot == 4) && (half >= 2) && (half < 30);
     level[SHE] = (slot == 4) && (half >= 2) && (half < 29);
@@ -239,12 +248,21 @@ module adaplex_seq_tb;
   logic [32:0] schedule;
 
   task automatic check_exclusions(input int slot);
-    check(!(dout[EQ] && (dout[BS1] || dout[BS2] || dout[BS3])), "eq with a bank summing switch");
-    check((dout[BS1] + dout[BS2] + dout[BS3]) <= 1, "two bank summing switches");
+    check(dout[RST] || !(dout[EQ] && (dout[BS1] || dout[BS2] || dout[BS3])),
+          "eq with a bank summing switch");
+    check(dout[RST] || (dout[BS1] + dout[BS2] + dout[BS3]) <= 1, "two bank summing switches");
     check(!(dout[PHI1] && dout[PHI2]), "phi1 overlaps phi2");
     check(!(dout[SEL1] && slot != 1), "sel1 outside slot 1");
     check(!(dout[SEL2] && slot != 2), "sel2 outside slot 2");
     check(!(dout[SEL3] && slot != 3), "sel3 outside slot 3");
+    check_reset_banks();
+  endtask
+
+  // An output side closed while rst is high ties its OTA's outputs to vcmo,
+  // and an open summing side leaves the OTA's inputs floating
+  task automatic check_reset_banks();
+    check(!(dout[RST] && (dout[BO1] || dout[BO2] || dout[BO3])), "bank output side closed in reset");
+    check(!dout[RST] || (dout[BS1] && dout[BS2] && dout[BS3]), "bank summing side open in reset");
   endtask
 
   always @(clk) begin
@@ -257,6 +275,7 @@ module adaplex_seq_tb;
         check(dout === RESET_STATE,
               {"reset state", differences(dout, RESET_STATE)});
         check(dut.tick === 4'd0 && dut.slot === 2'd0, "counters move in reset");
+        check_reset_banks();
       end else begin
         schedule = expected(position);
         check(dout === schedule,
@@ -288,8 +307,15 @@ module adaplex_seq_tb;
           changed[i] = $realtime;
         end
       end
-      if (running)
-        check_exclusions((position / SLOT_HALVES) % 4 + 1);
+      // Outputs that move on one edge update in any order within the instant,
+      // so the exclusions are judged once the instant has settled
+      if (running && rst_n)
+        fork
+          begin
+            #0;
+            if (running && rst_n) check_exclusions((position / SLOT_HALVES) % 4 + 1);
+          end
+        join_none
     end
     previous = dout;
   end

@@ -18,17 +18,20 @@ VDDD = 1.2
 TIME_TOLERANCE = 0.1 * TICK
 LEVEL_TOLERANCE = 0.1 * VDDD
 
-# Edge times in ticks after 0.0 of slot 1 of the reset frame
+# Edge times in ticks after 0.0 of slot 1 of the reset frame. Output sides and
+# transfers wait for the next frame, summing sides stay closed through the reset
+# frame, and eq stays high until 1.5 of its slot 1.
 EDGES = {
-    "t_eq_rise":    0.5,
-    "t_eq_fall":    1.5,
+    "t_eq_rise":    64 + 16 + 0.5,
+    "t_eq_fall":    64 + 1.5,
     "t_phi1_rise":  3.0,
     "t_cmp_rise":   8.0,
     "t_phi2_rise":  9.0,
-    "t_sel2_rise":  16 + 9.0,
-    "t_sel2_fall":  16 + 15.5,
+    "t_sel2_rise":  64 + 16 + 9.0,
+    "t_sel2_fall":  64 + 16 + 15.5,
     "t_sh_rise":    48 + 1.0,
     "t_she_fall":   48 + 14.5,
+    "t_bs3_rise":   64 + 32 + 2.0,
     "t_bs3_fall":   64.0,
     "t_rst_fall":   64.0,
     "t_frame_rise": 64 + 48 + 4.0,
@@ -39,7 +42,10 @@ EDGES = {
 LEVELS = {
     "pk1_reset":  1,
     "rst_reset":  1,
-    "eq_reset":   0,
+    "eq_reset":   1,
+    "pk1_frame0": 1,
+    "eq_frame0":  1,
+    "bs3_frame0": 1,
     "bit1_frame": 1,
     "bit2_frame": 1,
     "bit3_frame": 0,

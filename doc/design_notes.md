@@ -33,3 +33,11 @@ ngspice hung at the first step with the sequencer's 33-bit output vector. Its Ic
 ## 8 Flip-flops clocked twice
 
 The analog-to-digital bridge reports an unknown level while clk lies between its two thresholds, so each clk edge reached Icarus as 0, unknown, 1, which is two edges. The wrapper now holds the last known level of each input.
+
+## 9 Reset that drove vcmo to the rail
+
+In the first reset frame the banks followed their normal schedule while the reset switches tied their plates to vcmi and vcmo. With a bank's output side closed, the OTA's outputs were tied to the vcmo net, its CMFB sensed exactly vcmo whatever the level, and the OTA pulled the shared vcmo net to 1.16 V (int1_step, tt, first version), which took 3 us to recover. Output sides are now open and parked while rst is high.
+
+## 10 Summing node that floated through reset
+
+With every bank open during reset and eq shorting the OTA's inputs, nothing set the summing node's common mode. The operating point left it at 0.89 V, above the PMOS input pair's range, and the OTA output stayed at its rail. While rst is high the summing sides of all three banks are now closed, so the reset switches hold the OTA's inputs at vcmi, and they open at 0.0 of slot 1 while eq is still on. The rule that no summing side is closed together with eq applies outside reset, where a bank holds a channel's state.
