@@ -18,6 +18,7 @@ Adaplex use case 1: three rails from reset on transistors
 .param tclk     = {1/33.554432meg}
 .param tframe   = {64*tclk}
 .param trst     = 1u
+.param tramp    = 200n
 .param frames   = 64
 .param count    = {frames}
 * The run covers the reset, its extra frame, the frames and a little more.
@@ -26,8 +27,8 @@ Adaplex use case 1: three rails from reset on transistors
 * ------------------------------------------------------------------------------
 * Supplies, reference and clock
 * ------------------------------------------------------------------------------
-vdda  vdda 0 {vdd}
-vddd  vddd 0 {vddd}
+vdda  vdda 0 pwl(0 0 {tramp} {vdd})
+vddd  vddd 0 pwl(0 0 {tramp} {vddd})
 vrefp vrefp_src 0 0.85
 vrefn vrefn_src 0 0.35
 rrefp vrefp_src vrefp {rref}
@@ -61,7 +62,9 @@ cbit2  bit2  0 20f
 cbit3  bit3  0 20f
 cframe frame 0 20f
 
-.tran 1n {tstop} 0 5n
+* The run starts from zero with the supplies ramping, because the whole
+* circuit's operating point does not converge with the sequencer in the loop.
+.tran 1n {tstop} 0 5n uic
 
 .control
 set num_threads=1

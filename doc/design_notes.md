@@ -41,3 +41,23 @@ In the first reset frame the banks followed their normal schedule while the rese
 ## 10 Summing node that floated through reset
 
 With every bank open during reset and eq shorting the OTA's inputs, nothing set the summing node's common mode. The operating point left it at 0.89 V, above the PMOS input pair's range, and the OTA output stayed at its rail. While rst is high the summing sides of all three banks are now closed, so the reset switches hold the OTA's inputs at vcmi, and they open at 0.0 of slot 1 while eq is still on. The rule that no summing side is closed together with eq applies outside reset, where a bank holds a channel's state.
+
+## 11 OTA gain lost to sinks in triode
+
+The first OTA had its NMOS sinks in triode with the folding nodes at 0.15 V, and its DC gain was 58 to 60 dB. The NMOS cascode bias was raised and the sinks were widened and lengthened to 8 um, which gave 64 dB at tt. The fast corner still reads 63 dB against the 66 dB of the gain budget, because the NMOS output conductance stays high even at that length.
+
+## 12 Mirror ratio error from finger widths
+
+A one-finger diode driving 24-finger sinks gave a 35% current error. All mirrors in the OTA now use equal finger widths.
+
+## 13 Bias pin below the reference's floor
+
+A wide diode of 6 um length put the OTA's ibias pin at 0.25 V, below the 0.3 V that the bias cell's PMOS outputs need. A 24/8 um diode puts it at 0.36 V.
+
+## 14 Summing nodes lifted by leakage in the loop decks
+
+About 1 nA of input-pair gate current and switch leakage lifted the summing nodes to 0.45 to 0.5 V through 100 Gohm bias resistors in the loop decks. The resistors are now 10 Mohm to vcmi and 100 Mohm across each Cf. In the circuit the summing node has no DC path while a bank is held, so this leakage also moves OTA1's input common mode slowly, which the whole-circuit run shows.
+
+## 15 CMFB node without an operating point in AC analysis
+
+With the switches held for an AC analysis, the CMFB's output node had no defined operating point, and a search for it wandered because of the steep common-mode gain. The loop decks represent the refresh by its averaged charge transfer, a source of vbref plus the output common mode less vcmo behind the equivalent resistance of the refresh capacitor.
