@@ -11,7 +11,7 @@ Adaplex integrator 1 full-scale step settling
 .param rref    = 100
 .param edge    = 200p
 .param tick    = {1/33.554432meg}
-.param t_step  = {73*tick}
+.param t_step  = {201*tick}
 .param t_hold  = 3000n
 * Full scale from reset: +1 FS sampled, the bit selects -FS, so the step is
 * Cs1/Cf1 x (0.5 V + 0.5 V) = 0.25 V differential.
@@ -19,8 +19,8 @@ Adaplex integrator 1 full-scale step settling
 * ------------------------------------------------------------------------------
 * Supplies, reference and input
 * ------------------------------------------------------------------------------
-vdda  vdda 0 {vdd}
-vddd  vddd 0 {vddd}
+vdda  vdda 0 pwl(0 0 200n {vdd})
+vddd  vddd 0 pwl(0 0 200n {vddd})
 vrefp vrefp_src 0 0.85
 vrefn vrefn_src 0 0.35
 rrefp vrefp_src vrefp {rref}
@@ -38,12 +38,12 @@ vcm   vcm_src 0 0.6
 * ------------------------------------------------------------------------------
 * Control lines through the kit drivers
 * ------------------------------------------------------------------------------
-vrst   c_rst   0 pwl(0 {vddd} {64*tick} {vddd} {64*tick+edge} 0)
-veq    c_eq    0 pwl(0 {vddd} {65.5*tick} {vddd} {65.5*tick+edge} 0)
-vbo    c_bo    0 pwl(0 0 {65*tick} 0 {65*tick+edge} {vddd})
-vbs    c_bs    0 pwl(0 {vddd} {64*tick} {vddd} {64*tick+edge} 0 {66*tick} 0 {66*tick+edge} {vddd})
-vsh    c_sh    0 pwl(0 0 {49*tick} 0 {49*tick+edge} {vddd} {63*tick} {vddd} {63*tick+edge} 0)
-vshe   c_she   0 pwl(0 0 {49*tick} 0 {49*tick+edge} {vddd} {62.5*tick} {vddd} {62.5*tick+edge} 0)
+vrst   c_rst   0 pwl(0 {vddd} {192*tick} {vddd} {192*tick+edge} 0)
+veq    c_eq    0 pwl(0 {vddd} {193.5*tick} {vddd} {193.5*tick+edge} 0)
+vbo    c_bo    0 pwl(0 0 {193*tick} 0 {193*tick+edge} {vddd})
+vbs    c_bs    0 pwl(0 {vddd} {192*tick} {vddd} {192*tick+edge} 0 {194*tick} 0 {194*tick+edge} {vddd})
+vsh    c_sh    0 pwl(0 0 {177*tick} 0 {177*tick+edge} {vddd} {191*tick} {vddd} {191*tick+edge} 0)
+vshe   c_she   0 pwl(0 0 {177*tick} 0 {177*tick+edge} {vddd} {190.5*tick} {vddd} {190.5*tick+edge} 0)
 vphi1  c_phi1  0 pwl(0 0
 + {3*tick} 0 {3*tick+edge} {vddd}
 + {8*tick} {vddd} {8*tick+edge} 0
@@ -52,7 +52,19 @@ vphi1  c_phi1  0 pwl(0 0
 + {35*tick} 0 {35*tick+edge} {vddd}
 + {40*tick} {vddd} {40*tick+edge} 0
 + {67*tick} 0 {67*tick+edge} {vddd}
-+ {72*tick} {vddd} {72*tick+edge} 0)
++ {72*tick} {vddd} {72*tick+edge} 0
++ {83*tick} 0 {83*tick+edge} {vddd}
++ {88*tick} {vddd} {88*tick+edge} 0
++ {99*tick} 0 {99*tick+edge} {vddd}
++ {104*tick} {vddd} {104*tick+edge} 0
++ {131*tick} 0 {131*tick+edge} {vddd}
++ {136*tick} {vddd} {136*tick+edge} 0
++ {147*tick} 0 {147*tick+edge} {vddd}
++ {152*tick} {vddd} {152*tick+edge} 0
++ {163*tick} 0 {163*tick+edge} {vddd}
++ {168*tick} {vddd} {168*tick+edge} 0
++ {195*tick} 0 {195*tick+edge} {vddd}
++ {200*tick} {vddd} {200*tick+edge} 0)
 vphi2  c_phi2  0 pwl(0 0
 + {9*tick} 0 {9*tick+edge} {vddd}
 + {16*tick} {vddd} {16*tick+edge} 0
@@ -60,8 +72,20 @@ vphi2  c_phi2  0 pwl(0 0
 + {32*tick} {vddd} {32*tick+edge} 0
 + {41*tick} 0 {41*tick+edge} {vddd}
 + {48*tick} {vddd} {48*tick+edge} 0
-+ {73*tick} 0 {73*tick+edge} {vddd})
-vtrans c_trans 0 pwl(0 0 {73*tick} 0 {73*tick+edge} {vddd})
++ {73*tick} 0 {73*tick+edge} {vddd}
++ {80*tick} {vddd} {80*tick+edge} 0
++ {89*tick} 0 {89*tick+edge} {vddd}
++ {96*tick} {vddd} {96*tick+edge} 0
++ {105*tick} 0 {105*tick+edge} {vddd}
++ {112*tick} {vddd} {112*tick+edge} 0
++ {137*tick} 0 {137*tick+edge} {vddd}
++ {144*tick} {vddd} {144*tick+edge} 0
++ {153*tick} 0 {153*tick+edge} {vddd}
++ {160*tick} {vddd} {160*tick+edge} 0
++ {169*tick} 0 {169*tick+edge} {vddd}
++ {176*tick} {vddd} {176*tick+edge} 0
++ {201*tick} 0 {201*tick+edge} {vddd})
+vtrans c_trans 0 pwl(0 0 {201*tick} 0 {201*tick+edge} {vddd})
 vhigh c_high 0 {vddd}
 vlow  c_low  0 0
 
@@ -81,11 +105,10 @@ xdidle c_low  off0 on0   vddd 0 adaplex_drive
 * ------------------------------------------------------------------------------
 * Integrator 1 in channel 1's transfer, integrator 2 as its load
 * ------------------------------------------------------------------------------
-* One reset frame as the sequencer gives it: output plates parked, summing
+* Three reset frames as the sequencer gives them: output plates parked, summing
 * plates on the OTA inputs so the reset switches hold them at vcmi, eq on,
 * the CMFB refreshed in every converting slot and the inputs sampled in the
-* idle slot.
-* Bank 1 is then connected output side first, and channel 1's transfer at
+* last idle slot. Bank 1 is then connected output side first, and channel 1's transfer at
 * tick 9 is held for t_hold so the final value is known. Banks 2 and 3 stay
 * parked.
 xbias ibias1 ibias2 vbref vcmi vcmo vdda 0 bias
@@ -104,22 +127,22 @@ xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
 .control
 set num_threads=1
 save v(op1) v(on1)
-tran 0.1n 5175n 0 0.5n
+tran 0.1n 8990n 0 0.5n uic
 
 * times match t_step and t_hold above
-let t_step = 73 / 33.554432e6
+let t_step = 201 / 33.554432e6
 let t_end  = t_step + 3000e-9
 let step_ideal = 0.25
 let vout = v(op1) - v(on1)
-meas tran v_start find vout at=2170n
-meas tran v_final find vout at=5155n
+meas tran v_start find vout at=5985n
+meas tran v_final find vout at=8970n
 let step = v_final - v_start
 let tolerance = 5e-4 * abs(step)
 let error = abs(vout - v_final)
 
 * A failed search leaves the default, the end of the window.
 let t_last = t_end
-meas tran t_last when error=tolerance cross=last from=2176n
+meas tran t_last when error=tolerance cross=last from=5991n
 let settle_ns = (t_last - t_step) * 1e9
 
 * A step more than 2% away from Cs1/Cf1 times the input means the integrator

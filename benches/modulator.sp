@@ -62,17 +62,16 @@ cbit2  bit2  0 20f
 cbit3  bit3  0 20f
 cframe frame 0 20f
 
-* The run starts from zero with the supplies ramping, because the whole
-* circuit's operating point does not converge with the sequencer in the loop.
-.tran 1n {tstop} 0 5n uic
+.csparam tstop = {tstop}
 
 .control
 set num_threads=1
 save v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
-run
+* The run starts from zero with the supplies ramping, because the whole
+* circuit's operating point does not converge with the sequencer in the loop.
+tran 1n $&tstop 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
-rusage totaltime
 .endc
 .end

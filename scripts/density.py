@@ -6,7 +6,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
@@ -50,15 +49,21 @@ def column(table, name):
     raise MeasurementError(f"no column {name}")
 
 
-def analysis_seconds(log_path):
-    """ngspice's total analysis time, printed by 'rusage totaltime'."""
-    if not os.path.isfile(log_path):
-        raise MeasurementError(f"no log at {log_path}")
-    with open(log_path, errors="replace") as handle:
-        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
-    if not found:
-        raise MeasurementError(f"{log_path} reports no analysis time")
-    return float(found[-1])
+def elapsed_seconds(folder):
+    """Seconds from the deck being written to the table being written.
+
+    ngspice's own analysis time does not reach the bench log here, so the run
+    is timed by its two files. On one thread this is close to its CPU time.
+    """
+    deck = os.path.join(folder, "run.sp")
+    table = os.path.join(folder, "modulator.dat")
+    for path in (deck, table):
+        if not os.path.isfile(path):
+            raise MeasurementError(f"no file {path} to time the run")
+    seconds = os.path.getmtime(table) - os.path.getmtime(deck)
+    if seconds <= 0:
+        raise MeasurementError("the table is not newer than the deck")
+    return seconds
 
 
 # ------------------------------------------------------------------------------
@@ -171,7 +176,7 @@ def main(argv=None):
     try:
         table = load_table(os.path.join(args.folder, "modulator.dat"))
         result = figures(table, args.inputs, args.supply, args.frames)
-        result["cpu_s"] = analysis_seconds(os.path.join(args.folder, "run.log"))
+        result["run_s"] = elapsed_seconds(args.folder)
     except MeasurementError as error:
         print(f"density: {error}", file=sys.stderr)
         return 1

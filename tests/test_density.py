@@ -45,8 +45,11 @@ def write_table(folder, table):
     path = os.path.join(folder, "modulator.dat")
     data = np.column_stack([table[name] for name in NAMES])
     np.savetxt(path, data, header=" ".join(NAMES), comments="")
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write("Total analysis time (seconds) = 12.5\n")
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("* deck\n")
+    written = os.path.getmtime(path)
+    os.utime(deck, (written - 12.5, written - 12.5))
     return path
 
 
@@ -127,7 +130,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert code == 0
     assert float(printed["err_ch2"]) == pytest.approx(0.25)
     assert float(printed["err_ch3"]) == pytest.approx(0.125)
-    assert float(printed["cpu_s"]) == pytest.approx(12.5)
+    assert float(printed["run_s"]) == pytest.approx(12.5)
 
 
 def test_missing_table_fails(tmp_path):
@@ -144,10 +147,17 @@ def test_garbled_row_fails(tmp_path):
         density.load_table(path)
 
 
-def test_missing_log_time_fails(tmp_path):
+def test_missing_deck_fails(tmp_path):
     write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
-    with open(os.path.join(tmp_path, "run.log"), "w") as handle:
-        handle.write("no timing here\n")
+    os.remove(os.path.join(tmp_path, "run.sp"))
     code = density.main(["--inputs", "0", "0", "0", "--folder", str(tmp_path),
                          "--supply", str(SUPPLY)])
     assert code == 1
+
+
+def test_table_older_than_deck_fails(tmp_path):
+    path = write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
+    written = os.path.getmtime(path)
+    os.utime(os.path.join(tmp_path, "run.sp"), (written + 1, written + 1))
+    with pytest.raises(density.MeasurementError):
+        density.elapsed_seconds(str(tmp_path))

@@ -69,11 +69,11 @@ C {lab_pin.sym} 780 -30 0 0 {name=l53 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 780 30 0 0 {name=l54 sig_type=std_logic lab=ln}
 T {Cs2 1 pF in two 0.5 pF units} 790 45 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CRA model=cap_cmim w=18.205e-6 l=18.205e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l55 sig_type=std_logic lab=topp}
+C {lab_pin.sym} 1040 -30 0 0 {name=l55 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1040 30 0 0 {name=l56 sig_type=std_logic lab=ra}
 T {Cr2 0.5 pF, one unit} 1050 45 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CRB model=cap_cmim w=18.205e-6 l=18.205e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l57 sig_type=std_logic lab=topn}
+C {lab_pin.sym} 1300 -30 0 0 {name=l57 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 1300 30 0 0 {name=l58 sig_type=std_logic lab=rb}
 T {Cr2 0.5 pF, one unit} 1310 45 0 0 0 0.2 0.2 {}
 T {input switches} 0 180 0 0 0 0.4 0.4 {}

@@ -61,3 +61,11 @@ About 1 nA of input-pair gate current and switch leakage lifted the summing node
 ## 15 CMFB node without an operating point in AC analysis
 
 With the switches held for an AC analysis, the CMFB's output node had no defined operating point, and a search for it wandered because of the steep common-mode gain. The loop decks represent the refresh by its averaged charge transfer, a source of vbref plus the output common mode less vcmo behind the equivalent resistance of the refresh capacitor.
+
+## 16 Integrator 2 reference of the wrong sign
+
+The first whole-circuit run decided -1 on every channel in every frame while integrator 2 ran away negative. Integrator 2's reference capacitor Cr2 had its top plate on the same side of the OTA as the input capacitor's other half, so the reference added to the state instead of subtracting it and the loop was positive. The two Cr2 top plates were exchanged in the int2_bank schematic, and an 8-frame run at tt then toggled on every channel.
+
+## 17 Whole-circuit operating point that did not converge
+
+The operating point of the whole circuit failed with the sequencer in the loop, in alternations between the comparator's latch and the co-simulated logic. The modulator bench now starts from zero with both supplies ramped over 200 ns and skips the operating point, which also exercises the bias start-up inside the whole circuit.
