@@ -99,8 +99,8 @@ xdshe  c_she  she  sheb  vddd 0 adaplex_drive
 xdphi1 c_phi1 phi1 phi1b vddd 0 adaplex_drive
 xdphi2 c_phi2 phi2 phi2b vddd 0 adaplex_drive
 xdtran c_trans trans transb vddd 0 adaplex_drive
-xdon   c_high on1  off1  vddd 0 adaplex_drive
-xdidle c_low  off0 on0   vddd 0 adaplex_drive
+xdon   c_high tie_hi  tie_hib  vddd 0 adaplex_drive
+xdidle c_low  tie_lo tie_lob   vddd 0 adaplex_drive
 
 * ------------------------------------------------------------------------------
 * Integrator 1 in channel 1's transfer, integrator 2 as its load
@@ -114,14 +114,14 @@ xdidle c_low  off0 on0   vddd 0 adaplex_drive
 xbias ibias1 ibias2 vbref vcmi vcmo vdda 0 bias
 
 xint1 inp1 inn1 inp2 inn2 inp3 inn3 op1 on1 vrefp vrefn vcmi vcmo vbref ibias1
-+ sh shb she sheb off0 on0 trans transb off0 on0 off0 on0 off0 on0 off0 on0
-+ trans transb off0 on0 off0 on0
-+ bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 off0 on0 off0 on0 pk1 bo1 on1 off1 on1 off1
++ sh shb she sheb tie_lo tie_lob trans transb tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob
++ trans transb tie_lo tie_lob tie_lo tie_lob
++ bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
 + eq eqb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
 
 xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
-+ phi1 phi1b phi1 phi1b phi2 phi2b trans transb off0 on0 trans transb
-+ bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 off0 on0 off0 on0 pk1 bo1 on1 off1 on1 off1
++ phi1 phi1b phi1 phi1b phi2 phi2b trans transb tie_lo tie_lob trans transb
++ bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
 + eq eqb rst rstb vdda 0 int2
 
 .control

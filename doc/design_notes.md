@@ -69,3 +69,7 @@ The first whole-circuit run decided -1 on every channel in every frame while int
 ## 17 Whole-circuit operating point that did not converge
 
 The operating point of the whole circuit failed with the sequencer in the loop, in alternations between the comparator's latch and the co-simulated logic. The modulator bench now starts from zero with both supplies ramped over 200 ns and skips the operating point, which also exercises the bias start-up inside the whole circuit.
+
+## 18 Step deck that tied an OTA output to a logic level
+
+The first integrator 1 step deck named its constant-high control line on1, the same name as OTA1's negative output, so a kit inverter held that output at vddd. The OTA's output common mode sat at 1.1 V, 200 uA flowed from vddd, and the step came out at a third of its size. The constant control lines now have names of their own, and the deck settles in 81.7 ns at tt (int1_step, schematic).
