@@ -45,7 +45,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - A bias stuck at zero or a dead integrator shows a flat output that already sits at its final value, so two benches could pass on nothing.
      - major
      - int1_step checks the settled step against Cs1/Cf1 after a long hold. bias_start times from the end of the ramp and checks the final current against its design value.
-     - planted fault that removes the bias start-up (must fail bias_startup), and a planted swapped phase for int1_settling.
+     - planted fault that removes the bias start-up, which fails bias_startup at tt and slow, and a planted exchange of channel 1's mux select polarities, which fails int1_settling (3000 ns printed at tt).
    * - R7
      - OTA1's noise was left out of the budget, which at the fast corner gives 82.8 dB in band with 3 pF.
      - minor
@@ -65,7 +65,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - Phase margin measured only in the transfer phase reads 65 deg, while at tick 8 (Cs1 and Cs2 off) the crossover rises about three times and the margin falls to about 37 deg.
      - blocker for ota1_pm and ota2_pm
      - Both loop benches run in phi2, in phi1 and at tick 8 with only the bank connected, and print the lowest margin.
-     - ota1_loop and ota2_loop at every corner.
+     - ota1_loop and ota2_loop at every corner, each printing the lowest margin of the three states. Both miss at the slow corner, which is listed as open.
    * - R11
      - Cs1 samples against vcmi, so OTA1's flicker noise is not cancelled. 7 uV/rtHz at 1 Hz gives 77.7 dB at -6 dBFS, while a model that adds one rms figure per sample prints 83 dB. The sampling phase's kT/C was missing.
      - major

@@ -12,11 +12,20 @@ Adaplex is a three-channel, time-multiplexed, second-order switched-capacitor de
 
 ## 1 Results
 
-The table below holds every figure measured so far, with the bench, corner and netlist that made it. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
+The table below holds every figure measured so far on the schematic netlists (no layout is drawn yet), with the bench and corner that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
 
-| Figure | Value | Bench, corner, netlist |
-|---|---|---|
-| none yet | | the whole circuit is not assembled yet |
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Integrator 1 step settling to 0.05% | 200 ns max | 81.7 ns | 188.6 ns | 55.3 ns | int1_step |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.6 deg | fails (0) | 59.9 deg | ota1_loop |
+| OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
+| OTA2 loop phase margin, lowest of three states | 55 deg min | 71.2 deg | fails (0) | 71.0 deg | ota2_loop |
+| OTA2 common-mode loop phase margin | 45 deg min | 74.5 deg | fails (0) | 73.6 deg | ota2_loop |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | 19.3 dB (2 of 20 samples run) | not run | not run | ota1_psrr |
+| Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start |
+| Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start |
+
+A slow-corner figure of 0 means that the loop deck found a state in which the circuit did not bias as expected, so it printed a failing figure.
 
 ## 2 Use
 
