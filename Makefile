@@ -16,7 +16,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seq-bench test signoff check clean
+.PHONY: all netlists rtl seq-bench seq-reset test signoff check clean
 
 all: netlists rtl
 
@@ -45,6 +45,11 @@ $(BUILD)/seq.vvp: $(RTL)
 
 seq-bench: $(BUILD)/seq_tb.vvp
 	vvp -n $<
+
+# The reset figure alone. The testbench's other checks belong to the bench
+# around the model, so only a run that never reached its summary fails here.
+seq-reset: $(BUILD)/seq_tb.vvp
+	@vvp -n $< > $(BUILD)/seq_tb.log; grep '^unknown_outputs = ' $(BUILD)/seq_tb.log
 
 $(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
 	@mkdir -p $(@D)
