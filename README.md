@@ -16,6 +16,12 @@ The table below holds every figure measured so far on the schematic netlists (no
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
+| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0 | 0.031 | modulator |
+| Channel 2 density error, -0.25 FS | 0.05 FS max | 0 | 0.031 | 0.031 | modulator |
+| Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator |
+| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.222 mA | 0.616 mA | modulator |
+| Integrator 1 peak differential swing | | 0.361 V | 0.372 V | 0.346 V | modulator |
+| Integrator 2 peak differential swing | | 0.206 V | 0.206 V | 0.184 V | modulator |
 | Integrator 1 step settling to 0.05% | 200 ns max | 81.7 ns | 188.6 ns | 55.3 ns | int1_step |
 | OTA1 loop phase margin, lowest of three states | 55 deg min | 59.6 deg | fails (0) | 59.9 deg | ota1_loop |
 | OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
@@ -50,4 +56,12 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 
 ## 4 Run time
 
-The whole-circuit run has not been timed yet.
+The whole-circuit run holds 405 MOS devices (273 in the analog blocks and 132 in the kit's inverters and buffers) and simulates 64 frames after reset, about 126 us. Each corner ran on one thread with the three corners side by side on an 8-core machine. The table below gives the time from the deck being written to the waveform table being written (modulator bench, schematic).
+
+| Corner | Run time |
+|---|---|
+| tt | 2775 s |
+| slow | 2716 s |
+| fast | 2736 s |
+
+This misses the 15-minute budget for one corner, and CI takes about an hour, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in about 4 minutes.
