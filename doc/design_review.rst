@@ -55,7 +55,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - The whole-circuit run's CPU time was not estimated.
      - minor
      - A CPU budget for each corner on one thread, measured and recorded.
-     - the modulator bench prints cpu_s at each corner, and the README records it.
+     - the modulator bench prints run_s, the run's time on one thread, at each corner. The README records 2716 to 2775 s, which misses the 15-minute budget and stands in the list of open items.
    * - R9
      - A bank opened on the edge that closed eq, so driver skew decided the overlap. One nanosecond of overlap discharges integrator 2 by 8% a frame and costs about 14 dB of SNDR.
      - blocker for SNDR
@@ -75,7 +75,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - A probe of 256 devices cost 0.04 s of CPU per device per simulated microsecond, so 500 devices would take about 40 minutes a corner.
      - major for CI time
      - 400 devices or fewer including the gate drivers, a 1 ns step limit, an 8-frame run while designing.
-     - modulator bench prints cpu_s at each corner.
+     - modulator bench prints run_s at each corner. With 405 devices the run took 2716 to 2775 s a corner.
    * - R13
      - eq empties the summing node's parasitic capacitance every frame, so OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1, about 1.25.
      - major
@@ -90,7 +90,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - A 400-device run of 124 us takes about 33 minutes, past signoff's default time-out of 30 minutes, which would fail every density row.
      - minor, a blocker for CI if left
      - The modulator bench sets minutes above its measured slow-corner time.
-     - modulator bench at every corner, its CPU time in the README.
+     - modulator bench at every corner, with minutes = 90 above its measured 46 minutes, and its run time in the README.
 
 2 Cases of the second reading
 =============================

@@ -39,7 +39,7 @@ Two commands serve a new user. The first runs use case 1 (three rails converted 
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/adaplex.toml modulator --corner tt` | whole circuit from reset, 64 frames, prints err_ch1..3, ianalog_ma and the run's CPU seconds |
+| `signoff sim signoff/adaplex.toml modulator --corner tt` | whole circuit from reset, 64 frames, prints err_ch1..3, ianalog_ma, each integrator's peak swing and the run's time in seconds (run_s) |
 | `make check` | netlists and RTL from source, the project's tests, `signoff run` on each configuration, then the open items |
 
 ## 3 Tools
