@@ -64,4 +64,4 @@ The whole-circuit run holds 405 MOS devices (273 in the analog blocks and 132 in
 | slow | 2716 s |
 | fast | 2736 s |
 
-This misses the 15-minute budget for one corner, and CI takes about an hour, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in about 4 minutes.
+This misses the 15-minute budget for one corner, and CI takes about an hour, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in 4 to 5 minutes at tt.
