@@ -27,7 +27,7 @@ The table below holds every figure measured so far on the schematic netlists (no
 | OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
 | OTA2 loop phase margin, lowest of three states | 55 deg min | 71.2 deg | fails (0) | 71.0 deg | ota2_loop |
 | OTA2 common-mode loop phase margin | 45 deg min | 74.5 deg | fails (0) | 73.6 deg | ota2_loop |
-| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | 19.3 dB (2 of 20 samples run) | not run | not run | ota1_psrr |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | fails (0; 20 samples from 0 to 38.7 dB) | not run | not run | ota1_psrr |
 | Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start |
 | Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start |
 
@@ -64,4 +64,4 @@ The whole-circuit run holds 405 MOS devices (273 in the analog blocks and 132 in
 | slow | 2716 s |
 | fast | 2736 s |
 
-This misses the 15-minute budget for one corner, and CI takes about an hour, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in 4 to 5 minutes at tt.
+This misses the 15-minute budget for one corner, and a whole CI run in a fresh clone took 52 minutes, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in 4 to 5 minutes at tt.
