@@ -16,7 +16,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seq-bench seq-reset test signoff check clean
+.PHONY: all netlists rtl seq-bench seq-reset test signoff check crossings clean
 
 all: netlists rtl
 
@@ -73,6 +73,25 @@ check: all
 	    signoff run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS        := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := int1_step ota1_loop ota2_loop comparator_char
+
+# Each bench runs at the four crossing corners. A miss is kept in the log and
+# does not stop the others.
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; \
+	    tail -n 20 $(BUILD)/crossings/$$bench.log; \
+	done
+	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) --at ramp_us=1,100 \
+	    --out $(BUILD)/crossings/bias_start > $(BUILD)/crossings/bias_start.log 2>&1; \
+	    tail -n 20 $(BUILD)/crossings/bias_start.log
 
 clean:
 	rm -rf $(BUILD)
