@@ -105,7 +105,10 @@ xs2   inp2 inn2 a2p a2n vrefp vrefn vcmi sh shb she sheb ref2p ref2pb ref2n ref2
 xs3   inp3 inn3 a3p a3n vrefp vrefn vcmi sh shb she sheb ref3p ref3pb ref3n ref3nb vdda 0 sampler
 xmux  a1p a1n a2p a2n a3p a3n sump1 sumn1 sel1 sel1b sel2 sel2b sel3 sel3b vdda 0 mux
 
-xota1  sumn1 sump1 op1 on1 cmfb1 ibias1 vdda 0 ota
+* Differential test source in series with OTA1's inputs
+vtp   tp1 sumn1 dc 0 ac 0
+vtn   tn1 sump1 dc 0 ac 0
+xota1  tp1 tn1 op1 on1 cmfb1 ibias1 vdda 0 ota
 xcmfb1 op1 on1 cmfb1 vcmo vbref phi1 phi1b phi2 phi2b vdda 0 cmfb
 xbank1 sumn1 sump1 op1 on1 bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
 +      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb vcmi vcmo vdda 0 int1_bank
@@ -126,20 +129,24 @@ xcmp  op2 on2 clk q qb vdda 0 comparator
 * ------------------------------------------------------------------------------
 * Operating-point paths
 * ------------------------------------------------------------------------------
-* The summing nodes have no DC path and carry about 1 nA of gate and switch
-* leakage. OTA1's nodes go through 1 G to vsum, set by bisection below so that
-* their common mode sits at vcmi, with 10 G across each Cf. This reads the
-* supply gain at most 4 dB high at 10 Hz and keeps the input gain at Cs1/Cf1.
-* OTA2's nodes see 10 M to vcmi and 100 M across each Cf.
-vsum  vsum  0 0
-rbp1 sump1 vsum 1g
-rbn1 sumn1 vsum 1g
-rfp1 sump1 op1  10g
-rfn1 sumn1 on1  10g
+* The summing nodes have no DC path of their own. 470 k to vcmi stands for Cs1
+* sampling against vcmi once a frame (1 / (524288 Hz x 4 pF)), and 4.7 M across
+* each Cf holds OTA1's offset gain to 11. Below some 100 Hz these resistors, not
+* the capacitors, close the loop: at 10 Hz the noise gain is about 11 where Cf
+* alone would give 1.3, so OTA1's loop gain there is some 18 dB lower than in a
+* held phase, and a current into a summing node sees 470 k in place of the
+* impedance of Cf. The two outputs scale alike, so their ratio stays OTA1's own.
+* rshunt adds 10 Gohm from every node to ground, which lets ngspice's op
+* converge on the nodes that only off switches define.
+rbp1 sump1 vcmi 470k
+rbn1 sumn1 vcmi 470k
+rfp1 sump1 op1  4.7meg
+rfn1 sumn1 on1  4.7meg
 rbp2 sump2 vcmi 10meg
 rbn2 sumn2 vcmi 10meg
 rfp2 sump2 on2  100meg
 rfn2 sumn2 op2  100meg
+.option rshunt=1e10
 
 * The refresh moves Cr (v(op) - v(cmfb) - vcmo + vbref) from each output to
 * cmfb in every active cycle. With the switches held, its average is this
@@ -152,25 +159,15 @@ rq2 q2 cmfb2 {req / 2}
 .control
 set num_threads=1
 
-* Operating point: OTA1's summing common mode
-set lo = -4
-set hi = 1
-repeat 16
-  let m = ($lo + $hi) / 2
-  set m = "$&m"
-  alter vsum dc = $m
-  op
-  let f = (v(sump1) + v(sumn1)) / 2 - v(vcmi)
-  if f > 0
-    set hi = $m
-  else
-    set lo = $m
-  end
-end
+* Operating point from op alone. A step size of 0 turns off the transient
+* fallback, so an op that does not converge ends the run in an error.
+optran 1 1 1 0 0 0
 op
 let ocm_error = abs((v(op1) + v(on1)) / 2 - v(vcmo))
 let offset = abs(v(op1) - v(on1))
-let sum_error = abs((v(sump1) + v(sumn1)) / 2 - v(vcmi))
+* The summing common mode sits a tenth of the way from vcmi to vcmo
+let sum_level = v(vcmi) + (v(vcmo) - v(vcmi)) * 470k / (470k + 4.7meg)
+let sum_error = abs((v(sump1) + v(sumn1)) / 2 - sum_level)
 set bias_ok = 1
 if ocm_error > 0.15
   set bias_ok = 0
@@ -181,34 +178,38 @@ end
 if sum_error > 0.02
   set bias_ok = 0
 end
+set offset = "$&offset"
+set sum_error = "$&sum_error"
+set ocm_error = "$&ocm_error"
 
-* Differential input on the references, then ripple on vdda
-alter vrp acmag = 0.5
-alter vrn acmag = 0.5
-alter vrn acphase = 180
+* Differential source in series with the inputs, then ripple on vdda
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 180
 ac dec 10 10 100k
 let gin = abs(v(op1) - v(on1))
 set p_in = $curplot
-alter vrp acmag = 0
-alter vrn acmag = 0
+alter vtp acmag = 0
+alter vtn acmag = 0
 alter vdda acmag = 1
 ac dec 10 10 100k
 let gsup = abs(v(op1) - v(on1))
 let ratio = {$p_in}.gin / gsup
 let psrr = 20 * log10(vecmin(ratio))
-let gin_mid = {$p_in}.gin[20]
+let gin_top = {$p_in}.gin[40]
 
-* A dead or misbiased integrator fails the row
+* A dead or misbiased integrator fails the row. Above 10 kHz the capacitors
+* set the noise gain near (Cf1 + Cs1 + Cp) / Cf1.
 if $bias_ok = 0
   let psrr = 0
 end
-if gin_mid < 0.15
+if gin_top < 1.1
   let psrr = 0
 end
-if gin_mid > 0.35
+if gin_top > 2.5
   let psrr = 0
 end
-echo "input gain at 1 kHz $&gin_mid, bias_ok $bias_ok"
+echo "noise gain at 100 kHz $&gin_top, offset $offset, output common-mode error $ocm_error, summing error $sum_error"
 echo "psrr_db = $&psrr"
 .endc
 
