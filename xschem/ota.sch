@@ -138,15 +138,15 @@ C {lab_pin.sym} 240 1040 0 0 {name=l86 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 1070 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1040 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {fixed sink near 106 uA, L 8 keeps its 1/f below the pair} 240 1085 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MNFP l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MNFP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1010 0 0 {name=l89 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 500 1040 0 0 {name=l90 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 540 1070 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1040 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {cmfb sink, 5 uA at vbref: W/L of the 2/1 bias diode at L 4 for 1/f} 500 1085 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=MNFN l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmfb sink, 5 uA at vbref: L 1 and 0.4 um per uA as the bias diode} 500 1085 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=MNFN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1010 0 0 {name=l93 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 760 1040 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 800 1070 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1040 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {cmfb sink, 5 uA at vbref: W/L of the 2/1 bias diode at L 4 for 1/f} 760 1085 0 0 0 0.2 0.2 {}
+T {cmfb sink, 5 uA at vbref: L 1 and 0.4 um per uA as the bias diode} 760 1085 0 0 0 0.2 0.2 {}
