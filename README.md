@@ -27,7 +27,8 @@ The table below holds every figure measured so far on the schematic netlists (no
 | OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
 | OTA2 loop phase margin, lowest of three states | 55 deg min | 71.2 deg | fails (0) | 71.0 deg | ota2_loop |
 | OTA2 common-mode loop phase margin | 45 deg min | 74.5 deg | fails (0) | 73.6 deg | ota2_loop |
-| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | fails (0; 20 samples from 0 to 38.7 dB) | not run | not run | ota1_psrr |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | 69.5 dB (20 samples from 69.5 to 90.7 dB) | not run | not run | ota1_psrr |
+| OTA1 flicker noise at 1 Hz, referred to its input | 1.66 uV/rtHz max | 1.34 uV/rtHz | not run | not run | ota1_noise |
 | Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start |
 | Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start |
 

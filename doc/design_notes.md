@@ -73,3 +73,15 @@ The operating point of the whole circuit failed with the sequencer in the loop, 
 ## 18 Step deck that tied an OTA output to a logic level
 
 The first integrator 1 step deck named its constant-high control line on1, the same name as OTA1's negative output, so a kit inverter held that output at vddd. The OTA's output common mode sat at 1.1 V, 200 uA flowed from vddd, and the step came out at a third of its size. The constant control lines now have names of their own, and the deck settles in 81.7 ns at tt (int1_step, schematic).
+
+## 19 Loop margins read on a transient operating point
+
+ngspice's op did not converge on the held-switch decks (gmin and source stepping both failed), so it fell back to its transient operating point of 10 us. That left OTA1's summing nodes far from their DC level, because they settle through 10 Mohm and some 20 pF. At the slow corner the summing nodes sat at 0.54 V and OTA1's tail ran in triode (Vds 0.10 V against Vdsat 0.12 V), and tick 8 read 53.0 deg. A shunt of 10 Gohm from every node to ground (`.option rshunt=1e10`) lets op converge, and `optran 1 1 1 0 0 0` turns the transient fallback off, so an op that fails ends the run in an error. A copy of the ota1_loop deck with these two lines and the offset check relaxed reads 76.5 deg in phi2, 65.9 deg in phi1 and 61.9 deg at tick 8 at the slow corner, with at least 79.4 deg in the common-mode loop (schematic, OTA1 as in the first cut). The ota1_psrr and ota1_noise decks use both lines. A shunt of 1 Tohm was not enough for the mismatch samples of ota1_psrr, which all failed their op.
+
+## 20 Supply deck with the summing nodes lifted by its own resistors
+
+The ota1_psrr deck ties each summing node to vcmi through 470 kohm, which stands for Cs1 sampling against vcmi once a frame (1/(524288 Hz x 4 pF)), and puts 4.7 Mohm across each Cf to hold OTA1's offset gain to 11. The path to the output at vcmo lifts the summing common mode by a tenth of vcmo - vcmi (29 mV at tt), which first failed the deck's own 20 mV check. The check now compares against that divider level. Below some 100 Hz these resistors, not the capacitors, close the loop. At 10 Hz the noise gain from the input source is about 11, where Cf alone would give 1.3, so OTA1's loop gain there is about 18 dB lower than in a held phase, and a current into a summing node sees 470 kohm in place of Cf. Both outputs of the ratio scale alike, so the figure stays OTA1's input-referred rejection. The deck reads 89.2 dB without mismatch and 69.5 to 90.7 dB over the 20 mismatch samples at tt (ota1_psrr, schematic).
+
+## 21 Longer CMFB sinks that slowed settling at the fast corner
+
+Lengthening OTA1's CMFB sinks from 2/1 um to 8/4 um cut their share of OTA1's flicker noise from 22% to 2%, but integrator 1 then settled in 286.9 ns at the fast corner against 55.3 ns before (int1_step, fast, schematic). At 4/2 um it settled in 154.7 ns at fast and 191.6 ns at slow. The sinks' gate capacitance loads the CMFB node, which the 200 fF sensing capacitors drive, so the common-mode loop slows as the sinks grow. The sinks are back at 2/1 um. OTA1's flicker noise with them is 1.34 uV/rtHz at 1 Hz at its input (ota1_noise, tt, schematic), inside the 1.66 uV/rtHz of the budget, with the input pair giving 64% of the power and the CMFB sinks 22%.
