@@ -1,0 +1,373 @@
+# ==============================================================================
+# kit.py : SG13G2 PCells, wires and row placement for leaf layouts
+# ==============================================================================
+#
+# A leaf is drawn as rows of islands. An island is one multi-finger PCell whose
+# gates and source/drain stripes each carry a net. Every stripe and gate drops
+# a Metal3 stub straight up (or down) to a Metal4 bus in the channel beside its
+# row, and the buses meet vertical Metal5 trunks at the left and right edges.
+# Islands whose nets are all one rail are tied locally on Metal1 instead.
+
+import os
+import sys
+
+_python = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+for _path in (_python, os.path.join(_python, "pycell4klayout-api", "source", "python")):
+    if _path not in sys.path:
+        sys.path.insert(0, _path)
+
+import pya                  # noqa: E402
+import sg13g2_pycell_lib    # noqa: E402,F401  registers SG13_dev
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "Activ":   (1, 0),
+    "GatPoly": (5, 0),
+    "Cont":    (6, 0),
+    "Metal1":  (8, 0),
+    "pSD":     (14, 0),
+    "Via1":    (19, 0),
+    "Metal2":  (10, 0),
+    "Via2":    (29, 0),
+    "Metal3":  (30, 0),
+    "NWell":   (31, 0),
+    "Via3":    (49, 0),
+    "Metal4":  (50, 0),
+    "Via4":    (66, 0),
+    "Metal5":  (67, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4"]
+
+# ------------------------------------------------------------------------------
+# Geometry of the MOS PCells and of the wiring, in um
+# ------------------------------------------------------------------------------
+STRIPE      = 0.30      # source/drain active column
+GATE_GAP    = 0.04      # column edge to gate
+VIA         = 0.19      # Via1 to Via4
+STUB        = 0.30      # Metal3 stub width
+BUS         = 0.50      # Metal4 bus width
+BUS_PITCH   = 1.00
+TRUNK       = 1.00      # Metal5 trunk width
+TRUNK_PITCH = 2.00
+TIE         = 1.00      # tap strip height; ntap1 needs 1 um (NBL.a)
+PAD_ZONE    = 1.00      # room for gate contacts beside the active
+ISLAND_GAP  = 0.60
+
+
+def dbu(value):
+    return int(round(value * 1000))
+
+
+class Layout:
+    """A pya layout with one top cell and the kit's PCell library loaded."""
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    # --------------------------------------------------------------------------
+    # Primitives
+    # --------------------------------------------------------------------------
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        cell = cell or self.top
+        cell.shapes(self.index[layer]).insert(
+            pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
+
+    def wire(self, metal, x0, y0, x1, y1, width):
+        """A straight wire of the given width from (x0, y0) to (x1, y1)."""
+        half = width / 2
+        if abs(y1 - y0) < 1e-9:
+            self.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        elif abs(x1 - x0) < 1e-9:
+            self.box(metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        else:
+            raise ValueError("wires are straight")
+
+    def via(self, lower, x, y, pad=0.40):
+        """One via from metal `lower` to the next metal, with square pads on both."""
+        level = METALS.index(lower)
+        half = VIA / 2
+        self.box(VIAS[level], x - half, y - half, x + half, y + half)
+        for metal in METALS[level:level + 2]:
+            self.box(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def via_stack(self, bottom, top, x, y, pad=0.40):
+        for level in range(METALS.index(bottom), METALS.index(top)):
+            self.via(METALS[level], x, y, pad)
+
+    def place(self, kind, params, x, y):
+        """Places a SG13_dev PCell with its origin at (x, y)."""
+        cell = self.layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError("SG13_dev has no PCell %s" % kind)
+        trans = pya.Trans(dbu(x), dbu(y))
+        return self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+
+    def gate_contact(self, x0, x1, y_gate, direction):
+        """Poly pad, contact and Metal1 pad beyond a gate end; returns the pad centre."""
+        sign = 1 if direction == "up" else -1
+        centre = (x0 + x1) / 2
+        self.box("GatPoly", x0, y_gate, x1, y_gate + sign * 0.60)
+        y = y_gate + sign * 0.425
+        self.box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        self.box("Metal1", centre - 0.20, y - 0.13, centre + 0.20, y + 0.13)
+        return centre, y
+
+    def tap(self, kind, x0, y0, length):
+        """A ptap1 or ntap1 strip TIE high from x0 to x0 + length."""
+        self.place(kind, {"w": "%.3fu" % length, "l": "%.3fu" % TIE}, x0, y0)
+
+    def label(self, metal, x, y, text, size=1.0):
+        """A port: pin shape and text on the metal, in the top cell."""
+        number = LAYERS[metal][0]
+        pin = self.layout.layer(number, 2)
+        note = self.layout.layer(number, 25)
+        half = size / 2
+        self.top.shapes(pin).insert(pya.Box(dbu(x - half), dbu(y - half), dbu(x + half), dbu(y + half)))
+        self.top.shapes(note).insert(pya.Text(text, pya.Trans(dbu(x), dbu(y))))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+# ==============================================================================
+# Islands, tiers and rows
+# ==============================================================================
+class Island:
+    """One multi-finger MOS PCell: a net for each gate and each stripe."""
+
+    def __init__(self, kind, l, wf, gates, stripes):
+        assert len(stripes) == len(gates) + 1
+        self.kind, self.l, self.wf = kind, l, wf
+        self.gates, self.stripes = list(gates), list(stripes)
+        self.fingers = len(gates)
+        self.pitch = l + STRIPE + 2 * GATE_GAP
+        self.width = self.fingers * self.pitch + STRIPE
+
+    @property
+    def rail(self):
+        nets = set(self.gates) | set(self.stripes)
+        return nets.pop() if len(nets) == 1 else None
+
+    def mirrored(self, swap):
+        """The same island reversed left to right, with nets renamed by swap."""
+        rename = lambda net: swap.get(net, net)
+        return Island(self.kind, self.l, self.wf,
+                      [rename(n) for n in reversed(self.gates)],
+                      [rename(n) for n in reversed(self.stripes)])
+
+    def stripe_x(self, x0, index):
+        return x0 + STRIPE / 2 + index * self.pitch
+
+    def gate_span(self, x0, index):
+        start = x0 + STRIPE + GATE_GAP + index * self.pitch
+        return start, start + self.l
+
+
+def device(kind, l, wf, fingers, gate, source, drain):
+    """A plain device: source on both outer stripes when fingers is even."""
+    stripes = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return Island(kind, l, wf, [gate] * fingers, stripes)
+
+
+def dummy(kind, l, wf, fingers, rail):
+    return Island(kind, l, wf, [rail] * fingers, [rail] * (fingers + 1))
+
+
+class Tier:
+    """Islands side by side, centred on x = 0, gate contacts on one side."""
+
+    def __init__(self, islands, direction="up", gap=ISLAND_GAP):
+        self.islands, self.direction, self.gap = islands, direction, gap
+        self.width = sum(i.width for i in islands) + gap * (len(islands) - 1)
+        self.height = max(i.wf for i in islands) + 2 * PAD_ZONE
+
+
+class Row:
+    """Ties and tiers stacked upwards, with Metal4 buses below and above.
+
+    elements is a list of Tier objects and the string "tie", bottom first.
+    Stubs of an "up" tier cross everything above it, so only ties and tiers of
+    rail islands may lie above one; likewise below a "down" tier.
+    """
+
+    def __init__(self, elements, tie_kind, tie_net, well=False):
+        self.elements, self.tie_kind, self.tie_net, self.well = elements, tie_kind, tie_net, well
+        tiers = [e for e in elements if e != "tie"]
+        self.width = max(t.width for t in tiers)
+        self.tie_length = self.width + 4.0
+
+
+class Block:
+    """Rows stacked from the bottom, buses in channels, trunks at both edges."""
+
+    def __init__(self, name, ports, swap):
+        self.draw = Layout(name)
+        self.ports = ports
+        self.swap = dict(swap)
+        self.swap.update({b: a for a, b in swap.items()})
+        self.rows = []
+
+    def add(self, row):
+        self.rows.append(row)
+
+    # --------------------------------------------------------------------------
+    # Drawing
+    # --------------------------------------------------------------------------
+    def build(self, left_nets, shared_nets):
+        """left_nets get a trunk on the left and their mirror on the right;
+        shared_nets get one on each side."""
+        draw = self.draw
+        half = max(r.tie_length for r in self.rows) / 2 + 2.0
+        trunks = {}
+        for index, net in enumerate(shared_nets + left_nets):
+            x = half + index * TRUNK_PITCH + TRUNK / 2
+            mirror = self.swap.get(net, net)
+            trunks.setdefault(net, []).append(-x)
+            trunks.setdefault(mirror, []).append(x)
+        self.half_width = half + len(shared_nets + left_nets) * TRUNK_PITCH
+
+        buses = {}      # net -> list of bus y
+        y = 0.0
+        for row in self.rows:
+            y = self._row(row, y, trunks, buses) + 1.5
+
+        # Metal5 trunks
+        for net, xs in trunks.items():
+            if net not in buses:
+                continue
+            low, high = min(buses[net]) - BUS / 2, max(buses[net]) + BUS / 2
+            for x in xs:
+                draw.box("Metal5", x - TRUNK / 2, low, x + TRUNK / 2, high)
+            if net in self.ports:
+                draw.label("Metal5", xs[0], max(buses[net]), net, size=BUS)
+        self.height = y
+
+    def _row(self, row, y, trunks, buses):
+        draw = self.draw
+        stubs = {"up": [], "down": []}      # (net, x, y_start)
+        combs = []                          # (island, x0, y0, direction)
+
+        # down buses come first; their nets are known once the tiers are laid out
+        plan, cursor = [], 0.0
+        for element in row.elements:
+            if element == "tie":
+                plan.append(("tie", cursor))
+                cursor += TIE + 0.6
+            else:
+                plan.append((element, cursor))
+                cursor += element.height
+        height = cursor
+
+        down_nets = []
+        for element, _ in plan:
+            if element != "tie" and element.direction == "down":
+                for island in element.islands:
+                    if island.rail is None:
+                        for net in island.gates + island.stripes:
+                            if net not in down_nets:
+                                down_nets.append(net)
+        bus_base = y + 1.0
+        down_bus = {net: bus_base + i * BUS_PITCH for i, net in enumerate(down_nets)}
+        base = y + (len(down_nets) * BUS_PITCH + 1.0 if down_nets else 0.0)
+
+        # ties, joined at both ends by Metal1 straps
+        ties = []
+        x_tie = -row.tie_length / 2
+        for element, offset in plan:
+            if element == "tie":
+                draw.tap(row.tie_kind, x_tie, base + offset, row.tie_length)
+                ties.append(base + offset)
+        for x in (x_tie + 0.4, -x_tie - 0.4):
+            draw.box("Metal1", x - 0.3, ties[0] + 0.1, x + 0.3, ties[-1] + TIE - 0.1)
+        for x in (x_tie + 0.4, -x_tie - 0.4):
+            draw.via_stack("Metal1", "Metal3", x, ties[-1] + TIE / 2)
+            stubs["up"].append((row.tie_net, x, ties[-1] + TIE / 2))
+
+        # tiers
+        for element, offset in plan:
+            if element == "tie":
+                continue
+            x = -element.width / 2
+            active = base + offset + PAD_ZONE
+            for island in element.islands:
+                self._island(island, x, active, element.direction, stubs, ties)
+                x += island.width + element.gap
+
+        # wells
+        if row.well:
+            draw.box("NWell", x_tie - 0.6, base - 0.6, -x_tie + 0.6, base + height + 0.3)
+
+        # up buses
+        up_nets = []
+        for net, _, _ in stubs["up"]:
+            if net not in up_nets:
+                up_nets.append(net)
+        top = base + height + 1.0
+        up_bus = {net: top + i * BUS_PITCH for i, net in enumerate(up_nets)}
+
+        for direction, bus in (("down", down_bus), ("up", up_bus)):
+            for net, bus_y in bus.items():
+                xs = [x for n, x, _ in stubs[direction] if n == net]
+                xs += trunks.get(net, [])
+                draw.box("Metal4", min(xs) - TRUNK / 2, bus_y - BUS / 2, max(xs) + TRUNK / 2, bus_y + BUS / 2)
+                for x in trunks.get(net, []):
+                    draw.via("Metal4", x, bus_y, pad=0.5)
+                buses.setdefault(net, []).append(bus_y)
+            for net, x, y_start in stubs[direction]:
+                bus_y = bus[net]
+                draw.wire("Metal3", x, y_start, x, bus_y, STUB)
+                draw.via("Metal3", x, bus_y)
+        return top + max(len(up_nets) - 1, 0) * BUS_PITCH + BUS / 2
+
+    def _island(self, island, x0, y0, direction, stubs, ties):
+        draw = self.draw
+        params = {"w": "%.3fu" % (island.wf * island.fingers), "l": "%.3fu" % island.l, "ng": island.fingers}
+        draw.place(island.kind, params, x0, y0)
+        top = y0 + island.wf
+
+        if island.rail is not None:
+            self._comb(island, x0, y0, ties)
+            return
+
+        # gate contacts beyond the gate ends, then stacks up to Metal3
+        y_gate = top + 0.18 if direction == "up" else y0 - 0.18
+        for index, net in enumerate(island.gates):
+            start, end = island.gate_span(x0, index)
+            x, y = draw.gate_contact(start, end, y_gate, direction)
+            draw.via_stack("Metal1", "Metal3", x, y)
+            stubs[direction].append((net, x, y))
+
+        # source and drain stripes, stacked near the contact side
+        y = top - 0.35 if direction == "up" else y0 + 0.35
+        for index, net in enumerate(island.stripes):
+            x = island.stripe_x(x0, index)
+            draw.box("Metal1", x - 0.145, y - 0.20, x + 0.145, y + 0.20)
+            draw.via_stack("Metal1", "Metal3", x, y)
+            stubs[direction].append((net, x, y))
+
+    def _comb(self, island, x0, y0, ties):
+        """Gates and stripes of a rail island shorted on Metal1 to the nearest tie."""
+        draw = self.draw
+        top = y0 + island.wf
+        below = [t for t in ties if t + TIE <= y0]
+        above = [t for t in ties if t >= top]
+        if below and (not above or y0 - (below[-1] + TIE) <= above[0] - top):
+            direction, y_gate, edge, tie_edge = "down", y0 - 0.18, y0, below[-1] + TIE - 0.1
+        else:
+            direction, y_gate, edge, tie_edge = "up", top + 0.18, top, above[0] + 0.1
+        for index in range(island.fingers):
+            start, end = island.gate_span(x0, index)
+            draw.gate_contact(start, end, y_gate, direction)
+        # the stripes run on into one Metal1 plate that covers the gate pads
+        sign = 1 if direction == "up" else -1
+        for index in range(island.fingers + 1):
+            x = island.stripe_x(x0, index)
+            draw.box("Metal1", x - 0.08, edge, x + 0.08, edge + sign * 0.30)
+        draw.box("Metal1", x0, edge + sign * 0.30, x0 + island.width, tie_edge)

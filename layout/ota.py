@@ -1,0 +1,204 @@
+# ==============================================================================
+# ota.py : layout of the folded-cascode OTA1 (cell ota)
+# ==============================================================================
+#
+# Run from the project's root: klayout -b -r layout/ota.py (PDK_ROOT set).
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+from kit import Block, Island, Row, Tier, device, dummy  # noqa: E402
+
+NETLIST = "build/spice/ota.spice"
+GDS     = "build/gds/ota.gds"
+PORTS   = ["ip", "in", "op", "on", "cmfb", "ibias", "vdda", "vss"]
+
+# left half and its mirror image on the right
+SWAP = {"op": "on", "sp": "sn", "fp": "fn", "in": "ip"}
+
+
+# ------------------------------------------------------------------------------
+# Device sizes from the schematic netlist
+# ------------------------------------------------------------------------------
+def read_sizes(path):
+    sizes = {}
+    for line in open(path):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        values = dict(re.findall(r"(\w+)=([\w.]+)", line))
+        micron = lambda text: float(text.rstrip("u"))
+        kind = "nmos" if "nmos" in line else "pmos"
+        sizes[fields[0][1:].upper()] = (kind, micron(values["w"]), micron(values["l"]), int(values["ng"]))
+    return sizes
+
+
+SIZES = read_sizes(NETLIST)
+drawn = {name: 0 for name in SIZES}
+
+
+def finger(name):
+    """Kind, length and finger width of a schematic device."""
+    kind, width, length, fingers = SIZES[name]
+    return kind, length, round(width / fingers, 3)
+
+
+def plain(name, gate, source, drain, fingers=None):
+    kind, length, wf = finger(name)
+    fingers = fingers or SIZES[name][3]
+    drawn[name] += fingers
+    return device(kind, length, wf, fingers, gate, source, drain)
+
+
+def end_dummy(name, rail):
+    kind, length, wf = finger(name)
+    return dummy(kind, length, wf, 1, rail)
+
+
+# ------------------------------------------------------------------------------
+# Interdigitated pairs
+# ------------------------------------------------------------------------------
+def pair_drain_ended(a, b, gate, source, drain_a, drain_b, fingers):
+    """fingers of each of a and b on one diffusion, drains alternating, drain
+    stripes at both ends. An odd count keeps the row its own mirror image."""
+    assert fingers % 2 == 1
+    kind, length, wf = finger(a)
+    stripes = []
+    for index in range(2 * fingers + 1):
+        if index % 2:
+            stripes.append(source)
+        else:
+            stripes.append(drain_a if (index // 2) % 2 == 0 else drain_b)
+    drawn[a] += fingers
+    drawn[b] += fingers
+    return Island(kind, length, wf, [gate] * (2 * fingers), stripes)
+
+
+def pair_source_ended(a, b, gate, source, drain_a, drain_b, fingers, rail):
+    """As above with sources at both ends and a shared-diffusion dummy finger
+    at each end; fingers must be even."""
+    assert fingers % 2 == 0
+    kind, length, wf = finger(a)
+    stripes = [rail]
+    for index in range(2 * fingers + 1):
+        if index % 2 == 0:
+            stripes.append(source)
+        else:
+            stripes.append(drain_a if (index // 2) % 2 == 0 else drain_b)
+    stripes.append(rail)
+    drawn[a] += fingers
+    drawn[b] += fingers
+    return Island(kind, length, wf, [rail] + [gate] * (2 * fingers) + [rail], stripes)
+
+
+def quad_half(left, right, gate_left, gate_right, drain_left, drain_right, rail):
+    """Half of each input device side by side, sources out, dummy at each end."""
+    kind, length, wf = finger(left)
+    half = SIZES[left][3] // 2
+    stripes = [rail]
+    for drain in (drain_left, drain_right):
+        for index in range(half):
+            stripes.append(rail if index % 2 == 0 else drain)
+    stripes += [rail, rail]
+    gates = [rail] + [gate_left] * half + [gate_right] * half + [rail]
+    drawn[left] += half
+    drawn[right] += half
+    return Island(kind, length, wf, gates, stripes)
+
+
+# ==============================================================================
+# Floorplan, bottom to top
+# ==============================================================================
+block = Block("ota", PORTS, SWAP)
+
+# bias and CMFB sinks
+block.add(Row([
+    "tie",
+    Tier([
+        plain("MNFP", "cmfb", "vss", "fp"),
+        plain("MNT", "ibias", "vss", "pt"),
+        plain("MNCM", "ibias", "vss", "pc"),
+        plain("MNB", "ibias", "vss", "ibias"),
+        plain("MNCB", "nc", "vss", "nc"),
+        plain("MNM", "ibias", "vss", "pb"),
+        plain("MNFN", "cmfb", "vss", "fn"),
+    ], gap=2.0),
+], "ptap1", "vss"))
+
+# Sinks in five rows of odd finger counts (9, 9, 9, 9, 7 per device), so each
+# row is its own mirror image and stays about as wide as the PMOS sources.
+for count in (9, 9, 9, 9, 7):
+    block.add(Row([
+        "tie",
+        Tier([
+            end_dummy("MNSP", "vss"),
+            pair_drain_ended("MNSP", "MNSN", "ibias", "vss", "fp", "fn", count),
+            end_dummy("MNSN", "vss"),
+        ]),
+    ], "ptap1", "vss"))
+
+# NMOS cascodes
+cascode_n = plain("MNCP", "nc", "fp", "op")
+drawn["MNCN"] += SIZES["MNCN"][3]
+block.add(Row(["tie", Tier([cascode_n, cascode_n.mirrored(block.swap)], gap=4.0)], "ptap1", "vss"))
+
+# PMOS cascodes
+cascode_p = plain("MPCP", "pc", "sp", "op")
+drawn["MPCN"] += SIZES["MPCN"][3]
+block.add(Row(["tie", Tier([cascode_p, cascode_p.mirrored(block.swap)], gap=4.0)], "ntap1", "vdda", well=True))
+
+# PMOS sources
+block.add(Row([
+    "tie",
+    Tier([pair_source_ended("MPSP", "MPSN", "pb", "vdda", "sp", "sn", 16, "vdda")]),
+], "ntap1", "vdda", well=True))
+
+# tail source
+kind, length, wf = finger("MPT")
+fingers = SIZES["MPT"][3]
+tail = Island(kind, length, wf, ["vdda"] + ["pt"] * fingers + ["vdda"],
+              ["vdda"] + ["vdda" if i % 2 == 0 else "tail" for i in range(fingers + 1)] + ["vdda"])
+drawn["MPT"] += fingers
+block.add(Row(["tie", Tier([tail])], "ntap1", "vdda", well=True))
+
+# PMOS bias
+block.add(Row([
+    "tie",
+    Tier([
+        plain("MPTB", "pt", "vdda", "pt"),
+        plain("MPB", "pb", "vdda", "pb"),
+        plain("MPCB", "pc", "vdda", "pc"),
+        plain("MPNC", "pb", "vdda", "nc"),
+    ], gap=2.0),
+], "ntap1", "vdda", well=True))
+
+# Input pair: ABBA over two tiers in its own well at tail, with a dummy finger
+# at each end of a tier and a dummy tier above and below. The dummy tiers use
+# 1 um fingers, enough to keep the poly and diffusion edges alike.
+kind, length, wf = finger("MPIP")
+edge = dummy(kind, length, 1.0, SIZES["MPIP"][3] + 2, "tail")
+lower = quad_half("MPIN", "MPIP", "in", "ip", "fp", "fn", "tail")
+upper = lower.mirrored(block.swap)
+drawn["MPIN"] += SIZES["MPIN"][3] // 2
+drawn["MPIP"] += SIZES["MPIP"][3] // 2
+block.add(Row([
+    "tie",
+    Tier([edge]),
+    Tier([lower], direction="down"),
+    "tie",
+    Tier([upper]),
+    Tier([edge]),
+    "tie",
+], "ntap1", "tail", well=True))
+
+for name, count in drawn.items():
+    if count != SIZES[name][3]:
+        raise SystemExit("%s: %d fingers drawn, %d in the schematic" % (name, count, SIZES[name][3]))
+
+block.build(left_nets=["op", "sp", "fp", "in"],
+            shared_nets=["vss", "vdda", "ibias", "cmfb", "pb", "pc", "pt", "nc", "tail"])
+block.draw.write(GDS)
+print("ota: %.1f x %.1f um" % (2 * block.half_width, block.height))
