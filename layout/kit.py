@@ -213,6 +213,7 @@ class Block:
         self.swap = dict(swap)
         self.swap.update({b: a for a, b in swap.items()})
         self.rows = []
+        self.channels = 0
 
     def add(self, row):
         self.rows.append(row)
@@ -274,6 +275,7 @@ class Block:
                             if net not in down_nets:
                                 down_nets.append(net)
         bus_base = y + 1.0
+        down_nets = self._order(down_nets)
         down_bus = {net: bus_base + i * BUS_PITCH for i, net in enumerate(down_nets)}
         base = y + (len(down_nets) * BUS_PITCH + 1.0 if down_nets else 0.0)
 
@@ -310,6 +312,7 @@ class Block:
             if net not in up_nets:
                 up_nets.append(net)
         top = base + height + 1.0
+        up_nets = self._order(up_nets)
         up_bus = {net: top + i * BUS_PITCH for i, net in enumerate(up_nets)}
 
         for direction, bus in (("down", down_bus), ("up", up_bus)):
@@ -325,6 +328,24 @@ class Block:
                 draw.wire("Metal3", x, y_start, x, bus_y, STUB)
                 draw.via("Metal3", x, bus_y)
         return top + max(len(up_nets) - 1, 0) * BUS_PITCH + BUS / 2
+
+    def _order(self, nets):
+        """Rails in the middle of the channel, each mirror pair around them,
+        one net below and one above, so both nets of a pair have a bus of the
+        same length with one neighbour each. Which side goes below alternates
+        from one channel to the next, to even out the stub lengths."""
+        self.channels += 1
+        shared = [n for n in nets if n not in self.swap]
+        below, above = [], []
+        for net in nets:
+            if net in self.swap and net not in below + above:
+                mirror = self.swap[net]
+                first, second = sorted((net, mirror))
+                if self.channels % 2:
+                    first, second = second, first
+                below.insert(0, first)
+                above.append(second)
+        return below + shared + above
 
     def _island(self, island, x0, y0, direction, stubs, ties):
         draw = self.draw
