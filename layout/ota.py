@@ -9,7 +9,6 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kit  # noqa: E402
 from kit import Block, Island, Row, Tier, device, dummy  # noqa: E402
 
 NETLIST = "build/spice/ota.spice"
