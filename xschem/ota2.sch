@@ -1,0 +1,175 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota2.sch : folded-cascode OTA2, PMOS input pair} -400 -200 0 0 0 0.5 0.5 {}
+C {ipin.sym} -400 -100 0 0 {name=p1 lab=ip}
+C {ipin.sym} -400 -80 0 0 {name=p2 lab=in}
+C {opin.sym} -400 -60 0 0 {name=p3 lab=op}
+C {opin.sym} -400 -40 0 0 {name=p4 lab=on}
+C {ipin.sym} -400 -20 0 0 {name=p5 lab=cmfb}
+C {ipin.sym} -400 0 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -400 20 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -400 40 0 0 {name=p8 lab=vss}
+T {bias} 0 -80 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNB l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {ibias diode, 5 uA, 2 um fingers as every NMOS mirror, pin 0.30 to 0.36 V} -20 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNM l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l13 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 240 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 280 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {1 unit, 5 uA into the top-source diode} 240 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l17 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 0 0 0 {name=l18 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 540 30 0 0 {name=l19 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 540 0 0 0 {name=l20 sig_type=std_logic lab=vdda}
+T {top-source diode, 5 uA, 4 um fingers as MPSP} 500 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNT l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l21 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 760 0 0 0 {name=l22 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 800 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {1 unit, 5 uA into the tail diode} 760 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPTB l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 0 0 0 {name=l26 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 1060 30 0 0 {name=l27 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 1060 0 0 0 {name=l28 sig_type=std_logic lab=vdda}
+T {tail diode, 1:8 to MPT} 1020 45 0 0 0 0.2 0.2 {}
+T {cascode bias} 0 180 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNCM l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=pc}
+C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {1 unit, 5 uA for the PMOS cascode bias} -20 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPCB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 230 0 0 {name=l33 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 240 260 0 0 {name=l34 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 280 290 0 0 {name=l35 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 280 260 0 0 {name=l36 sig_type=std_logic lab=vdda}
+T {long diode, leaves 0.16 to 0.32 V across the top sources} 240 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPNC l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 230 0 0 {name=l37 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 260 0 0 {name=l38 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 540 290 0 0 {name=l39 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 540 260 0 0 {name=l40 sig_type=std_logic lab=vdda}
+T {5 uA for the NMOS cascode bias} 500 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNCB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l41 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 760 260 0 0 {name=l42 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 800 290 0 0 {name=l43 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 800 260 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {replica of MNCP at its current density} 760 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNCX l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l45 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1020 260 0 0 {name=l46 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1060 290 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {in triode, holds the folding nodes near 1.6 Vdsat of the sinks} 1020 305 0 0 0 0.2 0.2 {}
+T {input pair and tail} 0 440 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPT l=2u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l49 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 20 550 0 0 {name=l51 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 520 0 0 {name=l52 sig_type=std_logic lab=vdda}
+T {40 uA, same density as OTA1's tail, saturated to 0.45 V at 1.08 V} -20 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MPIP l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 0 {name=l53 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 240 520 0 0 {name=l54 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 280 550 0 0 {name=l55 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 280 520 0 0 {name=l56 sig_type=std_logic lab=tail}
+T {weak inversion, a tenth of OTA1's drain area on the folding node} 240 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPIN l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l57 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 500 520 0 0 {name=l58 sig_type=std_logic lab=in}
+C {lab_pin.sym} 540 550 0 0 {name=l59 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 540 520 0 0 {name=l60 sig_type=std_logic lab=tail}
+T {weak inversion, a tenth of OTA1's drain area on the folding node} 500 565 0 0 0 0.2 0.2 {}
+T {folded branches} 0 700 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPSP l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l61 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 780 0 0 {name=l62 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 20 780 0 0 {name=l64 sig_type=std_logic lab=vdda}
+T {15 uA top source, wide for Vdsat under 0.2 V at fast} -20 825 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MPSN l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 750 0 0 {name=l65 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 240 780 0 0 {name=l66 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 280 810 0 0 {name=l67 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 280 780 0 0 {name=l68 sig_type=std_logic lab=vdda}
+T {15 uA top source, wide for Vdsat under 0.2 V at fast} 240 825 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MPCP l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 0 {name=l69 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 500 780 0 0 {name=l70 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 540 810 0 0 {name=l71 sig_type=std_logic lab=op}
+C {lab_pin.sym} 540 780 0 0 {name=l72 sig_type=std_logic lab=vdda}
+T {PMOS cascode, Vdsat under 0.17 V for swing to 0.83 V} 500 825 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 780 0 0 {name=MPCN l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l73 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 760 780 0 0 {name=l74 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 800 810 0 0 {name=l75 sig_type=std_logic lab=on}
+C {lab_pin.sym} 800 780 0 0 {name=l76 sig_type=std_logic lab=vdda}
+T {PMOS cascode, Vdsat under 0.17 V for swing to 0.83 V} 760 825 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MNCP l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l77 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1020 780 0 0 {name=l78 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1060 810 0 0 {name=l79 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1060 780 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {NMOS cascode, L 2 for output resistance, gm over a small folding node} 1020 825 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 780 0 0 {name=MNCN l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 750 0 0 {name=l81 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1280 780 0 0 {name=l82 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1320 810 0 0 {name=l83 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1320 780 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {NMOS cascode, L 2 for output resistance, gm over a small folding node} 1280 825 0 0 0 0.2 0.2 {}
+T {current sinks} 0 960 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNSP l=4u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l85 sig_type=std_logic lab=fp}
+C {lab_pin.sym} -20 1040 0 0 {name=l86 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 1070 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {fixed sink, 6.5 units, L 4, wide for Vdsat near 0.2 V at fast} -20 1085 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1040 0 0 {name=MNSN l=4u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1010 0 0 {name=l89 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 240 1040 0 0 {name=l90 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 280 1070 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1040 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {fixed sink, 6.5 units, L 4, wide for Vdsat near 0.2 V at fast} 240 1085 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MNFP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1010 0 0 {name=l93 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 500 1040 0 0 {name=l94 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 540 1070 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1040 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {cmfb sink, 5 uA at vbref, same device as the vbref diode} 500 1085 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1040 0 0 {name=MNFN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1010 0 0 {name=l97 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 760 1040 0 0 {name=l98 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 800 1070 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1040 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {cmfb sink, 5 uA at vbref, same device as the vbref diode} 760 1085 0 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 1220 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWOP model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l101 sig_type=std_logic lab=op}
+C {lab_pin.sym} 0 1330 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {output route to the bank switches} 10 1345 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 1300 0 0 {name=CWON model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 260 1270 0 0 {name=l103 sig_type=std_logic lab=on}
+C {lab_pin.sym} 260 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {output route to the bank switches} 270 1345 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CWFP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 0 {name=l105 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 520 1330 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {folding node route} 530 1345 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CWFN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 780 1270 0 0 {name=l107 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 780 1330 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {folding node route} 790 1345 0 0 0 0.2 0.2 {}
