@@ -25,6 +25,10 @@ vdda  vdda  0 dc {vdd} ac 0
 vddd  vddd  0 {vddd}
 xbias ibias1 ibias2 vbref vcmi vcmo vdda 0 bias
 
+* The bias core also has a zero-current solution. Start the operating point
+* from the running core so that the DC search does not settle there.
+.nodeset v(xbias.ng) = 0.36 v(xbias.pg) = {vdd - 0.5}
+
 vrp   vrp   0 dc 0.85 ac 0
 vrn   vrn   0 dc 0.35 ac 0
 rrp   vrp   vrefp 100

@@ -20,56 +20,56 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {ibias diode, 5 uA, 2 um fingers as every NMOS mirror, pin 0.30 to 0.36 V} -20 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNM l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MNM l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l13 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 240 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {1 unit, 5 uA into the top-source diode} 240 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half unit, 2.5 uA into the top-source diode} 240 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 500 0 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 540 30 0 0 {name=l19 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 540 0 0 0 {name=l20 sig_type=std_logic lab=vdda}
-T {top-source diode, 5 uA, 4 um fingers as MPSP} 500 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNT l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {top-source diode, 2.5 uA, 4 um fingers as MPSP} 500 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNT l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l21 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 760 0 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {1 unit, 5 uA into the tail diode} 760 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPTB l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half unit, 2.5 uA into the tail diode} 760 45 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPTB l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 1060 30 0 0 {name=l27 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 1060 0 0 0 {name=l28 sig_type=std_logic lab=vdda}
-T {tail diode, 1:8 to MPT} 1020 45 0 0 0 0.2 0.2 {}
+T {tail diode, 1:16 to MPT} 1020 45 0 0 0 0.2 0.2 {}
 T {cascode bias} 0 180 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNCM l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNCM l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {1 unit, 5 uA for the PMOS cascode bias} -20 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPCB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half unit, 2.5 uA for the PMOS cascode bias} -20 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPCB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l33 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 240 260 0 0 {name=l34 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 290 0 0 {name=l35 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 260 0 0 {name=l36 sig_type=std_logic lab=vdda}
 T {long diode, leaves 0.16 to 0.32 V across the top sources} 240 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPNC l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPNC l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 500 260 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 540 290 0 0 {name=l39 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 540 260 0 0 {name=l40 sig_type=std_logic lab=vdda}
-T {5 uA for the NMOS cascode bias} 500 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNCB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 uA for the NMOS cascode bias} 500 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNCB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l41 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 760 260 0 0 {name=l42 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 800 290 0 0 {name=l43 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 800 260 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {replica of MNCP at its current density} 760 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNCX l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNCX l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l45 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 1020 260 0 0 {name=l46 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1060 290 0 0 {name=l47 sig_type=std_logic lab=vss}
