@@ -23,15 +23,17 @@ The table below holds every figure measured so far on the schematic netlists (no
 | Integrator 1 peak differential swing | | 0.361 V | 0.372 V | 0.346 V | modulator |
 | Integrator 2 peak differential swing | | 0.206 V | 0.206 V | 0.184 V | modulator |
 | Integrator 1 step settling to 0.05% | 200 ns max | 81.7 ns | 188.6 ns | 55.3 ns | int1_step |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.6 deg | fails (0) | 59.9 deg | ota1_loop |
-| OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
-| OTA2 loop phase margin, lowest of three states | 55 deg min | 71.2 deg | fails (0) | 71.0 deg | ota2_loop |
-| OTA2 common-mode loop phase margin | 45 deg min | 74.5 deg | fails (0) | 73.6 deg | ota2_loop |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 61.6 deg | 61.9 deg | 59.9 deg | ota1_loop |
+| OTA1 common-mode loop phase margin | 45 deg min | 80.5 deg | 79.4 deg | 82.6 deg | ota1_loop |
+| OTA2 loop phase margin, lowest of three states | 55 deg min | 75.7 deg | 76.0 deg | 74.0 deg | ota2_loop |
+| OTA2 common-mode loop phase margin | 45 deg min | 82.7 deg | 83.5 deg | 82.3 deg | ota2_loop |
+| OTA2 DC gain, lowest at 0 and +-0.2 V differential output | | 55.8 dB | 56.5 dB | 55.3 dB | ota2_gain |
+| Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | | 96.4 ns | 151.5 ns | 68.3 ns | int2_step |
 | OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | fails (0; 20 samples from 0 to 38.7 dB) | not run | not run | ota1_psrr |
 | Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start |
 | Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start |
 
-A slow-corner figure of 0 means that the loop deck found a state in which the circuit did not bias as expected, so it printed a failing figure.
+A loop deck prints 0 for a state whose operating point is not a DC solution or whose OTA misbiases. The density, current and swing rows were measured before OTA2 became its own leaf.
 
 ## 2 Use
 

@@ -73,3 +73,21 @@ The operating point of the whole circuit failed with the sequencer in the loop, 
 ## 18 Step deck that tied an OTA output to a logic level
 
 The first integrator 1 step deck named its constant-high control line on1, the same name as OTA1's negative output, so a kit inverter held that output at vddd. The OTA's output common mode sat at 1.1 V, 200 uA flowed from vddd, and the step came out at a third of its size. The constant control lines now have names of their own, and the deck settles in 81.7 ns at tt (int1_step, schematic).
+
+## 19 Loop decks that took a transient for their operating point
+
+The phi2 state of both loop decks failed its own offset check at slow (design review R19). The DC operating point of the held-switch circuit never converged, in any state or corner, because an internal node of the rppd model in the bias leaf left the matrix singular. Gmin and source stepping failed and ngspice ran its 10 us transient operating point instead. Over that transient the held circuit integrates like the real one. In phi2 the reference reaches Cs1 through ref1p as a 0.5 V differential step, which lands on Cf1 as 0.125 V at OTA1's output, and Cr2 puts a similar step on Cf2. The 10 Mohm and 100 Mohm paths have time constants of 0.2 to 1.6 ms and remove nothing in 10 us. At slow OTA1's outputs read 0.123 V apart and its summing nodes sat at 0.54 V against vcmi at 0.27 V, outside the input range, so the margins of the other states were also taken at a wrong bias (ota1_loop, slow, schematic). At tt the same artefact read 0.05 V and passed.
+
+The held-switch circuit now lives in one include shared by the loop decks. It adds 10 Gohm from every node to ground, which lets the DC solution converge by gmin stepping in every state at every corner (1 Tohm still failed in the tick 8 state at tt), and a witness node behind 1 Mohm and 1 mF that reaches 1 V only in a DC solution. A state whose operating point falls back to a transient fails its bias check, and every state's line in the log gives the witness, the output common mode and the offset. With a true operating point the offsets are below 11 uV and every state passes (ota1_loop and ota2_loop, tt, slow and fast, schematic).
+
+## 20 OTA2 sized as a copy of OTA1
+
+OTA2 was the ota cell at a third of OTA1's current, so its 960 um input pair and 172/8 um sinks loaded the folding nodes three times more against its crossover (design review R16). With the OTA alone at slow in the ota2_gain arrangement, its folding nodes sat at 0.127 V, where the fixed sinks were 24 mV and the CMFB sinks 5 mV above their saturation voltage and the top sources 43 mV (ota cell in place of ota2, slow, schematic). The new leaf ota2 is sized for its own 5 uA bias: a 96/1 um input pair, L 4 sinks of 52 um, L 2 NMOS cascodes and 40 uA in the tail. Its lowest loop margin is 74.0 deg and its lowest common-mode margin 82.3 deg (ota2_loop, fast, schematic), and it draws 89 uA at tt (ota2_gain, tt, schematic). Its DC gain is 55.3 to 56.5 dB at 0 and 0.2 V differential output over the corners (ota2_gain, schematic), some 6 dB below the old cell's because of the shorter sinks. That leaves integrator 2 a leak of about 1.3e-3 a sample, which the loop shapes. A 0.25 V step through Cr2 settles to 0.1% in 151.5 ns at slow, within the 194 ns of phi2 (int2_step, slow, schematic).
+
+## 21 NMOS cascode bias that followed the corner
+
+A long narrow diode (2/16 um) for the NMOS cascode bias of OTA2 put the folding nodes at 0.22 V at slow and 0.48 V at fast, because the bias current rises from 2.8 uA to 7.8 uA across the corners and the diode's overdrive rises faster than that of the cascodes. At fast the NMOS cascodes left saturation and the gain fell to 45 dB at 0.2 V differential output. The bias is now a replica of the cascode at its current density over a device in triode, so the folding nodes follow the sinks' saturation voltage, at 0.16, 0.24 and 0.33 V (ota2_gain, slow, tt and fast, schematic).
+
+## 22 Bias core found off by a DC deck
+
+The constant-gm core has a second DC solution with no current. With half-unit bias branches in OTA2, the DC search of ota2_gain at slow settled there and OTA2 drew 0.02 uA, which the deck's check turned into a failing figure. The DC decks now set a nodeset on the core's two gate nodes, so the search starts from the running state.
