@@ -3,10 +3,10 @@ Adaplex OTA2 differential and common-mode loop gain in integrator 2
 * ota2_loop.sp : OTA2 loop margins, Tian probe, three switch states
 * ==============================================================================
 
-* The summing nodes carry about 1 nA of gate and switch leakage. 10 M to vcmi
-* and 100 M across each Cf set the operating point within some 10 mV and give
-* a DC gain of 10 for offsets. Their corners lie below 1 kHz, four decades
-* under the crossovers.
+* The summing nodes carry a few nA of gate and switch leakage. 10 M to vcmi
+* and 100 M across each Cf hold them within 30 mV of vcmi at tt and slow and
+* 70 mV at fast, and give a DC gain of 10 for offsets. Their corners lie below
+* 1 kHz, four decades under the crossovers.
 .param state = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
