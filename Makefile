@@ -85,11 +85,11 @@ CROSSING_BENCHES := int1_step ota1_loop ota2_loop comparator_char
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) \
+	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 2 \
 	        --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/$$bench.log; \
 	done
-	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) --at ramp_us=1,100 \
+	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100 \
 	    --out $(BUILD)/crossings/bias_start > $(BUILD)/crossings/bias_start.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/bias_start.log
 
