@@ -118,7 +118,7 @@ xbank1 sumn1 sump1 op1 on1 bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
 xbank2 op1 on1 sump2 sumn2 op2 on2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 +      refp refpb refn refnb bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
 +      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb vrefp vrefn vcmi vcmo vdda 0 int2_bank
-xota2  sump2 sumn2 op2 on2 cmfb2 ibias2 vdda 0 ota
+xota2  sump2 sumn2 op2 on2 cmfb2 ibias2 vdda 0 ota2
 xcmfb2 op2 on2 cmfb2 vcmo vbref phi1 phi1b phi2 phi2b vdda 0 cmfb
 
 * The comparator is held in reset.
