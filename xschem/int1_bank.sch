@@ -68,22 +68,6 @@ C {sg13g2_pr/cap_cmim.sym} 1820 260 0 0 {name=CF1N4 model=cap_cmim w=51.590e-6 l
 C {lab_pin.sym} 1820 230 0 0 {name=l45 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 1820 290 0 0 {name=l46 sig_type=std_logic lab=o1n}
 T {unit 4 pF of 4, common-centroid array} 1830 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=CWS1P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l47 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} 0 290 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {summing plate route} 10 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 260 0 0 {name=CWO1P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 260 230 0 0 {name=l49 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 260 290 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {output plate route} 270 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 260 0 0 {name=CWS1N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 520 230 0 0 {name=l51 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 520 290 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {summing plate route} 530 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=CWO1N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 780 230 0 0 {name=l53 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 780 290 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {output plate route} 790 305 0 0 0 0.2 0.2 {}
 T {bank 2 capacitors} 0 440 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CF2P1 model=cap_cmim w=51.590e-6 l=51.590e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l55 sig_type=std_logic lab=s2p}
@@ -117,22 +101,6 @@ C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CF2N4 model=cap_cmim w=51.590e-6 l
 C {lab_pin.sym} 1820 750 0 0 {name=l69 sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 1820 810 0 0 {name=l70 sig_type=std_logic lab=o2n}
 T {unit 4 pF of 4, common-centroid array} 1830 825 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CWS2P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l71 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 0 810 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {summing plate route} 10 825 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=CWO2P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 260 750 0 0 {name=l73 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 260 810 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {output plate route} 270 825 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 780 0 0 {name=CWS2N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 520 750 0 0 {name=l75 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 520 810 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {summing plate route} 530 825 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 780 0 0 {name=CWO2N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 780 750 0 0 {name=l77 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 780 810 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {output plate route} 790 825 0 0 0 0.2 0.2 {}
 T {bank 3 capacitors} 0 960 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CF3P1 model=cap_cmim w=51.590e-6 l=51.590e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l79 sig_type=std_logic lab=s3p}
@@ -166,22 +134,6 @@ C {sg13g2_pr/cap_cmim.sym} 1820 1300 0 0 {name=CF3N4 model=cap_cmim w=51.590e-6 
 C {lab_pin.sym} 1820 1270 0 0 {name=l93 sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 1820 1330 0 0 {name=l94 sig_type=std_logic lab=o3n}
 T {unit 4 pF of 4, common-centroid array} 1830 1345 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWS3P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l95 sig_type=std_logic lab=s3p}
-C {lab_pin.sym} 0 1330 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {summing plate route} 10 1345 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1300 0 0 {name=CWO3P model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 260 1270 0 0 {name=l97 sig_type=std_logic lab=o3p}
-C {lab_pin.sym} 260 1330 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {output plate route} 270 1345 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CWS3N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 0 {name=l99 sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 520 1330 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {summing plate route} 530 1345 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CWO3N model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 780 1270 0 0 {name=l101 sig_type=std_logic lab=o3n}
-C {lab_pin.sym} 780 1330 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {output plate route} 790 1345 0 0 0 0.2 0.2 {}
 T {bank 1 switches} 0 1480 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNBS1P l=0.2u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l103 sig_type=std_logic lab=ip}
@@ -493,20 +445,3 @@ C {lab_pin.sym} 500 3900 0 0 {name=l304 sig_type=std_logic lab=eqb}
 C {lab_pin.sym} 540 3930 0 0 {name=l305 sig_type=std_logic lab=on}
 C {lab_pin.sym} 540 3900 0 0 {name=l306 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 500 3945 0 0 0 0.2 0.2 {}
-T {wire loads} 0 4080 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4160 0 0 {name=CWIP model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 4130 0 0 {name=l307 sig_type=std_logic lab=ip}
-C {lab_pin.sym} 0 4190 0 0 {name=l308 sig_type=std_logic lab=vss}
-T {summing node} 10 4205 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 4160 0 0 {name=CWIN model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 260 4130 0 0 {name=l309 sig_type=std_logic lab=in}
-C {lab_pin.sym} 260 4190 0 0 {name=l310 sig_type=std_logic lab=vss}
-T {summing node} 270 4205 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 4160 0 0 {name=CWOP model=cparasitic C=300f spiceprefix=X}
-C {lab_pin.sym} 520 4130 0 0 {name=l311 sig_type=std_logic lab=op}
-C {lab_pin.sym} 520 4190 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {OTA output} 530 4205 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 4160 0 0 {name=CWON model=cparasitic C=300f spiceprefix=X}
-C {lab_pin.sym} 780 4130 0 0 {name=l313 sig_type=std_logic lab=on}
-C {lab_pin.sym} 780 4190 0 0 {name=l314 sig_type=std_logic lab=vss}
-T {OTA output} 790 4205 0 0 0 0.2 0.2 {}
