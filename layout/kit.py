@@ -37,6 +37,11 @@ LAYERS = {
     "Metal4":  (50, 0),
     "Via4":    (66, 0),
     "Metal5":  (67, 0),
+    "MIM":       (36, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
@@ -56,6 +61,14 @@ TIE         = 1.00      # tap strip height; ntap1 needs 1 um (NBL.a)
 PAD_ZONE    = 1.00      # room for gate contacts beside the active
 ISLAND_GAP  = 0.60
 
+# top vias: size, space, and the enclosure of each metal around the array
+TOP_VIAS = {
+    "Metal5":    (0.42, 0.42, (("Metal5", 0.10), ("TopMetal1", 0.61))),
+    "TopMetal1": (0.90, 1.06, (("TopMetal1", 0.50), ("TopMetal2", 0.55))),
+}
+TOP_VIA_LAYER = {"Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+MIM_PLATE   = 0.60      # Metal5 bottom plate beyond the MIM
+
 
 def dbu(value):
     return int(round(value * 1000))
@@ -64,9 +77,11 @@ def dbu(value):
 class Layout:
     """A pya layout with one top cell and the kit's PCell library loaded."""
 
-    def __init__(self, name):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = pya.Layout()
+            layout.dbu = 0.001
+        self.layout = layout
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
 
@@ -100,13 +115,33 @@ class Layout:
         for level in range(METALS.index(bottom), METALS.index(top)):
             self.via(METALS[level], x, y, pad)
 
-    def place(self, kind, params, x, y):
+    def top_via(self, lower, x, y, columns=1, rows=1):
+        """TopVia1 (Metal5 up) or TopVia2 (TopMetal1 up) array with its pads."""
+        size, space, pads = TOP_VIAS[lower]
+        pitch = size + space
+        width, height = columns * pitch - space, rows * pitch - space
+        for i in range(columns):
+            for j in range(rows):
+                vx = x - width / 2 + i * pitch
+                vy = y - height / 2 + j * pitch
+                self.box(TOP_VIA_LAYER[lower], vx, vy, vx + size, vy + size)
+        for metal, margin in pads:
+            self.box(metal, x - width / 2 - margin, y - height / 2 - margin,
+                     x + width / 2 + margin, y + height / 2 + margin)
+
+    def place(self, kind, params, x, y, cell=None):
         """Places a SG13_dev PCell with its origin at (x, y)."""
-        cell = self.layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
+        pcell = self.layout.create_cell(kind, "SG13_dev", params)
+        if pcell is None:
             raise RuntimeError("SG13_dev has no PCell %s" % kind)
         trans = pya.Trans(dbu(x), dbu(y))
-        return self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        return (cell or self.top).insert(pya.CellInstArray(pcell.cell_index(), trans))
+
+    def capacitor(self, width, length, x, y):
+        """A cmim PCell with its MIM's lower left corner at (x, y). The bottom
+        plate is Metal5, 0.6 um wider than the MIM on every side, and the top
+        plate is TopMetal1 right over the MIM."""
+        return self.place("cmim", {"w": "%.3fu" % width, "l": "%.3fu" % length}, x, y)
 
     def gate_contact(self, x0, x1, y_gate, direction):
         """Poly pad, contact and Metal1 pad beyond a gate end; returns the pad centre."""
@@ -142,9 +177,10 @@ class Layout:
 class Island:
     """One multi-finger MOS PCell: a net for each gate and each stripe."""
 
-    def __init__(self, kind, l, wf, gates, stripes):
+    def __init__(self, kind, l, wf, gates, stripes, compact=False):
         assert len(stripes) == len(gates) + 1
         self.kind, self.l, self.wf = kind, l, wf
+        self.compact = compact
         self.gates, self.stripes = list(gates), list(stripes)
         self.fingers = len(gates)
         self.pitch = l + STRIPE + 2 * GATE_GAP
@@ -170,10 +206,12 @@ class Island:
         return start, start + self.l
 
 
-def device(kind, l, wf, fingers, gate, source, drain):
-    """A plain device: source on both outer stripes when fingers is even."""
+def device(kind, l, wf, fingers, gate, source, drain, compact=False):
+    """A plain device: source on both outer stripes when fingers is even.
+    A compact device joins its gates on one poly bar and its sources and
+    drains on two Metal2 bars, for fingers too short to carry a stub each."""
     stripes = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-    return Island(kind, l, wf, [gate] * fingers, stripes)
+    return Island(kind, l, wf, [gate] * fingers, stripes, compact)
 
 
 def dummy(kind, l, wf, fingers, rail):
@@ -207,8 +245,8 @@ class Row:
 class Block:
     """Rows stacked from the bottom, buses in channels, trunks at both edges."""
 
-    def __init__(self, name, ports, swap):
-        self.draw = Layout(name)
+    def __init__(self, name, ports, swap, layout=None):
+        self.draw = Layout(name, layout)
         self.ports = ports
         self.swap = dict(swap)
         self.swap.update({b: a for a, b in swap.items()})
@@ -221,9 +259,10 @@ class Block:
     # --------------------------------------------------------------------------
     # Drawing
     # --------------------------------------------------------------------------
-    def build(self, left_nets, shared_nets):
+    def build(self, left_nets, shared_nets, sides=None):
         """left_nets get a trunk on the left and their mirror on the right;
-        shared_nets get one on each side."""
+        shared_nets get one on each side; sides maps a net to the one side
+        ("left" or "right") where its only trunk stands."""
         draw = self.draw
         half = max(r.tie_length for r in self.rows) / 2 + 2.0
         trunks = {}
@@ -232,7 +271,16 @@ class Block:
             mirror = self.swap.get(net, net)
             trunks.setdefault(net, []).append(-x)
             trunks.setdefault(mirror, []).append(x)
-        self.half_width = half + len(shared_nets + left_nets) * TRUNK_PITCH
+        count = len(shared_nets + left_nets)
+        extra = 0
+        for side, sign in (("left", -1), ("right", 1)):
+            nets = [net for net, where in (sides or {}).items() if where == side]
+            for index, net in enumerate(nets):
+                x = half + (count + index) * TRUNK_PITCH + TRUNK / 2
+                trunks.setdefault(net, []).append(sign * x)
+            extra = max(extra, len(nets))
+        self.half_width = half + (count + extra) * TRUNK_PITCH
+        self.trunks = trunks
 
         buses = {}      # net -> list of bus y
         y = 0.0
@@ -248,6 +296,7 @@ class Block:
                 draw.box("Metal5", x - TRUNK / 2, low, x + TRUNK / 2, high)
             if net in self.ports:
                 draw.label("Metal5", xs[0], max(buses[net]), net, size=BUS)
+        self.buses = buses
         self.height = y
 
     def _row(self, row, y, trunks, buses):
@@ -356,6 +405,9 @@ class Block:
         if island.rail is not None:
             self._comb(island, x0, y0, ties)
             return
+        if island.compact:
+            self._compact(island, x0, y0, direction, stubs)
+            return
 
         # gate contacts beyond the gate ends, then stacks up to Metal3
         y_gate = top + 0.18 if direction == "up" else y0 - 0.18
@@ -372,6 +424,39 @@ class Block:
             draw.box("Metal1", x - 0.145, y - 0.20, x + 0.145, y + 0.20)
             draw.via_stack("Metal1", "Metal3", x, y)
             stubs[direction].append((net, x, y))
+
+    def _compact(self, island, x0, y0, direction, stubs):
+        """Gates on one poly bar with its stub in the middle; sources and
+        drains on Metal2 bars that run out past the island's left and right
+        ends, where their stubs rise."""
+        assert direction == "up"
+        draw = self.draw
+        top = y0 + island.wf
+        first, _ = island.gate_span(x0, 0)
+        _, last = island.gate_span(x0, island.fingers - 1)
+
+        # gate bar
+        y_gate = top + 0.18
+        draw.box("GatPoly", first - 0.10, y_gate, last + 0.10, y_gate + 0.60)
+        y = y_gate + 0.30
+        for index in range(island.fingers):
+            start, end = island.gate_span(x0, index)
+            centre = (start + end) / 2
+            draw.box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        draw.box("Metal1", first - 0.05, y - 0.13, last + 0.05, y + 0.13)
+        middle = round((first + last) * 100) / 200
+        draw.via_stack("Metal1", "Metal3", middle, y)
+        stubs[direction].append((island.gates[0], middle, y))
+
+        # source bar high, drain bar low, each past its own end
+        reach = 0.80
+        for parity, y_bar, x_end in ((0, top - 0.45, x0 - reach), (1, y0 + 0.45, x0 + island.width + reach)):
+            xs = [island.stripe_x(x0, i) for i in range(island.fingers + 1) if i % 2 == parity]
+            for x in xs:
+                draw.via("Metal1", x, y_bar)
+            draw.box("Metal2", min(xs + [x_end]) - 0.20, y_bar - 0.20, max(xs + [x_end]) + 0.20, y_bar + 0.20)
+            draw.via("Metal2", x_end, y_bar)
+            stubs[direction].append((island.stripes[parity], x_end, y_bar))
 
     def _comb(self, island, x0, y0, ties):
         """Gates and stripes of a rail island shorted on Metal1 to the nearest tie."""
