@@ -113,7 +113,7 @@ CHANNELS = best[1]
 LANES = max(len(units) for units in CHANNELS.values())
 
 COL_GAP = 2 * (MIM_PLATE + PLATE_CLEAR) + LANES * TRACK + (LANES - 1) * TRACK_SPACE
-SUM_GAP = 2 * SUM_MARGIN + 6 * SUM_TRACK + 5 * SUM_SPACE
+SUM_GAP = 2 * SUM_MARGIN + 10 * SUM_TRACK + 9 * SUM_SPACE
 INNER_W = COLS * UNIT + (COLS + 1) * COL_GAP
 INNER_H = ROWS * UNIT + 2 * SUM_GAP + 3 * NARROW_GAP
 ROW_GAPS = [NARROW_GAP, SUM_GAP, NARROW_GAP, SUM_GAP, NARROW_GAP]
@@ -209,7 +209,10 @@ for row in range(ROWS):
 # Summing plates: TopMetal1 straps into row channel 1 or 3, TopMetal2 tracks
 # along the channel to the summing trunks on the left
 # ------------------------------------------------------------------------------
-ORDER = SUMMING
+# Each bank's pair of tracks lies between two vss shields, so every track has
+# its partner on one side and a shield on the other, and no bank's summing
+# node couples to another's.
+ORDER = ["vss", "s1p", "s1n", "vss", "s2p", "s2n", "vss", "s3p", "s3n", "vss"]
 sum_track_y = {}
 for channel, order in ((1, ORDER), (3, list(reversed(ORDER)))):
     bottom = unit_y[channel - 1] + UNIT
@@ -225,6 +228,17 @@ for stem in SUMMING:
         draw.box("TopMetal2", x - 1.0, y - SUM_TRACK / 2, INNER_W / 2 + STRIP, y + SUM_TRACK / 2)
         draw.top_via("Metal5", x, y)
         draw.top_via("TopMetal1", x, y)
+
+# shields from beyond the summing trunks to the ring on the right, where they
+# drop to Metal4
+shield_left = min(trunk_x(stem, "left") for stem in SUMMING) - 1.0
+ring_right = RING_HALF_W
+for y in sum_track_y["vss"]:
+    draw.box("TopMetal2", shield_left, y - SUM_TRACK / 2, ring_right + 1.0, y + SUM_TRACK / 2)
+    draw.top_via("TopMetal1", ring_right, y)
+    draw.top_via("Metal5", ring_right, y)
+    for offset in (-0.4, 0.4):
+        draw.via("Metal4", ring_right + offset, y)
 
 STRAP = 4.00
 for row in range(ROWS):
