@@ -128,8 +128,7 @@ RING_HALF_H = INNER_H / 2 + STRIP + TAB
 # ==============================================================================
 # Switches: one block under the array, summing side below the output side
 # ==============================================================================
-layout = Layout("int1_bank")
-draw = layout
+draw = Layout("int1_bank")
 block = Block("int1_bank_switches", [], {}, layout=draw.layout)
 
 # Rows are spread to the array's width, so the trunks stand clear of it: the
@@ -220,7 +219,6 @@ for channel, order in ((1, ORDER), (3, list(reversed(ORDER)))):
         sum_track_y.setdefault(stem, []).append(bottom + SUM_MARGIN + SUM_TRACK / 2
                                                 + index * (SUM_TRACK + SUM_SPACE))
 
-left_end = -RING_HALF_W - 6.0
 for stem in SUMMING:
     x = trunk_x(stem, "left")
     extend_trunk(stem, "left", max(sum_track_y[stem]))
@@ -340,8 +338,7 @@ draw.via("Metal4", x, ring["bottom"], pad=0.5)
 # ==============================================================================
 for net in PORTS:
     if net in block.trunks and net in block.buses:
-        side = "left" if sides.get(net, "left") == "left" else "right"
-        draw.label("Metal5", trunk_x(net, side), max(block.buses[net]), net, size=BUS)
+        draw.label("Metal5", trunk_x(net, sides.get(net, "left")), max(block.buses[net]), net, size=BUS)
     else:
         # a port that no device uses in the schematic
         index = PORTS.index(net)
