@@ -10,17 +10,21 @@ Adaplex bias reference start-up after a supply ramp
 * ------------------------------------------------------------------------------
 * Design value of the reference current
 * ------------------------------------------------------------------------------
-* A constant-gm reference holds gm, so its current goes as T^1.5 over the rppd
-* sheet resistance squared. The corner is known here by its supply.
-.param ref_tt   = 5u
-.param ref_slow = {ref_tt*pow(260/286, 2)*pow(233.15/300.15, 1.5)}
-.param ref_fast = {ref_tt*pow(260/234, 2)*pow(358.15/300.15, 1.5)}
-.param iref     = {vdd < 1.14 ? ref_slow : (vdd > 1.26 ? ref_fast : ref_tt)}
+* A constant-gm reference holds gm, so its current goes as T^1.5 over its rppd
+* resistance squared. A copy of that resistor and a temperature probe give the
+* value at any corner, so process, passives and temperature may cross freely.
+.param ref_tt = 5u
+.param res_tt = 15.8k
+
+vrsense rsense 0 0.1
+xrsense rsense 0 0 rppd w=1e-6 l=61e-6 m=1 b=0
+btemp   kelvin 0 v = temper + 273.15
 
 .csparam tramp  = {tramp}
 .csparam tstop  = {tramp + thold}
 .csparam tfinal = {tramp + thold - 5u}
-.csparam iref   = {iref}
+.csparam ref_tt = {ref_tt}
+.csparam res_tt = {res_tt}
 
 * ------------------------------------------------------------------------------
 * Supply ramp through the board resistance
@@ -42,7 +46,7 @@ xterm2  term2 term2 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
 set num_threads=1
-save i(vsense1) i(vsense2) i(vsupply) v(vbref) v(vcmi) v(vcmo)
+save i(vsense1) i(vsense2) i(vsupply) v(vbref) v(vcmi) v(vcmo) i(vrsense) v(kelvin)
 tran 20n $&tstop 0 50n
 
 * final values after the hold
@@ -52,6 +56,10 @@ meas tran supply avg i(vsupply) from=$&tfinal to=$&tstop
 meas tran vbref avg v(vbref) from=$&tfinal to=$&tstop
 meas tran vcmi avg v(vcmi) from=$&tfinal to=$&tstop
 meas tran vcmo avg v(vcmo) from=$&tfinal to=$&tstop
+meas tran isense avg i(vrsense) from=$&tfinal to=$&tstop
+meas tran kelvin avg v(kelvin) from=$&tfinal to=$&tstop
+let res = 0.1 / abs(isense)
+let iref = $&ref_tt * ($&res_tt / res)^2 * (kelvin / 300.15)^1.5
 
 * last excursion beyond 1 percent
 let out1 = abs(i(vsense1) - final1) gt 0.01*abs(final1)
@@ -72,6 +80,7 @@ let ibias1_ua  = 1e6*final1
 let ibias2_ua  = 1e6*final2
 let isupply_ua = -1e6*supply
 let iref_ua    = 1e6*iref
-print settle_us ibias1_ua ibias2_ua iref_ua isupply_ua vbref vcmi vcmo
+let res_kohm = res / 1000
+print settle_us ibias1_ua ibias2_ua iref_ua isupply_ua res_kohm vbref vcmi vcmo
 .endc
 .end

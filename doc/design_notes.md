@@ -99,3 +99,23 @@ A long narrow diode (2/16 um) for the NMOS cascode bias of OTA2 put the folding 
 ## 24 Bias core found off by a DC deck
 
 The constant-gm core has a second DC solution with no current. With half-unit bias branches in OTA2, the DC search of ota2_gain at slow settled there and OTA2 drew 0.02 uA, which the deck's check turned into a failing figure. The DC decks now set a nodeset on the core's two gate nodes, so the search starts from the running state.
+
+## 25 Start-up bench that took its corner from the supply
+
+The bias_start bench found the design value of the reference current from the supply alone (1.08 V meant slow, 1.32 V fast), so at the crossings of the ranges it compared the current with the wrong corner's value and printed its whole hold as a failure, although the reference started and settled (bias_start at ff_hot_low, ss_bcs and ff_wcs, schematic, first run of make crossings). The bench now measures a copy of the reference's rppd resistor and the temperature and scales the typical 5 uA by the resistance squared and by T^1.5. At tt, slow and fast it expects 5.04, 2.91 and 7.92 uA against 5.00, 2.77 and 7.81 uA drawn (bias_start, ramp 1 us, schematic).
+
+## 26 Integrator 1 short of its step at fast and hot on a low supply
+
+At the ff_hot_low crossing (ff, 1.08 V, 85 C) integrator 1's full-scale step came out at 0.2435 V, 2.6% short of Cs1/Cf1 times the input, so int1_step printed its whole window (3000 ns). OTA1's loop gain at 1 kHz there is 94.5 in the phi2 state, against 645 at ss_cold and 395 at ff_wcs (ota1_loop at the crossings, schematic), and its output common mode sits 62 mV below vcmo, so a device of OTA1 leaves saturation with fast devices on the low supply. The case stays listed until OTA1 is mended.
+
+## 27 Crossings of the ranges
+
+The table below holds each block's shortest bench at the four crossings, as `make crossings` ran them on the schematic netlists (crossings/crossings.toml: ss_cold is ss, 1.08 V, -40 C with typical passives; ff_hot_low is ff, 1.08 V, 85 C; ss_bcs is ss, 1.08 V, -40 C with bcs passives; ff_wcs is ff, 1.32 V, 85 C with wcs passives). bias_start is the rerun after note 25.
+
+| Bench and figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| int1_step settle_ns (200 max) | 158.9 | fails (3000, step 2.6% short) | 132.7 | 75.9 |
+| ota1_loop pm_deg / cm_pm_deg | 60.9 / 79.3 | 62.4 / 98.5 | 60.0 / 79.4 | 61.4 / 81.3 |
+| ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
+| comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
+| bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
