@@ -23,20 +23,22 @@ import sg13g2_pycell_lib    # noqa: E402,F401  registers SG13_dev
 # Layers
 # ------------------------------------------------------------------------------
 LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "pSD":     (14, 0),
-    "Via1":    (19, 0),
-    "Metal2":  (10, 0),
-    "Via2":    (29, 0),
-    "Metal3":  (30, 0),
-    "NWell":   (31, 0),
-    "Via3":    (49, 0),
-    "Metal4":  (50, 0),
-    "Via4":    (66, 0),
-    "Metal5":  (67, 0),
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
@@ -68,13 +70,18 @@ class Layout:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+        self.target = self.top
         self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
 
     # --------------------------------------------------------------------------
     # Primitives
     # --------------------------------------------------------------------------
+    def into(self, cell):
+        """Draws what follows into cell; into(None) returns to the top cell."""
+        self.target = cell or self.top
+
     def box(self, layer, x0, y0, x1, y1, cell=None):
-        cell = cell or self.top
+        cell = cell or self.target
         cell.shapes(self.index[layer]).insert(
             pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
 
@@ -106,7 +113,7 @@ class Layout:
         if cell is None:
             raise RuntimeError("SG13_dev has no PCell %s" % kind)
         trans = pya.Trans(dbu(x), dbu(y))
-        return self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        return self.target.insert(pya.CellInstArray(cell.cell_index(), trans))
 
     def gate_contact(self, x0, x1, y_gate, direction):
         """Poly pad, contact and Metal1 pad beyond a gate end; returns the pad centre."""
@@ -114,6 +121,13 @@ class Layout:
         centre = (x0 + x1) / 2
         self.box("GatPoly", x0, y_gate, x1, y_gate + sign * 0.60)
         y = y_gate + sign * 0.425
+        # A gate narrower than a contact and its enclosure widens to a 0.30 um
+        # pad clear of the gate end; the Metal1 pad stays within the finger pitch.
+        if x1 - x0 < 0.30:
+            self.box("GatPoly", centre - 0.15, y - sign * 0.21, centre + 0.15, y + sign * 0.175)
+            self.box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+            self.box("Metal1", centre - 0.13, y - 0.13, centre + 0.13, y + 0.13)
+            return centre, y
         self.box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
         self.box("Metal1", centre - 0.20, y - 0.13, centre + 0.20, y + 0.13)
         return centre, y
