@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile : netlists, sequencer build and project tests
+# Makefile : netlists, layouts, sequencer build and project tests
 # ==============================================================================
 
 PDK        := ihp-sg13g2
@@ -9,6 +9,10 @@ BUILD      := build
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
+LEAVES     := $(filter-out kit int1_core,$(basename $(notdir $(wildcard layout/*.py))))
+GDS        := $(patsubst %,$(BUILD)/gds/%.gds,$(LEAVES))
+RAW        := $(patsubst %,$(BUILD)/extracted/%.spice,$(LEAVES))
+MERGED     := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(LEAVES))
 RTL        := $(wildcard rtl/*.sv)
 TB         := tb/adaplex_seq_tb.sv
 
@@ -16,9 +20,9 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seq-bench seq-reset test signoff check crossings clean
+.PHONY: all netlists layout extracted rtl seq-bench seq-reset test signoff check crossings clean
 
-all: netlists rtl
+all: netlists rtl extracted
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -33,6 +37,34 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	    -n -s -q -x -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "unresolved symbols in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Leaf layouts and their extracted netlists
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+extracted: $(MERGED)
+
+# KLayout in batch mode exits 0 when a script stops on SystemExit, so the old
+# GDS is removed first and a missing one stops make.
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(BUILD)/spice/%.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	klayout -b -r $<
+	@test -s $@ || { echo "layout/$*.py wrote no $@"; exit 1; }
+
+# signoff extract matches the layout to its schematic and writes Magic's
+# netlist, one device a finger. The merge folds the fingers back into the
+# schematic's devices and keeps every capacitor.
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice layout/leaves.toml
+	@rm -f $@
+	signoff extract layout/leaves.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+.SECONDARY: $(RAW)
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim

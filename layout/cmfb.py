@@ -67,7 +67,7 @@ def switch_size(*names):
     """Finger width and length shared by the named switches."""
     sizes = {(micron(DEVICES[n]["w"]), micron(DEVICES[n]["l"])) for n in names}
     if len(sizes) != 1 or any(DEVICES[n]["ng"] != "1" for n in names):
-        raise SystemExit("cmfb: %s differ in size or fingers" % ", ".join(names))
+        raise RuntimeError("cmfb: %s differ in size or fingers" % ", ".join(names))
     for name in names:
         drawn[name] += 1
     return sizes.pop()
@@ -209,7 +209,7 @@ draw.label("Metal2", -X_OP + 0.3, LOWER["op"], "on", size=0.28)
 
 for name, count in drawn.items():
     if count != 1:
-        raise SystemExit("cmfb: %s drawn %d times" % (name, count))
+        raise RuntimeError("cmfb: %s drawn %d times" % (name, count))
 
 draw.write(GDS)
 box = draw.top.dbbox()

@@ -193,9 +193,11 @@ block.add(Row([
     "tie",
 ], "ntap1", "tail", well=True))
 
+# KLayout in batch mode exits 0 on SystemExit and prints nothing, so a
+# mismatch raises an ordinary error.
 for name, count in drawn.items():
     if count != SIZES[name][3]:
-        raise SystemExit("%s: %d fingers drawn, %d in the schematic" % (name, count, SIZES[name][3]))
+        raise RuntimeError("%s: %d fingers drawn, %d in the schematic" % (name, count, SIZES[name][3]))
 
 block.build(left_nets=["op", "sp", "fp", "in"],
             shared_nets=["vss", "vdda", "ibias", "cmfb", "pb", "pc", "pt", "nc", "tail"])
