@@ -132,6 +132,7 @@ wf, l = switch_size("MN1P", "MN2P")
 island("nmos", -3.0, NMOS_Y, wf, l, ["phi1", "phi2"], ["vcmo", "tp", "op"], LOWER, GATES)
 wf, l = switch_size("MP1P", "MP2P")
 island("pmos", -3.0, PMOS_Y, wf, l, ["phi1b", "phi2b"], ["vcmo", "tp", "op"], UPPER, GATES)
+# on side, from the mirror image
 for name in ("MR1N", "MR2N", "MN1N", "MN2N", "MP1N", "MP2N"):
     drawn[name] += 1
 
@@ -141,8 +142,10 @@ for name in ("MR1N", "MR2N", "MN1N", "MN2N", "MP1N", "MP2N"):
 # CRP nearer the centre, CSP outside it
 w_r, l_r = cap_size("CRP")
 w_s, l_s = cap_size("CSP")
+
 draw.place("cmim", {"w": "%.3fu" % w_r, "l": "%.3fu" % l_r}, -1.5 - w_r, CAP_Y)
 draw.place("cmim", {"w": "%.3fu" % w_s, "l": "%.3fu" % l_s}, -1.5 - w_r - 2.5 - w_s, CAP_Y)
+# on side, from the mirror image
 drawn["CRN"] += 1
 drawn["CSN"] += 1
 
