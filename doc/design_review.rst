@@ -65,7 +65,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - Phase margin measured only in the transfer phase reads 65 deg, while at tick 8 (Cs1 and Cs2 off) the crossover rises about three times and the margin falls to about 37 deg.
      - blocker for ota1_pm and ota2_pm
      - Both loop benches run in phi2, in phi1 and at tick 8 with only the bank connected, and print the lowest margin.
-     - ota1_loop and ota2_loop at every corner, each printing the lowest margin of the three states. Both miss at the slow corner, which is listed as open.
+     - ota1_loop and ota2_loop at every corner, each printing every state's margin in its log and the lowest as its figure. Both are met at tt, slow and fast (lowest 58.6 deg for OTA1 at fast on the extracted leaves, 74.0 deg for OTA2 at fast on the schematic).
    * - R11
      - Cs1 samples against vcmi, so OTA1's flicker noise is not cancelled. 7 uV/rtHz at 1 Hz gives 77.7 dB at -6 dBFS, while a model that adds one rms figure per sample prints 83 dB. The sampling phase's kT/C was missing.
      - major
@@ -96,3 +96,63 @@ The plan was read before any circuit work by reviewers who had only the specific
 =============================
 
 A second reading of the plan raised three cases, which are R9, R10 and R11 above. Each held for the plan as it then stood, and the plan was changed as the table says. The first is covered by the sequencer's own bench, the second by the three-state loop benches, and the third waits for the model.
+
+3 Review of the first cut and of the plan for the drawn core
+============================================================
+
+The first cut on transistors was read as netlists, benches and waveforms, and its short benches were run again at the slow corner. The plan for the corners and the drawn core was then read once more against the kit's extraction path. Each finding below was shown with a failing case, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - OTA2 was the ota cell at a third of OTA1's current with OTA1's sizes, so its folding-node pole sat three times lower against its crossover. At slow its loop read 37.1 deg in phi1 and 37.0 deg at tick 8.
+     - blocker for ota2_pm
+     - OTA2 is its own leaf (ota2), sized for 89 uA, with a replica-biased NMOS cascode so that its folding nodes follow the sinks' saturation voltage.
+     - ota2_loop at every corner: lowest margin 75.7, 76.0 and 74.0 deg at tt, slow and fast, common mode 82.7, 83.5 and 82.3 deg (schematic). ota2_gain and int2_step print OTA2's gain over the swing and integrator 2's settling.
+   * - R17
+     - ota1_psrr compared the output from vdda with the signal gain in a held phase, which integrates every leakage current for ever, and took its operating point from ngspice's transient fallback.
+     - major for ota1_psrr
+     - The figure is OTA1's input-referred rejection: the output from vdda ripple over that from a differential source in series with OTA1's inputs, in the same loop and state, with the operating point from op alone.
+     - ota1_psrr, 20 fixed-seed samples at tt: 69.5 to 90.7 dB on the schematic. The deck's DC paths and what they add at 10 Hz are stated in the deck and in the design notes.
+   * - R18
+     - The whole-circuit run took 2716 to 2775 s a corner at 3170 time points per simulated microsecond, which would take some 92 minutes of CI on a two-core machine for the three corners alone.
+     - blocker for landing on a two-core machine
+     - RUNCOST_FIX
+     - RUNCOST_RUN
+   * - R19
+     - The loop decks' phi2 state failed their own offset check at slow for both OTAs, so the rows printed 0 whatever the margin.
+     - major
+     - The held-switch circuit's operating point never converged and fell back to a 10 us transient, which integrated the reference step onto the banks. The shared include adds 10 Gohm at every node so op converges, and a witness node fails any state whose operating point is a transient.
+     - ota1_loop and ota2_loop at every corner print each state's witness, common mode and offset (offsets below 11 uV).
+   * - R20
+     - Magic extracts one device per finger, so the drawn leaves would bring the whole circuit from 405 to about 1187 devices and some 134 minutes a corner.
+     - blocker
+     - Each drawn leaf is simulated from the netlist that scripts/merge_fingers.py writes from signoff extract, with each device's fingers merged and every capacitor kept.
+     - tests/test_merge_fingers.py. make extracted merges ota from 431 fingers (118 of them shorted dummies) to 22 devices and int1_bank from 251 fingers to 51 devices. DEVICES_RUN
+   * - R21
+     - A planted fault in the OTA's schematic stops moving anything once the drawn OTA's extracted netlist is simulated.
+     - major
+     - The fault that must move the model's SNDR goes into a leaf that stays schematic (the bias leaf or the sampler).
+     - comes with the model, listed as open (fault_ota1_sndr).
+   * - R22
+     - At 1500 time points per microsecond a corner still takes some 21 minutes, and the clock's pulse source alone costs about 1000 points per microsecond in restarts after its edges.
+     - major
+     - The clock reaches the sequencer from a smooth source with the same 200 ps edge behind 100 ohm and the pin's load, which sets no breakpoints. The floor that the bridges leave is measured with the analog blocks idle.
+     - FLOOR_RUN
+   * - R23
+     - OTA1's flicker noise read 2.1 uV/rtHz at 1 Hz against the 1.66 of the budget, with the input pair giving 63% of the power and the CMFB sinks 22%.
+     - minor
+     - A rerun of the same measurement, from the devices' own flicker contributions in a .noise run of the phi2 state, reads 1.34 uV/rtHz, with the pair at 64% and the CMFB sinks at 22%. Longer CMFB sinks cut their share but slowed settling at fast (286.9 ns), so they were kept.
+     - ota1_noise at tt, schematic (run outside the sign-off configuration). The model's noise deck will print it at every corner.
+   * - R24
+     - A held-phase .noise run integrates gate-current and switch noise into the summing node for ever, ten times OTA1's own flicker below 1 kHz.
+     - major for sndr
+     - The model takes OTA1's flicker from the OTA's own device contributions, its white noise above the 1/f corner and the kT/C parts from their own runs.
+     - comes with the model, listed as open. ota1_noise already sums the OTA's own device contributions.
