@@ -16,7 +16,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seq-bench seq-reset test signoff check clean
+.PHONY: all netlists rtl seq-bench seq-reset sim floor test signoff check clean
 
 all: netlists rtl
 
@@ -54,6 +54,35 @@ seq-reset: $(BUILD)/seq_tb.vvp
 $(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adaplex_seq_tb rtl/adaplex_seq.sv $(TB)
+
+# ------------------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------------------
+# Use case 1 at tt, 64 frames from reset on the schematic netlists
+sim: all
+	signoff sim signoff/adaplex.toml modulator --corner tt
+
+# Time points that the sequencer, bridges and drivers cost with the analog
+# core replaced by its gate loads, at tt over 8 frames. d_cosim lowers the
+# case of its path, so the run folder holds its own copies of the deck, the
+# top level and the vvp file.
+FLOOR := $(BUILD)/floor
+
+floor: rtl
+	@rm -rf $(FLOOR) && mkdir -p $(FLOOR)/spice $(FLOOR)/build
+	cp $(BUILD)/seq.vvp $(FLOOR)/build/seq.vvp
+	sed -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' -e 's|\$$ROOT|.|g' benches/floor.sp > $(FLOOR)/floor.sp
+	for file in drive adaplex; do \
+	    sed 's|\$$ROOT|.|g' spice/$$file.spice > $(FLOOR)/spice/$$file.spice; \
+	done
+	for model in psp103 psp103_nqs r3_cmc mosvar; do \
+	    echo "osdi '$(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi'"; \
+	done > $(FLOOR)/.spiceinit
+	cd $(FLOOR) && ngspice -b floor.sp > floor.log 2>&1
+	@awk '/^(Accepted|Rejected) timepoints/ { points += $$4; found++ } \
+	     /^simulated_us = / { span = $$3 } \
+	     END { if (found != 2 || span <= 0) { print "floor: no statistics in the log"; exit 1 } \
+	           printf "points_per_us = %.0f\n", points / span }' $(FLOOR)/floor.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -33,8 +33,13 @@ vrefp vrefp_src 0 0.85
 vrefn vrefn_src 0 0.35
 rrefp vrefp_src vrefp {rref}
 rrefn vrefn_src vrefn {rref}
-vclk  clk 0 pulse(0 {vddd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 vrst  rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vddd})
+
+* A pulse source restarts the time step after each of its edge corners. This
+* clock has the same 200 ps edge (10 to 90%) and sets no breakpoint.
+bclk  clk_src 0 v = {vddd/2}*(1 - tanh(52*sin(2*pi*time/tclk)))
+rclk  clk_src clk 100
+cclk  clk     0   20f
 
 * ------------------------------------------------------------------------------
 * Rail dividers as Thevenin sources
@@ -64,12 +69,27 @@ cframe frame 0 20f
 
 .csparam tstop = {tstop}
 
+* ------------------------------------------------------------------------------
+* Run-cost options
+* ------------------------------------------------------------------------------
+* The whole-circuit run takes reltol 1e-3, looser than the other benches. Its
+* figures are bit densities, which were checked unchanged against 1e-4.
+.options reltol=1e-3
+
 .control
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 once an XSPICE device is in the circuit.
+* Here the only XSPICE devices are the sequencer and its bridges, which hold
+* no analog state, so the default is restored.
+set xtrtol=7
+
 save v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
 * The run starts from zero with the supplies ramping, because the whole
 * circuit's operating point does not converge with the sequencer in the loop.
 tran 1n $&tstop 0 5n uic
+rusage all > rusage.txt
+inventory > inventory.txt
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat v(frame) v(bit1) v(bit2) v(bit3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)

@@ -6,6 +6,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -13,6 +14,10 @@ import numpy as np
 FRAMES = 64
 CURRENT_FRAMES = 32
 CHANNELS = 3
+
+# ngspice names each compact model's device type in its inventory. The kit's
+# sg13_lv and sg13_hv devices are PSP103 instances.
+MOS_TYPES = re.compile(r"^(psp\w*|bsim\w*|mos\d*)$", re.IGNORECASE)
 
 
 class MeasurementError(Exception):
@@ -64,6 +69,38 @@ def elapsed_seconds(folder):
     if seconds <= 0:
         raise MeasurementError("the table is not newer than the deck")
     return seconds
+
+
+def time_points(path):
+    """Accepted plus rejected time points from ngspice's 'rusage all'."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no statistics at {path}")
+    with open(path) as handle:
+        text = handle.read()
+    counts = []
+    for kind in ("Accepted", "Rejected"):
+        found = re.findall(rf"^\s*{kind} timepoints\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: no single line of {kind.lower()} time points")
+        counts.append(int(found[0]))
+    if counts[0] == 0:
+        raise MeasurementError(f"{path}: no accepted time point")
+    return sum(counts)
+
+
+def mos_devices(path):
+    """MOS instances in the circuit that ngspice built, from its 'inventory'."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no inventory at {path}")
+    total = 0
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"^\s*([\w-]+)\s*:\s*(\d+)\s*$", line)
+            if found and MOS_TYPES.match(found.group(1)):
+                total += int(found.group(2))
+    if total == 0:
+        raise MeasurementError(f"{path}: no MOS device listed")
+    return total
 
 
 # ------------------------------------------------------------------------------
@@ -177,6 +214,9 @@ def main(argv=None):
         table = load_table(os.path.join(args.folder, "modulator.dat"))
         result = figures(table, args.inputs, args.supply, args.frames)
         result["run_s"] = elapsed_seconds(args.folder)
+        points = time_points(os.path.join(args.folder, "rusage.txt"))
+        result["points_per_us"] = points / (1e6 * column(table, "time")[-1])
+        result["devices"] = mos_devices(os.path.join(args.folder, "inventory.txt"))
     except MeasurementError as error:
         print(f"density: {error}", file=sys.stderr)
         return 1

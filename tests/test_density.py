@@ -50,7 +50,33 @@ def write_table(folder, table):
         handle.write("* deck\n")
     written = os.path.getmtime(path)
     os.utime(deck, (written - 12.5, written - 12.5))
+    write_statistics(folder)
     return path
+
+
+RUSAGE = """Total iterations = 4215
+Transient iterations = 4215
+Transient timepoints = 1405
+Accepted timepoints = 1000
+Rejected timepoints = 405
+Total analysis time (seconds) = 12.1
+"""
+
+INVENTORY = """
+Circuit Inventory
+
+Vsource: 14
+PSP103VA: 393
+R3_CMC: 12
+Capacitor: 40
+"""
+
+
+def write_statistics(folder, rusage=RUSAGE, inventory=INVENTORY):
+    for name, text in (("rusage.txt", rusage), ("inventory.txt", inventory)):
+        if text is not None:
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write(text)
 
 
 THREE_QUARTERS = [1, 1, 1, 0]
@@ -131,6 +157,56 @@ def test_main_prints_figures(tmp_path, capsys):
     assert float(printed["err_ch2"]) == pytest.approx(0.25)
     assert float(printed["err_ch3"]) == pytest.approx(0.125)
     assert float(printed["run_s"]) == pytest.approx(12.5)
+    assert float(printed["devices"]) == 393
+
+
+def main_figures(folder, capsys):
+    code = density.main(["--inputs", "0", "0", "0", "--folder", str(folder),
+                         "--supply", str(SUPPLY)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, printed
+
+
+# ------------------------------------------------------------------------------
+# Run cost
+# ------------------------------------------------------------------------------
+def test_points_count_accepted_and_rejected(tmp_path):
+    with open(tmp_path / "rusage.txt", "w") as handle:
+        handle.write(RUSAGE)
+    assert density.time_points(str(tmp_path / "rusage.txt")) == 1405
+
+
+def test_points_per_microsecond_of_the_run(tmp_path, capsys):
+    table = synthetic_run([HALF, HALF, HALF])
+    write_table(tmp_path, table)
+    code, printed = main_figures(tmp_path, capsys)
+    assert code == 0
+    simulated_us = table["time"][-1] * 1e6
+    assert float(printed["points_per_us"]) == pytest.approx(1405 / simulated_us, rel=1e-5)
+
+
+def test_devices_count_mos_types_only(tmp_path):
+    with open(tmp_path / "inventory.txt", "w") as handle:
+        handle.write(INVENTORY + "BSIM4: 7\n")
+    assert density.mos_devices(str(tmp_path / "inventory.txt")) == 400
+
+
+@pytest.mark.parametrize("rusage, inventory", [
+    (None, INVENTORY),
+    (RUSAGE, None),
+    (RUSAGE.replace("Rejected timepoints = 405", "Rejected timepoints = many"), INVENTORY),
+    (RUSAGE.replace("Accepted", "Kept"), INVENTORY),
+    (RUSAGE, INVENTORY.replace("PSP103VA: 393", "PSP103VA: none")),
+    (RUSAGE, "Circuit Inventory\n\nVsource: 14\n"),
+])
+def test_missing_or_garbled_statistics_fail(tmp_path, capsys, rusage, inventory):
+    write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
+    for name in ("rusage.txt", "inventory.txt"):
+        os.remove(tmp_path / name)
+    write_statistics(tmp_path, rusage, inventory)
+    code, printed = main_figures(tmp_path, capsys)
+    assert code == 1
+    assert "points_per_us" not in printed and "devices" not in printed
 
 
 def test_missing_table_fails(tmp_path):
