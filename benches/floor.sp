@@ -137,7 +137,7 @@ vrefp vrefp 0 0.85
 vrefn vrefn 0 0.35
 bclk  clk_src 0 v = {vddd/2}*(1 - tanh(52*sin(2*pi*time/tclk)))
 rclk  clk_src clk 100
-cclk  clk     0   20f
+cclk  clk     0   5f
 vrst  rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vddd})
 
 xdut vdda vddd 0 clk rst_n vrefp vrefn 0 0 0 0 0 0
@@ -152,7 +152,7 @@ cframe frame 0 20f
 * ------------------------------------------------------------------------------
 * Options of the modulator deck
 * ------------------------------------------------------------------------------
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1

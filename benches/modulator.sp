@@ -36,10 +36,12 @@ rrefn vrefn_src vrefn {rref}
 vrst  rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vddd})
 
 * A pulse source restarts the time step after each of its edge corners. This
-* clock has the same 200 ps edge (10 to 90%) and sets no breakpoint.
+* clock has the same 200 ps edge (10 to 90%) and sets no breakpoint. The pin
+* load is one clock buffer input and its wire (the kit's flip-flops show
+* 2.8 fF on their clock pins).
 bclk  clk_src 0 v = {vddd/2}*(1 - tanh(52*sin(2*pi*time/tclk)))
 rclk  clk_src clk 100
-cclk  clk     0   20f
+cclk  clk     0   5f
 
 * ------------------------------------------------------------------------------
 * Rail dividers as Thevenin sources
@@ -72,9 +74,11 @@ cframe frame 0 20f
 * ------------------------------------------------------------------------------
 * Run-cost options
 * ------------------------------------------------------------------------------
-* The whole-circuit run takes reltol 1e-3, looser than the other benches. Its
-* figures are bit densities, which were checked unchanged against 1e-4.
-.options reltol=1e-3
+* Looser than the other benches, because this deck's figures are bit densities
+* over 64 frames. chgtol sets the truncation-error floor of every small charge
+* (gate and junction nodes of the drivers and switches), which otherwise takes
+* most of the time points at each logic edge.
+.options reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1
