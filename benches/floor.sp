@@ -152,7 +152,7 @@ cframe frame 0 20f
 * ------------------------------------------------------------------------------
 * Options of the modulator deck
 * ------------------------------------------------------------------------------
-.options method=gear reltol=1e-3 chgtol=1e-13
+.options method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -75,10 +75,8 @@ cframe frame 0 20f
 * Run-cost options
 * ------------------------------------------------------------------------------
 * Looser than the other benches, because this deck's figures are bit densities
-* over 64 frames. chgtol sets the truncation-error floor of every small charge
-* (gate and junction nodes of the drivers and switches), which otherwise takes
-* most of the time points at each logic edge.
-.options reltol=1e-3 chgtol=1e-13
+* over 64 frames.
+.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -73,3 +73,11 @@ The operating point of the whole circuit failed with the sequencer in the loop, 
 ## 18 Step deck that tied an OTA output to a logic level
 
 The first integrator 1 step deck named its constant-high control line on1, the same name as OTA1's negative output, so a kit inverter held that output at vddd. The OTA's output common mode sat at 1.1 V, 200 uA flowed from vddd, and the step came out at a third of its size. The constant control lines now have names of their own, and the deck settles in 81.7 ns at tt (int1_step, schematic).
+
+## 19 Clock pin load that cost more than the pulse edges
+
+A clock from a B-source with smooth 200 ps edges sets no breakpoints, and it cut the time points of the 2-frame modulator run at tt from 30410 to 23208 while it drove the sequencer's bridge directly. Behind 50 ohm with 20 fF of pin load, the same run took 66684 points. ngspice checks the truncation error of every capacitor's charge through each clock edge, and it lowers trtol from 7 to 1 as soon as an XSPICE device is in the circuit. The modulator deck now restores trtol 7 (`set xtrtol=7`), because its only XSPICE devices are the sequencer and its bridges, and the pin load is 5 fF, one clock buffer input and its wire.
+
+## 20 Charge tolerance that broke the whole-circuit run
+
+With the clock fixed, the deck with the analog core replaced by its gate loads (`make floor`, 8 frames, tt) still took 1426 points a microsecond at reltol 1e-3, a third of them rejected. The small charges of the drivers' and switches' gate and junction nodes set the step after every logic edge, because their truncation-error floor is chgtol (1e-14 C by default). With chgtol at 1e-13 the same floor deck took 541 points a microsecond and the 2-frame whole circuit 436, but the 64-frame modulator runs failed. At tt the transient stopped at 121.9 us with "Timestep too small", at slow the channel 1 error moved from 0 to 0.031 FS, at fast the channel 2 error moved from 0.031 to 0 FS, and integrator 2 swung 0.399 V at fast against 0.184 V in the first cut. chgtol stays at its default.
