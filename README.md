@@ -20,8 +20,8 @@ The table below holds every figure measured so far on the schematic netlists (no
 | Channel 2 density error, -0.25 FS | 0.05 FS max | 0 | 0.031 | 0.031 | modulator |
 | Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator |
 | Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.222 mA | 0.616 mA | modulator |
-| Integrator 1 peak differential swing | | 0.361 V | 0.372 V | 0.346 V | modulator |
-| Integrator 2 peak differential swing | | 0.206 V | 0.206 V | 0.184 V | modulator |
+| Integrator 1 peak differential swing | | 0.362 V | 0.373 V | 0.347 V | modulator |
+| Integrator 2 peak differential swing | | 0.204 V | 0.205 V | 0.180 V | modulator |
 | Integrator 1 step settling to 0.05% | 200 ns max | 81.7 ns | 188.6 ns | 55.3 ns | int1_step |
 | OTA1 loop phase margin, lowest of three states | 55 deg min | 59.6 deg | fails (0) | 59.9 deg | ota1_loop |
 | OTA1 common-mode loop phase margin | 45 deg min | 81.9 deg | fails (0) | 82.6 deg | ota1_loop |
@@ -35,12 +35,14 @@ A slow-corner figure of 0 means that the loop deck found a state in which the ci
 
 ## 2 Use
 
-Two commands serve a new user. The first runs use case 1 (three rails converted from reset) on transistors at the typical corner, and the second runs every check of a landing.
+Two commands serve a new user. The first builds what the whole circuit needs and runs use case 1 (three rails converted from reset) on transistors at the typical corner, and the second runs every check of a landing.
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/adaplex.toml modulator --corner tt` | whole circuit from reset, 64 frames, prints err_ch1..3, ianalog_ma, each integrator's peak swing and the run's time in seconds (run_s) |
+| `make sim` | leaf netlists and the sequencer from source, then the whole circuit from reset at tt for 64 frames (modulator bench, schematic); prints err_ch1..3, ianalog_ma, each integrator's peak swing, the run's time in seconds (run_s), the time points per simulated microsecond (points_per_us) and the MOS devices in the simulated netlist (devices) |
 | `make check` | netlists and RTL from source, the project's tests, `signoff run` on each configuration, then the open items |
+
+Once `make all` has built the netlists, `signoff sim signoff/adaplex.toml modulator --corner slow` runs the same bench at another corner, and `--at frames=8` shortens it to about 21 us for design work. `make floor` runs the modulator deck's sequencer, bridges and drivers with the analog core replaced by its estimated gate loads (8 frames, tt) and prints its time points per microsecond.
 
 ## 3 Tools
 
@@ -56,12 +58,18 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 
 ## 4 Run time
 
-The whole-circuit run holds 405 MOS devices (273 in the analog blocks and 132 in the kit's inverters and buffers) and simulates 64 frames after reset, about 126 us. Each corner ran on one thread with the three corners side by side on an 8-core machine. The table below gives the time from the deck being written to the waveform table being written (modulator bench, schematic).
+The whole-circuit run holds 393 MOS devices (273 in the analog blocks and 120 in the kit's inverters and buffers) and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
 
-| Corner | Run time |
-|---|---|
-| tt | 2775 s |
-| slow | 2716 s |
-| fast | 2736 s |
+The table below gives the run at each corner on one thread, with the three corners side by side on an 8-core machine shared with other runs (modulator bench, schematic). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient.
 
-This misses the 15-minute budget for one corner, and a whole CI run in a fresh clone took 52 minutes, which misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in 4 to 5 minutes at tt.
+| Corner | Run time | Time points per simulated us | MOS devices |
+|---|---|---|---|
+| tt | 1439 s | 1405 | 393 |
+| slow | 1334 s | 1295 | 393 |
+| fast | 1568 s | 1496 | 393 |
+
+The density errors, the analog current and the swings of section 1 come from the same three runs. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt, with the same density errors at every corner.
+
+`make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic), so the logic edges and the clock pin set the cost and the analog blocks add little. Its loads are linear capacitors sized from the switches' gate areas, which is why it can read slightly above the whole circuit.
+
+A corner still takes 22 to 26 minutes, so the three corners take about 50 minutes of CI on a 2-core machine, and a whole CI run misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in about 3.5 minutes at tt.
