@@ -70,6 +70,6 @@ The table below gives the run at each corner on one thread, with the three corne
 
 The density errors, the analog current and the swings of section 1 come from the same three runs. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt, with the same density errors at every corner.
 
-`make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic), so the logic edges and the clock pin set the cost and the analog blocks add little. Its loads are linear capacitors sized from the switches' gate areas, which is why it can read slightly above the whole circuit.
+`make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic), so the logic edges and the clock pin set the cost and the analog blocks add little. Its loads are linear capacitors sized from the switches' gate areas, not the switches themselves.
 
 A corner still takes 22 to 26 minutes, so the three corners take about 50 minutes of CI on a 2-core machine, and a whole CI run misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in about 3.5 minutes at tt.
