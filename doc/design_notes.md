@@ -119,3 +119,11 @@ The table below holds each block's shortest bench at the four crossings, as `mak
 | ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
 | comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
 | bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+## 28 Clock pin load that cost more than the pulse edges
+
+A clock from a B-source with smooth 200 ps edges sets no breakpoints, and it cut the time points of the 2-frame modulator run at tt from 30410 to 23208 while it drove the sequencer's bridge directly. Behind 50 ohm with 20 fF of pin load, the same run took 66684 points. ngspice checks the truncation error of every capacitor's charge through each clock edge, and it lowers trtol from 7 to 1 as soon as an XSPICE device is in the circuit. The modulator deck now restores trtol 7 (`set xtrtol=7`), because its only XSPICE devices are the sequencer and its bridges, and the pin load is 5 fF, one clock buffer input and its wire.
+
+## 29 Charge tolerance that broke the whole-circuit run
+
+With the clock fixed, the deck with the analog core replaced by its gate loads (`make floor`, 8 frames, tt) still took 1426 points a microsecond at reltol 1e-3, a third of them rejected. The small charges of the drivers' and switches' gate and junction nodes set the step after every logic edge, because their truncation-error floor is chgtol (1e-14 C by default). With chgtol at 1e-13 the same floor deck took 541 points a microsecond and the 2-frame whole circuit 436, but the 64-frame modulator runs failed. At tt the transient stopped at 121.9 us with "Timestep too small", at slow the channel 1 error moved from 0 to 0.031 FS, at fast the channel 2 error moved from 0.031 to 0 FS, and integrator 2 swung 0.399 V at fast against 0.184 V in the first cut. chgtol stays at its default.
