@@ -4,6 +4,7 @@ Adaplex integrator 1 full-scale step settling
 * ==============================================================================
 
 .include $ROOT/spice/drive.spice
+.include $ROOT/spice/int1_core.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 

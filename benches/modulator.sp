@@ -4,6 +4,7 @@ Adaplex use case 1: three rails from reset on transistors
 * ==============================================================================
 
 .include $ROOT/spice/drive.spice
+.include $ROOT/spice/int1_core.spice
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/adaplex.spice

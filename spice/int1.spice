@@ -19,10 +19,9 @@ xsampler3 inp3 inn3 a3p a3n vrefp vrefn vcmi sh shb she sheb ref3p ref3pb ref3n 
 xmux      a1p a1n a2p a2n a3p a3n sump sumn sel1 sel1b sel2 sel2b sel3 sel3b vdda vss mux
 
 * ------------------------------------------------------------------------------
-* OTA1, CMFB and banks
+* Drawn core: OTA1, CMFB and banks
 * ------------------------------------------------------------------------------
-xota  sumn sump op on cmfb ibias vdda vss ota
-xcmfb op on cmfb vcmo vbref phi1 phi1b phi2 phi2b vdda vss cmfb
-xbank sumn sump op on bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
-+     pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb vcmi vcmo vdda vss int1_bank
+xcore sump sumn op on vcmi vcmo vbref ibias phi1 phi1b phi2 phi2b
++     bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
++     eq eqb rst rstb vdda vss int1_core
 .ends int1
