@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya  # noqa: E402
-from kit import LAYERS, Layout  # noqa: E402
+from kit import BUS, LAYERS, Layout  # noqa: E402
 
 GDS   = "build/gds/int1_core.gds"
 PORTS = ["sump", "sumn", "op", "on", "vcmi", "vcmo", "vbref", "ibias", "phi1", "phi1b", "phi2", "phi2b",
@@ -20,6 +20,7 @@ PORTS = ["sump", "sumn", "op", "on", "vcmi", "vcmo", "vbref", "ibias", "phi1", "
 WIRE  = 1.00    # Metal5 risers and Metal4 tracks
 PITCH = 2.50    # track pitch in a channel
 CLEAR = 4.00    # leaf edge to the nearest track
+half  = WIRE / 2
 
 
 # ------------------------------------------------------------------------------
@@ -98,9 +99,24 @@ PAIRS = [("op", "on"), ("sump", "sumn")]
 # Supply and vcmo tracks span symmetric widths, so op and on cross the same ones.
 SYMMETRIC = ["vcmo", "vdda", "vss"]
 
+# The bank's vcmo trunk stands next to its on trunk, so vcmo leaves on its own
+# Metal4 bus out past the bank's right edge before it drops. Dropping beside
+# on would load on alone, about 12 fF more than op.
+JOGS = {("int1_bank", "vcmo"): boxes["int1_bank"].right + CLEAR}
+
 track_y = dict(output_y)
 track_y.update(summing_y)
-risers = {net: [port(name, pin) for name, pin in members] for net, members in NETS.items()}
+risers = {}
+for net, members in NETS.items():
+    risers[net] = []
+    for name, pin in members:
+        x, y = port(name, pin)
+        if (name, pin) in JOGS:
+            x_out = JOGS[(name, pin)]
+            draw.box("Metal4", x, y - BUS / 2, x_out + half, y + BUS / 2)
+            draw.via("Metal4", x_out, y, pad=WIRE)
+            x = x_out
+        risers[net].append((x, y))
 
 span = {}
 for net, points in risers.items():
@@ -116,7 +132,6 @@ for first, second in PAIRS:
 # ------------------------------------------------------------------------------
 # Tracks on Metal4, risers on Metal5
 # ------------------------------------------------------------------------------
-half = WIRE / 2
 twin = {}
 for first, second in PAIRS:
     twin[first], twin[second] = second, first
