@@ -28,7 +28,7 @@ half  = WIRE / 2
 # ------------------------------------------------------------------------------
 def leaf(name):
     """Runs layout/NAME.py, which writes build/gds/NAME.gds, and returns that
-    cell's tree read back, with its Metal5 port labels."""
+    GDS read back and its Metal5 port labels."""
     importlib.import_module(name)
     source = pya.Layout()
     source.read("build/gds/%s.gds" % name)
