@@ -20,9 +20,9 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted rtl seq-bench seq-reset sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset sim floor test signoff check crossings clean
 
-all: netlists rtl extracted
+all: netlists rtl extracted core
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -65,6 +65,22 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/extracted/%.spice scripts/merge_fing
 	python3 scripts/merge_fingers.py $< $@
 
 .SECONDARY: $(RAW)
+
+# The assembly runs each leaf's script again and reads its GDS back, so it
+# waits for the leaves' extractions, which read the same files.
+core: $(BUILD)/gds/int1_core.gds
+
+$(BUILD)/gds/int1_core.gds: layout/int1_core.py layout/kit.py $(MERGED)
+	@rm -f $@
+	klayout -b -r $<
+	@test -s $@ || { echo "layout/int1_core.py wrote no $@"; exit 1; }
+
+# Layout pictures for the documents, remade from the built GDS
+pictures: layout core
+	for cell in $(LEAVES) int1_core; do \
+	    klayout -b -r scripts/layout_picture.py -rd gds=$(BUILD)/gds/$$cell.gds \
+	        -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
