@@ -121,7 +121,8 @@ block.add(Row([
         plain("MNT", "ibias", "vss", "pt"),
         plain("MNCM", "ibias", "vss", "pc"),
         plain("MNB", "ibias", "vss", "ibias"),
-        plain("MNCB", "nc", "vss", "nc"),
+        plain("MNCB", "nc", "nx", "nc"),
+        plain("MNCX", "nc", "vss", "nx"),
         plain("MNM", "ibias", "vss", "pb"),
         plain("MNFN", "cmfb", "vss", "fn"),
     ], gap=2.0),
@@ -169,7 +170,8 @@ block.add(Row([
     Tier([
         plain("MPTB", "pt", "vdda", "pt"),
         plain("MPB", "pb", "vdda", "pb"),
-        plain("MPCB", "pc", "vdda", "pc"),
+        plain("MPCB", "pc", "px", "pc"),
+        plain("MPCX", "pc", "vdda", "px"),
         plain("MPNC", "pb", "vdda", "nc"),
     ], gap=2.0),
 ], "ntap1", "vdda", well=True))

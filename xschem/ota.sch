@@ -45,30 +45,42 @@ C {lab_pin.sym} 1060 30 0 0 {name=l27 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 1060 0 0 0 {name=l28 sig_type=std_logic lab=vdda}
 T {tail diode, 1:20 to MPT} 1020 45 0 0 0 0.2 0.2 {}
 T {cascode bias} 0 180 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNCM l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNCM l=8u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=pc}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {5 uA for the PMOS cascode bias} -20 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPCB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 230 0 0 {name=l33 sig_type=std_logic lab=vdda}
+T {half of ibias, so MPCB runs at the cascodes' density} -20 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPCB l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 230 0 0 {name=l33 sig_type=std_logic lab=px}
 C {lab_pin.sym} 240 260 0 0 {name=l34 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 290 0 0 {name=l35 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 280 260 0 0 {name=l36 sig_type=std_logic lab=vdda}
-T {narrow long diode, leaves 0.3 V across the top sources} 240 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPNC l=4u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of two MPCP fingers at their current density} 240 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPNC l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 500 260 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 540 290 0 0 {name=l39 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 540 260 0 0 {name=l40 sig_type=std_logic lab=vdda}
-T {5 uA for the NMOS cascode bias} 500 305 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNCB l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MPB, so MNCB runs at the cascodes' density} 500 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNCB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l41 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 760 260 0 0 {name=l42 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 800 290 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 290 0 0 {name=l43 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 800 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {narrow long diode, leaves 0.25 V across the sinks} 760 305 0 0 0 0.2 0.2 {}
+T {replica of MNCP at its current density, 4 um fingers as the bias row} 760 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNCX l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l97 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1020 260 0 0 {name=l98 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1060 290 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {in triode, holds the folding nodes a little above the sinks' Vdsat} 1020 305 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPCX l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 0 {name=l101 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1280 260 0 0 {name=l102 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1320 290 0 0 {name=l103 sig_type=std_logic lab=px}
+C {lab_pin.sym} 1320 260 0 0 {name=l104 sig_type=std_logic lab=vdda}
+T {in triode, holds the top sources a little above their Vdsat} 1280 305 0 0 0 0.2 0.2 {}
 T {input pair and tail} 0 440 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPT l=2u w=300u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 sig_type=std_logic lab=vdda}
