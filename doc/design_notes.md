@@ -119,3 +119,26 @@ The table below holds each block's shortest bench at the four crossings, as `mak
 | ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
 | comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
 | bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+## 28 OTA1 cascodes that left saturation at fast and hot on a low supply
+
+An operating point of OTA1 in the held phi2 state at ff_hot_low (schematic) showed that only two devices had left saturation, the NMOS cascodes MNCP and MNCN, with 0.118 V across them against a saturation voltage of 0.161 V. Their gate bias came from a 2/8 um diode whose overdrive grew faster over the corners than that of the cascodes, so the folding nodes rose from 0.18 V at slow to 0.36 V at ff_hot_low and 0.41 V at fast, while the sinks need only 0.13 to 0.25 V. The PMOS cascodes had the same kind of bias from a 2/4 um diode and stood 38 mV inside saturation with the outputs 62 mV low, so they would have left it once the output common mode came back to vcmo.
+
+Both cascode biases now follow OTA2's circuit (note 23). MNCB (8/2 um) replicates MNCP at its current density over MNCX (1/4 um) in triode, and MPCB (16/1 um) replicates MPCP over MPCX (3/2 um) from vdda. MPNC and MNCM were resized to feed the replicas at the cascodes' density, which leaves OTA1's current within 1 uA of before at tt. The two triode devices sit in the bias rows of the layout, which adds one Metal4 bus to each row and 2 um to the cell's height, while its width and the positions of its port trunks are unchanged. The table below gives the new levels in the same held state (schematic), with the margin of each device above its saturation voltage.
+
+| Corner | Folding nodes | Sink margin | NMOS cascode margin | Top source margin | Outputs |
+|---|---|---|---|---|---|
+| slow | 0.177 V | 50 mV | 308 mV | 35 mV | 0.581 V |
+| tt | 0.255 V | 71 mV | 246 mV | 61 mV | 0.630 V |
+| fast | 0.346 V | 99 mV | 154 mV | 92 mV | 0.664 V |
+| ff_hot_low | 0.309 V | 78 mV | 37 mV | 72 mV | 0.504 V |
+
+At ff_hot_low OTA1's loop gain at 1 kHz in the phi2 state rose from 94.5 to 318 and integrator 1 settles in 155.1 ns with a step of 0.2457 V (ota1_loop and int1_step, ff_hot_low, schematic). The other crossings read 150.4, 125.7 and 69.6 ns for int1_step and 58.5, 57.6 and 58.2 deg for the lowest loop margin at ss_cold, ss_bcs and ff_wcs (schematic). On the extracted OTA the table below holds the sign-off benches.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| int1_step settle_ns | 90.2 | 185.0 | 56.7 |
+| ota1_loop pm_deg | 60.0 | 60.2 | 58.4 |
+| ota1_loop cm_pm_deg | 79.3 | 78.0 | 81.1 |
+
+Slow settling lost 2.1 ns and the fast margin 0.2 deg against the extracted leaves before the change. OTA1's supply rejection over 20 mismatch samples is 61.8 to 77.5 dB (ota1_psrr, tt, extracted) and 68.3 to 90.5 dB on the schematic, against 69.4 to 90.5 dB before the change (ota1_psrr, tt, schematic), and its flicker noise moved from 1.34 to 1.36 uV/rtHz at 1 Hz (ota1_noise, tt, schematic).
