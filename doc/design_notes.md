@@ -142,3 +142,5 @@ At ff_hot_low OTA1's loop gain at 1 kHz in the phi2 state rose from 94.5 to 318 
 | ota1_loop cm_pm_deg | 79.3 | 78.0 | 81.1 |
 
 Slow settling lost 2.1 ns and the fast margin 0.2 deg against the extracted leaves before the change. OTA1's supply rejection over 20 mismatch samples is 61.8 to 77.5 dB (ota1_psrr, tt, extracted) and 68.3 to 90.5 dB on the schematic, against 69.4 to 90.5 dB before the change (ota1_psrr, tt, schematic), and its flicker noise moved from 1.34 to 1.36 uV/rtHz at 1 Hz (ota1_noise, tt, schematic).
+
+An 8-frame run of the whole circuit still converts, with densities of 0.25, -0.25 and 0 on the three channels, which an 8-bit count resolves only to 0.25 FS, an analog current of 0.395 mA and peak swings of 0.313 V and 0.144 V (modulator, tt, 8 frames, extracted ota, cmfb and int1_bank). The full 64-frame run was not repeated.
