@@ -106,16 +106,16 @@ The bias_start bench found the design value of the reference current from the su
 
 ## 26 Integrator 1 short of its step at fast and hot on a low supply
 
-At the ff_hot_low crossing (ff, 1.08 V, 85 C) integrator 1's full-scale step came out at 0.2435 V, 2.6% short of Cs1/Cf1 times the input, so int1_step printed its whole window (3000 ns). OTA1's loop gain at 1 kHz there is 94.5 in the phi2 state, against 645 at ss_cold and 395 at ff_wcs (ota1_loop at the crossings, schematic), and its output common mode sits 62 mV below vcmo, so a device of OTA1 leaves saturation with fast devices on the low supply. The case stays listed until OTA1 is mended.
+At the ff_hot_low crossing (ff, 1.08 V, 85 C) integrator 1's full-scale step came out at 0.2435 V, 2.6% short of Cs1/Cf1 times the input, so int1_step printed its whole window (3000 ns). OTA1's loop gain at 1 kHz there is 94.5 in the phi2 state, against 645 at ss_cold and 395 at ff_wcs (ota1_loop at the crossings, schematic), and its output common mode sits 62 mV below vcmo, so a device of OTA1 leaves saturation with fast devices on the low supply. OTA1 was mended as note 30 describes.
 
 ## 27 Crossings of the ranges
 
-The table below holds each block's shortest bench at the four crossings, as `make crossings` ran them on the schematic netlists (crossings/crossings.toml: ss_cold is ss, 1.08 V, -40 C with typical passives; ff_hot_low is ff, 1.08 V, 85 C; ss_bcs is ss, 1.08 V, -40 C with bcs passives; ff_wcs is ff, 1.32 V, 85 C with wcs passives). bias_start is the rerun after note 25.
+The table below holds each block's shortest bench at the four crossings, as `make crossings` ran them on the schematic netlists (crossings/crossings.toml: ss_cold is ss, 1.08 V, -40 C with typical passives; ff_hot_low is ff, 1.08 V, 85 C; ss_bcs is ss, 1.08 V, -40 C with bcs passives; ff_wcs is ff, 1.32 V, 85 C with wcs passives). bias_start is the rerun after note 25, and the int1_step and ota1_loop rows are the reruns after note 30.
 
 | Bench and figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| int1_step settle_ns (200 max) | 158.9 | fails (3000, step 2.6% short) | 132.7 | 75.9 |
-| ota1_loop pm_deg / cm_pm_deg | 60.9 / 79.3 | 62.4 / 98.5 | 60.0 / 79.4 | 61.4 / 81.3 |
+| int1_step settle_ns (200 max) | 150.4 | 155.1 (first run failed: 3000, step 2.6% short) | 125.7 | 69.6 |
+| ota1_loop pm_deg / cm_pm_deg | 58.5 / 70.0 | 57.7 / 77.1 | 57.6 / 70.6 | 58.2 / 71.1 |
 | ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
 | comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
 | bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -127,3 +127,28 @@ A clock from a B-source with smooth 200 ps edges sets no breakpoints, and it cut
 ## 29 Charge tolerance that broke the whole-circuit run
 
 With the clock fixed, the deck with the analog core replaced by its gate loads (`make floor`, 8 frames, tt) still took 1426 points a microsecond at reltol 1e-3, a third of them rejected. The small charges of the drivers' and switches' gate and junction nodes set the step after every logic edge, because their truncation-error floor is chgtol (1e-14 C by default). With chgtol at 1e-13 the same floor deck took 541 points a microsecond and the 2-frame whole circuit 436, but the 64-frame modulator runs failed. At tt the transient stopped at 121.9 us with "Timestep too small", at slow the channel 1 error moved from 0 to 0.031 FS, at fast the channel 2 error moved from 0.031 to 0 FS, and integrator 2 swung 0.399 V at fast against 0.184 V in the first cut. chgtol stays at its default.
+
+## 30 OTA1 cascodes that left saturation at fast and hot on a low supply
+
+An operating point of OTA1 in the held phi2 state at ff_hot_low (schematic) showed that only two devices had left saturation, the NMOS cascodes MNCP and MNCN, with 0.118 V across them against a saturation voltage of 0.161 V. Their gate bias came from a 2/8 um diode whose overdrive grew faster over the corners than that of the cascodes, so the folding nodes rose from 0.18 V at slow to 0.36 V at ff_hot_low and 0.41 V at fast, while the sinks need only 0.13 to 0.25 V. The PMOS cascodes had the same kind of bias from a 2/4 um diode and stood 38 mV inside saturation with the outputs 62 mV low, so they would have left it once the output common mode came back to vcmo.
+
+Both cascode biases now follow OTA2's circuit (note 23). MNCB (8/2 um) replicates MNCP at its current density over MNCX (1/4 um) in triode, and MPCB (16/1 um) replicates MPCP over MPCX (3/2 um) from vdda. MPNC and MNCM were resized to feed the replicas at the cascodes' density, which leaves OTA1's current within 1 uA of before at tt. The two triode devices sit in the bias rows of the layout, which adds one Metal4 bus to each row and 2 um to the cell's height, while its width and the positions of its port trunks are unchanged. The table below gives the new levels in the same held state (schematic), with the margin of each device above its saturation voltage.
+
+| Corner | Folding nodes | Sink margin | NMOS cascode margin | Top source margin | Outputs |
+|---|---|---|---|---|---|
+| slow | 0.177 V | 50 mV | 308 mV | 35 mV | 0.581 V |
+| tt | 0.255 V | 71 mV | 246 mV | 61 mV | 0.630 V |
+| fast | 0.346 V | 99 mV | 154 mV | 92 mV | 0.664 V |
+| ff_hot_low | 0.309 V | 78 mV | 37 mV | 72 mV | 0.504 V |
+
+At ff_hot_low OTA1's loop gain at 1 kHz in the phi2 state rose from 94.5 to 318 and integrator 1 settles in 155.1 ns with a step of 0.2457 V (ota1_loop and int1_step, ff_hot_low, schematic). The other crossings read 150.4, 125.7 and 69.6 ns for int1_step and 58.5, 57.6 and 58.2 deg for the lowest loop margin at ss_cold, ss_bcs and ff_wcs (schematic). On the extracted OTA the table below holds the sign-off benches.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| int1_step settle_ns | 90.2 | 185.0 | 56.7 |
+| ota1_loop pm_deg | 60.0 | 60.2 | 58.4 |
+| ota1_loop cm_pm_deg | 79.3 | 78.0 | 81.1 |
+
+Slow settling lost 2.1 ns and the fast margin 0.2 deg against the extracted leaves before the change. OTA1's supply rejection over 20 mismatch samples is 61.8 to 77.5 dB (ota1_psrr, tt, extracted) and 68.3 to 90.5 dB on the schematic, against 69.4 to 90.5 dB before the change (ota1_psrr, tt, schematic), and its flicker noise moved from 1.34 to 1.36 uV/rtHz at 1 Hz (ota1_noise, tt, schematic).
+
+An 8-frame run of the whole circuit still converts, with densities of 0.25, -0.25 and 0 on the three channels, which an 8-bit count resolves only to 0.25 FS, an analog current of 0.395 mA and peak swings of 0.313 V and 0.144 V (modulator, tt, 8 frames, extracted ota, cmfb and int1_bank). The full 64-frame run was not repeated.
