@@ -24,4 +24,15 @@ xmux      a1p a1n a2p a2n a3p a3n sump sumn sel1 sel1b sel2 sel2b sel3 sel3b vdd
 xcore sump sumn op on vcmi vcmo vbref ibias phi1 phi1b phi2 phi2b
 +     bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
 +     eq eqb rst rstb vdda vss int1_core
+
+* ------------------------------------------------------------------------------
+* Wires between the core's leaves
+* ------------------------------------------------------------------------------
+* The drawn leaves bring their own wiring from extraction. These are the
+* assembly's wires between them, from the int1_core extraction at tt less the
+* leaves' own.
+xwsump sump vss cparasitic C=30f
+xwsumn sumn vss cparasitic C=25f
+xwop   op   vss cparasitic C=66f
+xwon   on   vss cparasitic C=64f
 .ends int1
