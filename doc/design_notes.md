@@ -152,3 +152,27 @@ At ff_hot_low OTA1's loop gain at 1 kHz in the phi2 state rose from 94.5 to 318 
 Slow settling lost 2.1 ns and the fast margin 0.2 deg against the extracted leaves before the change. OTA1's supply rejection over 20 mismatch samples is 61.8 to 77.5 dB (ota1_psrr, tt, extracted) and 68.3 to 90.5 dB on the schematic, against 69.4 to 90.5 dB before the change (ota1_psrr, tt, schematic), and its flicker noise moved from 1.34 to 1.36 uV/rtHz at 1 Hz (ota1_noise, tt, schematic).
 
 An 8-frame run of the whole circuit still converts, with densities of 0.25, -0.25 and 0 on the three channels, which an 8-bit count resolves only to 0.25 FS, an analog current of 0.395 mA and peak swings of 0.313 V and 0.144 V (modulator, tt, 8 frames, extracted ota, cmfb and int1_bank). The full 64-frame run was not repeated.
+
+## 31 Unequal wiring on the two halves of OTA1
+
+The first OTA1 layout ordered each channel's buses in the order of their stubs, so fp always lay next to the bias buses and carried 351 fF against 294 fF on fn (signoff extract, ota). The rails now sit in the middle of each channel with one net of each mirror pair below them and the other above, alternating from channel to channel, which gives 316 and 302 fF. The channels are odd in number, so 14 fF remain.
+
+## 32 Short-channel switches drawn as long devices
+
+int1_bank's switches were first drawn with the island style of OTA1, one Metal3 stub for every gate and every stripe. At L = 0.15 to 0.35 um the stubs overlapped, which gave Metal1 to Metal3 spacing errors and LVS shorts (ip to in, op to on, ip to bs1), and the per-finger gate pads were narrower than a contact. Short switches now have all gates on one poly bar with a single stub, and sources and drains joined on two Metal2 bars that leave past the island's ends. The CMFB's minimum-length switches needed their own track layout for the same reason, with a widened poly pad for gates under 0.30 um.
+
+## 33 Summing nodes of two banks side by side
+
+With adjacent TopMetal2 summing tracks of different banks, one bank's summing node coupled 67 to 76 fF to the next bank's (signoff extract, int1_bank). That charge would pass between channels at every transfer. vss shields on TopMetal2 now run between the banks' track pairs, which leaves 20 to 29 fF, mostly between the adjacent left trunks.
+
+## 34 Layout scripts that failed silently
+
+KLayout in batch mode exits with status 0 when a script stops on SystemExit, so OTA1's check of its drawn finger counts could fail and leave an old GDS in place. The scripts raise RuntimeError, and make removes the GDS before each run and stops when none is written.
+
+## 35 Leaves placed in database units
+
+The first assembly placed its leaves with a complex transformation whose micron offsets were read as database units, so all three leaves overlapped near the origin and DRC reported thousands of device errors. The leaves are now placed with DCellInstArray and DTrans.
+
+## 36 Output riser beside vcmo
+
+In the assembly the bank's vcmo trunk dropped straight down 1 um beside on's riser, so on carried about 9 fF more than op. vcmo now leaves on its own Metal4 bus past the bank's right edge before it drops, which brought on from 372.2 to 363.5 fF (int1_core extraction).
