@@ -11,8 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya  # noqa: E402
-from kit import (BUS, BUS_PITCH, MIM_PLATE, TRUNK, Block, Layout, Row,  # noqa: E402
-                 Tier, device)
+from kit import (BUS, MIM_PLATE, TRUNK, Block, Layout, Row, Tier, device)  # noqa: E402
 
 NETLIST = "build/spice/int1_bank.spice"
 GDS     = "build/gds/int1_bank.gds"
@@ -91,32 +90,89 @@ def mirror(row, col):
 
 # ------------------------------------------------------------------------------
 # Output plate straps: each unit joins the column channel on its left or right,
-# mirrored within each point-symmetric pair, chosen to even out the channels
+# mirrored within each point-symmetric pair
 # ------------------------------------------------------------------------------
+SUM_GAP  = 2 * SUM_MARGIN + 10 * SUM_TRACK + 9 * SUM_SPACE
+ROW_GAPS = [NARROW_GAP, SUM_GAP, NARROW_GAP, SUM_GAP, NARROW_GAP]
+row_low = [sum(ROW_GAPS[:row + 1]) + row * UNIT for row in range(ROWS)]
+
 pairs = []
 for row in range(ROWS // 2):
     for col in range(COLS):
         pairs.append((row, col))
 
-best = None
-for choice in itertools.product((0, 1), repeat=len(pairs)):
+
+def assign(choice):
     channels = {}
     for (row, col), right in zip(pairs, choice):
         channels.setdefault(col + right, []).append((row, col))
         other = mirror(row, col)
         channels.setdefault(other[1] + 1 - right, []).append(other)
-    loads = sorted((len(units) for units in channels.values()), reverse=True)
-    score = (loads, sum(n * n for n in loads))
-    if best is None or score < best[0]:
-        best = (score, dict(channels))
-CHANNELS = best[1]
-LANES = max(len(units) for units in CHANNELS.values())
+    return channels
+
+
+def lanes(channel, members, count):
+    """Lane of each unit in a channel. Tracks leave downwards, so a lower
+    unit's track lies nearer its own plate and no strap crosses a track."""
+    from_left = sorted(m for m in members if m[1] == channel - 1)
+    from_right = sorted(m for m in members if m[1] == channel)
+    placed = {member: index for index, member in enumerate(from_left)}
+    placed.update({member: count - 1 - index for index, member in enumerate(from_right)})
+    return placed
+
+
+def plate(col, y):
+    """Net of the bottom plate beside a channel at height y."""
+    if col < 0 or col >= COLS or y < row_low[0]:
+        return "vss"
+    for row in range(ROWS):
+        if row_low[row] - MIM_PLATE <= y <= row_low[row] + UNIT + MIM_PLATE:
+            return "o" + GRID[row][col]
+    return None
+
+
+def imbalance(channels, count, step=2.0):
+    """Largest p to n difference of a bank's coupling along the channels.
+    Each track couples to its neighbouring tracks and the outermost ones to
+    the plates beside them, in proportion to length over spacing."""
+    load = {}
+    for channel, members in channels.items():
+        lane = lanes(channel, members, count)
+        top = {member: row_low[member[0]] + UNIT / 2 for member in members}
+        net = {member: "o" + GRID[member[0]][member[1]] for member in members}
+        y = -STRIP
+        while y < max(top.values()):
+            present = sorted((m for m in members if top[m] > y), key=lane.get)
+            for first, second in zip(present, present[1:]):
+                if net[first] != net[second]:
+                    gap = (lane[second] - lane[first]) * (TRACK + TRACK_SPACE) - TRACK
+                    for member in (first, second):
+                        load[net[member]] = load.get(net[member], 0.0) + step / gap
+            for member, col, lanes_away in ((present[0], channel - 1, lane[present[0]]),
+                                            (present[-1], channel, count - 1 - lane[present[-1]])):
+                beside = plate(col, y)
+                if beside and beside != net[member]:
+                    gap = PLATE_CLEAR + lanes_away * (TRACK + TRACK_SPACE)
+                    for each in (net[member], beside):
+                        load[each] = load.get(each, 0.0) + step / gap
+            y += step
+    return max(abs(load.get("o%dp" % bank, 0.0) - load.get("o%dn" % bank, 0.0)) for bank in (1, 2, 3))
+
+
+# Fewest lanes first, then the choice whose p and n tracks see the most
+# nearly equal neighbours. Choosing on channel loads alone left o3p 21 fF
+# above o3n in the extraction.
+candidates = []
+for choice in itertools.product((0, 1), repeat=len(pairs)):
+    channels = assign(choice)
+    candidates.append((max(len(units) for units in channels.values()), choice, channels))
+LANES = min(count for count, _, _ in candidates)
+CHANNELS = min((imbalance(channels, LANES), choice, channels)
+               for count, choice, channels in candidates if count == LANES)[2]
 
 COL_GAP = 2 * (MIM_PLATE + PLATE_CLEAR) + LANES * TRACK + (LANES - 1) * TRACK_SPACE
-SUM_GAP = 2 * SUM_MARGIN + 10 * SUM_TRACK + 9 * SUM_SPACE
 INNER_W = COLS * UNIT + (COLS + 1) * COL_GAP
 INNER_H = ROWS * UNIT + 2 * SUM_GAP + 3 * NARROW_GAP
-ROW_GAPS = [NARROW_GAP, SUM_GAP, NARROW_GAP, SUM_GAP, NARROW_GAP]
 
 # ring of dummies, its tabs and the Metal4 ring that ties them to vss
 TAB         = 3.00      # tab centre beyond the strip's MIM edge
@@ -128,8 +184,18 @@ RING_HALF_H = INNER_H / 2 + STRIP + TAB
 # ==============================================================================
 # Switches: one block under the array, summing side below the output side
 # ==============================================================================
+TWINS = {"ip": "in", "op": "on"}
+TWINS.update({"s%dp" % bank: "s%dn" % bank for bank in (1, 2, 3)})
+TWINS.update({"o%dp" % bank: "o%dn" % bank for bank in (1, 2, 3)})
+TWINS.update({second: first for first, second in list(TWINS.items())})
+
+# Buses and collectors stand 2 um apart, twice the kit's pitch. The shields
+# give every bus two full-length neighbours, and at the kit's pitch that
+# slowed integrator 1's settling past its limit at the slow corner.
+BUS_PITCH = 2.00
+
 draw = Layout("int1_bank")
-block = Block("int1_bank_switches", [], {}, layout=draw.layout)
+block = Block("int1_bank_switches", [], {}, layout=draw.layout, twins=TWINS, pitch=BUS_PITCH)
 
 # Rows are spread to the array's width, so the trunks stand clear of it: the
 # summing trunks on the left rise beside the array, the output trunks on the
@@ -158,21 +224,35 @@ if missing:
 
 SUMMING = ["s%d%s" % (bank, side) for bank in (1, 2, 3) for side in "pn"]
 OUTPUT  = ["o%d%s" % (bank, side) for bank in (1, 2, 3) for side in "pn"]
-sides = {}
-for net in SUMMING + ["ip", "in", "vcmi", "bs1", "bs2", "bs3", "rst", "eq"]:
-    sides[net] = "left"
-for net in OUTPUT + ["op", "on", "vcmo", "rstb", "eqb"]:
-    sides[net] = "right"
-for bank in (1, 2, 3):
-    for stem in ("bo%d", "bo%db", "pk%d", "pk%db"):
-        sides[stem % bank] = "right"
-block.build(left_nets=[], shared_nets=["vss", "vdda"], sides=sides)
+
+# Trunks from the inside out. Every summing, output and input trunk stands
+# between two vss shields, and the twins of a pair are one shield apart.
+COLUMNS = {
+    "left":  ["vss", "s1p", "vss", "s1n", "vss", "s2p", "vss", "s2n", "vss", "s3p", "vss", "s3n", "vss",
+              "ip", "vss", "in", "vss",
+              "vcmi", "bs1", "bs2", "bs3", "rst", "eq"],
+    "right": ["vss", "o1p", "vss", "o1n", "vss", "o2p", "vss", "o2n", "vss", "o3p", "vss", "o3n", "vss",
+              "op", "vss", "on", "vss",
+              "vcmo", "rstb", "eqb"]
+             + ["%s%d%s" % (stem, bank, suffix)
+                for bank in (1, 2, 3) for stem in ("bo", "pk") for suffix in ("", "b")],
+}
+sides = {net: side for side, nets in COLUMNS.items() for net in nets if net != "vss"}
+block.build(left_nets=[], shared_nets=["vss", "vdda"], columns=COLUMNS)
 draw.top.insert(pya.CellInstArray(block.draw.top.cell_index(), pya.Trans()))
 
 
 def trunk_x(net, side):
     xs = block.trunks[net]
+    if net == "vss":
+        # the shared trunk, innermost on its side
+        xs = [x for x in xs if (x < 0) == (side == "left")]
+        return min(xs, key=abs)
     return min(xs) if side == "left" else max(xs)
+
+
+def shield_xs(side):
+    return [x for x in block.trunks["vss"] if (x < 0) == (side == "left")]
 
 
 def extend_trunk(net, side, y):
@@ -186,9 +266,18 @@ def extend_trunk(net, side, y):
 # ==============================================================================
 # Array
 # ==============================================================================
+# collectors, each between two vss shields
+COLLECTORS = ["vss", "o1p", "vss", "o1n", "vss", "o2p", "vss", "o2n", "vss", "o3p", "vss", "o3n", "vss"]
 COLLECTOR_BASE = block.height + 1.5
-collector_y = {net: COLLECTOR_BASE + index * BUS_PITCH for index, net in enumerate(OUTPUT)}
-ring_bottom = COLLECTOR_BASE + len(OUTPUT) * BUS_PITCH + 2.0
+collector_y = {}
+shield_y = []
+for index, net in enumerate(COLLECTORS):
+    y = COLLECTOR_BASE + index * BUS_PITCH
+    if net == "vss":
+        shield_y.append(y)
+    else:
+        collector_y[net] = y
+ring_bottom = COLLECTOR_BASE + len(COLLECTORS) * BUS_PITCH + 2.0
 CENTRE_Y = ring_bottom + RING_HALF_H
 
 unit_x = [-INNER_W / 2 + COL_GAP + col * (UNIT + COL_GAP) for col in range(COLS)]
@@ -219,11 +308,19 @@ for channel, order in ((1, ORDER), (3, list(reversed(ORDER)))):
         sum_track_y.setdefault(stem, []).append(bottom + SUM_MARGIN + SUM_TRACK / 2
                                                 + index * (SUM_TRACK + SUM_SPACE))
 
+# Summing trunks and the shields between them all reach the top track, so
+# both nets of a pair have trunks of one length.
+sum_top = max(max(ys) for ys in sum_track_y.values())
+shield_low = min(block.buses["vss"]) - BUS / 2
+for x in shield_xs("left"):
+    draw.box("Metal5", x - TRUNK / 2, shield_low, x + TRUNK / 2, sum_top + 1.0)
+
 for stem in SUMMING:
     x = trunk_x(stem, "left")
-    extend_trunk(stem, "left", max(sum_track_y[stem]))
+    extend_trunk(stem, "left", sum_top)
     for y in sum_track_y[stem]:
-        draw.box("TopMetal2", x - 1.0, y - SUM_TRACK / 2, INNER_W / 2 + STRIP, y + SUM_TRACK / 2)
+        start = min(x, trunk_x(TWINS[stem], "left")) - 1.0
+        draw.box("TopMetal2", start, y - SUM_TRACK / 2, INNER_W / 2 + STRIP, y + SUM_TRACK / 2)
         draw.top_via("Metal5", x, y)
         draw.top_via("TopMetal1", x, y)
 
@@ -260,13 +357,8 @@ lane_x = {}
 for channel, members in CHANNELS.items():
     left_edge = -INNER_W / 2 + channel * (UNIT + COL_GAP)
     first = left_edge + MIM_PLATE + PLATE_CLEAR + TRACK / 2
-    from_left = sorted([m for m in members if m[1] == channel - 1], key=lambda m: m[0])
-    from_right = sorted([m for m in members if m[1] == channel], key=lambda m: m[0])
-    # tracks leave downwards, so a lower unit's track lies nearer its own plate
-    for index, member in enumerate(from_left):
-        lane_x[member] = (first + index * (TRACK + TRACK_SPACE), "right")
-    for index, member in enumerate(from_right):
-        lane_x[member] = (first + (LANES - 1 - index) * (TRACK + TRACK_SPACE), "left")
+    for member, index in lanes(channel, members, LANES).items():
+        lane_x[member] = (first + index * (TRACK + TRACK_SPACE), "right" if member[1] == channel - 1 else "left")
 
 track_xs = {net: [] for net in OUTPUT}
 for (row, col), (x, direction) in lane_x.items():
@@ -282,11 +374,23 @@ for (row, col), (x, direction) in lane_x.items():
     draw.via("Metal4", x, collector_y[net])
     track_xs[net].append(x)
 
+# Every collector starts at the leftmost track, so both nets of a pair have
+# collectors of one length, and the shields run as far.
+start = min(min(xs) for xs in track_xs.values()) - 0.4
 for net in OUTPUT:
     x = extend_trunk(net, "right", collector_y[net])
     draw.via("Metal4", x, collector_y[net], pad=0.5)
-    draw.box("Metal4", min(track_xs[net]) - 0.4, collector_y[net] - BUS / 2,
-             x + TRUNK / 2, collector_y[net] + BUS / 2)
+    end = max(x, trunk_x(TWINS[net], "right")) + TRUNK / 2
+    draw.box("Metal4", start, collector_y[net] - BUS / 2, end, collector_y[net] + BUS / 2)
+
+# output shields, their trunks reaching up past the collectors
+collector_top = max(shield_y)
+for x in shield_xs("right"):
+    draw.box("Metal5", x - TRUNK / 2, shield_low, x + TRUNK / 2, collector_top + 1.0)
+    for y in shield_y:
+        draw.via("Metal4", x, y, pad=0.5)
+for y in shield_y:
+    draw.box("Metal4", start, y - BUS / 2, max(shield_xs("right")) + TRUNK / 2, y + BUS / 2)
 
 # ------------------------------------------------------------------------------
 # Dummy strips tied to vss

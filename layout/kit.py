@@ -257,11 +257,15 @@ class Row:
 class Block:
     """Rows stacked from the bottom, buses in channels, trunks at both edges."""
 
-    def __init__(self, name, ports, swap, layout=None):
+    def __init__(self, name, ports, swap, layout=None, twins=None, balanced=False, pitch=BUS_PITCH):
         self.draw = Layout(name, layout)
         self.ports = ports
         self.swap = dict(swap)
         self.swap.update({b: a for a, b in swap.items()})
+        self.twins = dict(twins or {})
+        self.twins.update({b: a for a, b in self.twins.items()})
+        self.balanced = balanced
+        self.pitch = pitch
         self.rows = []
         self.channels = 0
 
@@ -271,10 +275,12 @@ class Block:
     # --------------------------------------------------------------------------
     # Drawing
     # --------------------------------------------------------------------------
-    def build(self, left_nets, shared_nets, sides=None):
+    def build(self, left_nets, shared_nets, sides=None, columns=None):
         """left_nets get a trunk on the left and their mirror on the right;
         shared_nets get one on each side; sides maps a net to the one side
-        ("left" or "right") where its only trunk stands."""
+        ("left" or "right") where its only trunk stands. columns instead
+        lists each side's further trunks from the inside out, and may name a
+        rail more than once for shields."""
         draw = self.draw
         half = max(r.tie_length for r in self.rows) / 2 + 2.0
         trunks = {}
@@ -286,7 +292,10 @@ class Block:
         count = len(shared_nets + left_nets)
         extra = 0
         for side, sign in (("left", -1), ("right", 1)):
-            nets = [net for net, where in (sides or {}).items() if where == side]
+            if columns is not None:
+                nets = columns.get(side, [])
+            else:
+                nets = [net for net, where in (sides or {}).items() if where == side]
             for index, net in enumerate(nets):
                 x = half + (count + index) * TRUNK_PITCH + TRUNK / 2
                 trunks.setdefault(net, []).append(sign * x)
@@ -336,9 +345,9 @@ class Block:
                             if net not in down_nets:
                                 down_nets.append(net)
         bus_base = y + 1.0
-        down_nets = self._order(down_nets)
-        down_bus = {net: bus_base + i * BUS_PITCH for i, net in enumerate(down_nets)}
-        base = y + (len(down_nets) * BUS_PITCH + 1.0 if down_nets else 0.0)
+        down_nets = self._order(down_nets, row.tie_net, "down")
+        down_bus, shields = self._tracks(down_nets, bus_base)
+        base = y + (len(down_nets) * self.pitch + 1.0 if down_nets else 0.0)
 
         # ties, joined at both ends by Metal1 straps
         ties = []
@@ -373,13 +382,24 @@ class Block:
             if net not in up_nets:
                 up_nets.append(net)
         top = base + height + 1.0
-        up_nets = self._order(up_nets)
-        up_bus = {net: top + i * BUS_PITCH for i, net in enumerate(up_nets)}
+        up_nets = self._order(up_nets, row.tie_net, "up")
+        up_bus, more = self._tracks(up_nets, top)
+        shields += more
+
+        # shields run between the rail's outermost trunks
+        for bus_y in shields:
+            xs = trunks[row.tie_net]
+            draw.box("Metal4", min(xs) - TRUNK / 2, bus_y - BUS / 2, max(xs) + TRUNK / 2, bus_y + BUS / 2)
+            for x in xs:
+                draw.via("Metal4", x, bus_y, pad=0.5)
+            buses.setdefault(row.tie_net, []).append(bus_y)
 
         for direction, bus in (("down", down_bus), ("up", up_bus)):
             for net, bus_y in bus.items():
-                xs = [x for n, x, _ in stubs[direction] if n == net]
-                xs += trunks.get(net, [])
+                # twins span the same width, each running on under the other's trunk
+                twin = self.twins.get(net)
+                xs = [x for n, x, _ in stubs[direction] if n in (net, twin)]
+                xs += trunks.get(net, []) + trunks.get(twin, [])
                 draw.box("Metal4", min(xs) - TRUNK / 2, bus_y - BUS / 2, max(xs) + TRUNK / 2, bus_y + BUS / 2)
                 for x in trunks.get(net, []):
                     draw.via("Metal4", x, bus_y, pad=0.5)
@@ -388,14 +408,32 @@ class Block:
                 bus_y = bus[net]
                 draw.wire("Metal3", x, y_start, x, bus_y, STUB)
                 draw.via("Metal3", x, bus_y)
-        return top + max(len(up_nets) - 1, 0) * BUS_PITCH + BUS / 2
+        return top + max(len(up_nets) - 1, 0) * self.pitch + BUS / 2
 
-    def _order(self, nets):
+    def _tracks(self, nets, base):
+        """Bus y of each net, and of every further bus of a rail (shields)."""
+        bus, shields = {}, []
+        for index, net in enumerate(nets):
+            y = base + index * self.pitch
+            if net in bus:
+                shields.append(y)
+            else:
+                bus[net] = y
+        return bus, shields
+
+    def _order(self, nets, rail, direction):
         """Rails in the middle of the channel, each mirror pair around them,
         one net below and one above, so both nets of a pair have a bus of the
         same length with one neighbour each. Which side goes below alternates
-        from one channel to the next, to even out the stub lengths."""
-        self.channels += 1
+        from one channel to the next, to even out the stub lengths.
+
+        A balanced block counts only the channels that hold a pair, puts the
+        rail on both sides of the other shared nets, and lists a down channel
+        from its tier outwards, so the net nearer the devices alternates."""
+        if self.twins:
+            return self._shielded(nets, rail)
+        if not self.balanced or any(net in self.swap for net in nets):
+            self.channels += 1
         shared = [n for n in nets if n not in self.swap]
         below, above = [], []
         for net in nets:
@@ -406,7 +444,24 @@ class Block:
                     first, second = second, first
                 below.insert(0, first)
                 above.append(second)
-        return below + shared + above
+        if not self.balanced:
+            return below + shared + above
+        others = [n for n in shared if n != rail]
+        if below and others and rail in shared:
+            shared = [rail] + others + [rail]
+        order = below + shared + above
+        return order[::-1] if direction == "down" else order
+
+    def _shielded(self, nets, rail):
+        """Each net of a twin pair between two buses of the row's rail, the
+        twins one shield apart, then the nets without a twin beyond the last
+        shield. Twins' buses span the same width, so both see the same."""
+        order = [rail]
+        for net in nets:
+            twin = self.twins.get(net)
+            if twin in nets and net not in order:
+                order += [net, rail, twin, rail]
+        return order + [net for net in nets if net not in order]
 
     def _island(self, island, x0, y0, direction, stubs, ties):
         draw = self.draw

@@ -111,7 +111,7 @@ def quad_half(left, right, gate_left, gate_right, drain_left, drain_right, rail)
 # ==============================================================================
 # Floorplan, bottom to top
 # ==============================================================================
-block = Block("ota", PORTS, SWAP)
+block = Block("ota", PORTS, SWAP, balanced=True)
 
 # bias and CMFB sinks
 block.add(Row([
