@@ -31,8 +31,8 @@ xcore sump sumn op on vcmi vcmo vbref ibias phi1 phi1b phi2 phi2b
 * The drawn leaves bring their own wiring from extraction. These are the
 * assembly's wires between them, from the int1_core extraction at tt less the
 * leaves' own.
-xwsump sump vss cparasitic C=30f
-xwsumn sumn vss cparasitic C=25f
-xwop   op   vss cparasitic C=66f
-xwon   on   vss cparasitic C=64f
+xwsump sump vss cparasitic C=31f
+xwsumn sumn vss cparasitic C=31f
+xwop   op   vss cparasitic C=68f
+xwon   on   vss cparasitic C=66f
 .ends int1

@@ -176,3 +176,7 @@ The first assembly placed its leaves with a complex transformation whose micron 
 ## 36 Output riser beside vcmo
 
 In the assembly the bank's vcmo trunk dropped straight down 1 um beside on's riser, so on carried about 9 fF more than op. vcmo now leaves on its own Metal4 bus past the bank's right edge before it drops, which brought on from 372.2 to 363.5 fF (int1_core extraction).
+
+## 37 Shields that slowed integrator 1
+
+int1_bank's p and n wiring first differed by up to 91 fF (o3p 476 against o3n 385 fF) because all output tracks left the array downwards and the trunks had unlike neighbours, and the assembly's op and on differed by 20 fF (int1_core extraction). Every summing, output and input net of the bank now runs between two shields, both nets of a pair have buses and trunks of equal length, and OTA1's p and n buses alternate channel by channel, which leaves each pair of the bank within 2.5 fF and fp and fn within 3 fF. At the kit's 1 um bus pitch the shields loaded every bus from both sides, and the core then settled in 202.9 ns at slow (int1_core_step, slow, extracted). The bus pitch in the bank is now 2 um, and the core settles in 196.1 ns at slow against 191.6 ns before the shields (int1_core_step, slow, extracted), so the symmetry costs some 4.5 ns of the settling margin and 178 um of the bank's height.
