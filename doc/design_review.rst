@@ -124,8 +124,8 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
    * - R18
      - The whole-circuit run took 2716 to 2775 s a corner at 3170 time points per simulated microsecond, which would take some 92 minutes of CI on a two-core machine for the three corners alone.
      - blocker for landing on a two-core machine
-     - RUNCOST_FIX
-     - RUNCOST_RUN
+     - The clock reaches the sequencer from a smooth source with no breakpoints, the modulator deck alone runs at reltol 1e-3 with trtol restored to 7, and each bank's park lines come from its own output-side driver, which leaves 393 MOS devices.
+     - The modulator bench prints points_per_us, devices and run_s. On the schematic leaves it read 1405, 1295 and 1496 points per microsecond and 1439, 1334 and 1568 s at tt, slow and fast, with 393 devices and the first cut's density errors at every corner.
    * - R19
      - The loop decks' phi2 state failed their own offset check at slow for both OTAs, so the rows printed 0 whatever the margin.
      - major
@@ -135,7 +135,7 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
      - Magic extracts one device per finger, so the drawn leaves would bring the whole circuit from 405 to about 1187 devices and some 134 minutes a corner.
      - blocker
      - Each drawn leaf is simulated from the netlist that scripts/merge_fingers.py writes from signoff extract, with each device's fingers merged and every capacitor kept.
-     - tests/test_merge_fingers.py. make extracted merges ota from 431 fingers (118 of them shorted dummies) to 22 devices and int1_bank from 251 fingers to 51 devices. DEVICES_RUN
+     - tests/test_merge_fingers.py. make extracted merges ota from 431 fingers (118 of them shorted dummies) to 22 devices and int1_bank from 251 fingers to 51 devices. The modulator bench counts the MOS devices of the netlist it simulates (393).
    * - R21
      - A planted fault in the OTA's schematic stops moving anything once the drawn OTA's extracted netlist is simulated.
      - major
@@ -145,7 +145,7 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
      - At 1500 time points per microsecond a corner still takes some 21 minutes, and the clock's pulse source alone costs about 1000 points per microsecond in restarts after its edges.
      - major
      - The clock reaches the sequencer from a smooth source with the same 200 ps edge behind 100 ohm and the pin's load, which sets no breakpoints. The floor that the bridges leave is measured with the analog blocks idle.
-     - FLOOR_RUN
+     - make floor keeps the sequencer, bridges and drivers with the analog core replaced by its gate loads: 1426 points per microsecond over 8 frames at tt, against 1356 for the whole circuit over the same frames, so the logic sets the floor near the budget of 1500.
    * - R23
      - OTA1's flicker noise read 2.1 uV/rtHz at 1 Hz against the 1.66 of the budget, with the input pair giving 63% of the power and the CMFB sinks 22%.
      - minor
