@@ -180,3 +180,7 @@ In the assembly the bank's vcmo trunk dropped straight down 1 um beside on's ris
 ## 37 Shields that slowed integrator 1
 
 int1_bank's p and n wiring first differed by up to 91 fF (o3p 476 against o3n 385 fF) because all output tracks left the array downwards and the trunks had unlike neighbours, and the assembly's op and on differed by 20 fF (int1_core extraction). Every summing, output and input net of the bank now runs between two shields, both nets of a pair have buses and trunks of equal length, and OTA1's p and n buses alternate channel by channel, which leaves each pair of the bank within 2.5 fF and fp and fn within 3 fF. At the kit's 1 um bus pitch the shields loaded every bus from both sides, and the core then settled in 202.9 ns at slow (int1_core_step, slow, extracted). The bus pitch in the bank is now 2 um, and the core settles in 196.1 ns at slow against 191.6 ns before the shields (int1_core_step, slow, extracted), so the symmetry costs some 4.5 ns of the settling margin and 178 um of the bank's height.
+
+## 38 Whole-circuit run just over its time-point budget at fast
+
+With the drawn leaves extracted, the 64-frame run took 1511 time points per simulated microsecond at fast against the plan's 1500, while tt and slow stayed under it (modulator bench, fresh-clone CI run). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed.
