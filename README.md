@@ -12,42 +12,101 @@ Adaplex is a three-channel, time-multiplexed, second-order switched-capacitor de
 
 ## 1 Results
 
-The table below holds every figure measured so far on the schematic netlists (no layout is drawn yet), with the bench and corner that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
+The table below holds every figure of the current design with the run that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The sign-off figures come from `signoff run signoff/adaplex.toml` and `signoff run signoff/int1_core.toml` in a fresh-clone CI run of the design as it stands (later commits changed only documents and reasons in the open items), where ota, cmfb and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
 
-| Figure | Limit | tt | slow | fast | Bench |
+| Figure | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0.031 | 0 | modulator | extracted core |
+| Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | modulator | extracted core |
+| Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator | extracted core |
+| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.396 mA | 0.220 mA | 0.614 mA | modulator | extracted core |
+| Integrator 1 peak differential swing | | 0.365 V | 0.352 V | 0.360 V | modulator | extracted core |
+| Integrator 2 peak differential swing | | 0.207 V | 0.158 V | 0.210 V | modulator | extracted core |
+| Integrator 1 step settling to 0.05% | 200 ns max | 87.6 ns | 189.1 ns | 55.5 ns | int1_step | extracted core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 59.7 deg | 57.7 deg | ota1_loop | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 80.7 deg | 79.4 deg | 82.6 deg | ota1_loop | extracted core |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst of 20 mismatch samples | 50 dB min | 66.8 dB (20 samples, 66.8 to 94.9 dB) | | | ota1_psrr | extracted core |
+| OTA2 loop phase margin, lowest of three states | 55 deg min | 75.8 deg | 76.2 deg | 74.2 deg | ota2_loop | OTA2 schematic, core extracted |
+| OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | ota2_loop | OTA2 schematic, core extracted |
+| Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start | schematic |
+| Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start | schematic |
+| Sequencer outputs unknown after reset | 0 max | 0 | | | sequencer_sim | Icarus |
+| Core step settling to 0.05%, core alone | 200 ns max | 86.4 ns | 196.1 ns | 56.8 ns | int1_core_step | extracted int1_core |
+
+The figures below have no row of their own. They were made by `signoff sim` with the bench and corner given, outside the CI run.
+
+| Figure | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|
-| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0 | 0.031 | modulator |
-| Channel 2 density error, -0.25 FS | 0.05 FS max | 0 | 0.031 | 0.031 | modulator |
-| Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator |
-| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.222 mA | 0.616 mA | modulator |
-| Integrator 1 peak differential swing | | 0.362 V | 0.373 V | 0.347 V | modulator |
-| Integrator 2 peak differential swing | | 0.204 V | 0.205 V | 0.180 V | modulator |
-| Integrator 1 step settling to 0.05% | 200 ns max | 81.7 ns | 188.6 ns | 55.3 ns | int1_step |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 61.6 deg | 61.9 deg | 59.9 deg | ota1_loop |
-| OTA1 common-mode loop phase margin | 45 deg min | 80.5 deg | 79.4 deg | 82.6 deg | ota1_loop |
-| OTA2 loop phase margin, lowest of three states | 55 deg min | 75.7 deg | 76.0 deg | 74.0 deg | ota2_loop |
-| OTA2 common-mode loop phase margin | 45 deg min | 82.7 deg | 83.5 deg | 82.3 deg | ota2_loop |
-| OTA2 DC gain, lowest at 0 and +-0.2 V differential output | | 55.8 dB | 56.5 dB | 55.3 dB | ota2_gain |
-| Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | | 96.4 ns | 151.5 ns | 68.3 ns | int2_step |
-| OTA1 supply rejection, 10 Hz to 100 kHz, worst mismatch sample | 50 dB min | 69.5 dB (20 samples from 69.5 to 90.7 dB) | not run | not run | ota1_psrr |
-| OTA1 flicker noise at 1 Hz, referred to its input | 1.66 uV/rtHz max | 1.34 uV/rtHz | not run | not run | ota1_noise |
-| Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start |
-| Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start |
+| OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 55.8 dB | 56.5 dB | 55.3 dB | ota2_gain | schematic |
+| Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | 96.4 ns | 151.5 ns | 68.3 ns | int2_step | schematic |
+| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.36 uV/rtHz | | | ota1_noise, outside the sign-off configuration | schematic |
 
-A loop deck prints 0 for a state whose operating point is not a DC solution or whose OTA misbiases. The density, current and swing rows were measured before OTA2 became its own leaf.
+A loop deck prints 0 for a state whose operating point is not a DC solution or whose OTA misbiases, and every state's margin, common mode and offset stand in its log. The blocks' shortest benches were also run at four crossings of the ranges (section 4).
 
 ## 2 Use
 
-Two commands serve a new user. The first builds what the whole circuit needs and runs use case 1 (three rails converted from reset) on transistors at the typical corner, and the second runs every check of a landing.
+Three commands serve a new user. The first builds what the whole circuit needs and runs use case 1 (three rails converted from reset) on transistors at the typical corner, the second runs every check of a landing, and the third runs the crossings.
 
 | Command | What it does |
 |---|---|
-| `make sim` | leaf netlists and the sequencer from source, then the whole circuit from reset at tt for 64 frames (modulator bench, schematic); prints err_ch1..3, ianalog_ma, each integrator's peak swing, the run's time in seconds (run_s), the time points per simulated microsecond (points_per_us) and the MOS devices in the simulated netlist (devices) |
-| `make check` | netlists and RTL from source, the project's tests, `signoff run` on each configuration, then the open items |
+| `make sim` | leaf netlists, layouts, extracted leaves and the sequencer from source, then the whole circuit from reset at tt for 64 frames (modulator bench); prints err_ch1..3, ianalog_ma, each integrator's peak swing, the run's time in seconds (run_s), the time points per simulated microsecond (points_per_us) and the MOS devices in the simulated netlist (devices) |
+| `make check` | everything from source, the project's tests, `signoff run` on each configuration in signoff/, then the open items |
+| `make crossings` | each block's shortest bench at the four crossings of section 4, from crossings/crossings.toml, which CI does not run |
 
-Once `make all` has built the netlists, `signoff sim signoff/adaplex.toml modulator --corner slow` runs the same bench at another corner, and `--at frames=8` shortens it to about 21 us for design work. `make floor` runs the modulator deck's sequencer, bridges and drivers with the analog core replaced by its estimated gate loads (8 frames, tt) and prints its time points per microsecond.
+Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulator --corner slow` runs the same bench at another corner, and `--at frames=8` shortens it to about 21 us for design work. `make floor` runs the modulator deck's sequencer, bridges and drivers with the analog core replaced by its estimated gate loads (8 frames, tt) and prints its time points per microsecond. `make pictures` remakes the layout pictures.
 
-## 3 Tools
+## 3 Layout
+
+Integrator 1's core is drawn: OTA1 (ota), its switched-capacitor CMFB (cmfb) and the three channel banks with their common-centroid array (int1_bank), placed in the assembly int1_core. Each leaf is drawn by its own KLayout script in layout/ from the kit's PCells, with shared helpers in layout/kit.py, and layout/int1_core.py places the three leaves and joins them on fixed tracks. `make layout` writes the leaves' GDS and `make core` the assembly's, both under build/gds/, which is never committed.
+
+The matching is drawn as follows. OTA1's input pair is a common-centroid quad in its own well inside a ring of dummies, its sinks and top sources are interdigitated with end dummies, and its cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
+
+Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 431 extracted fingers become its 22 devices. int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
+
+The pictures below are made from the built GDS by `make pictures` (scripts/layout_picture.py).
+
+| Cell | Size | Picture |
+|---|---|---|
+| int1_core | 550.7 x 983.2 um | doc/int1_core_layout.png |
+| int1_bank | 546.2 x 640.1 um | doc/int1_bank_layout.png |
+| ota | 229.7 x 253.9 um | doc/ota_layout.png |
+| cmfb | 86.4 x 59.7 um | doc/cmfb_layout.png |
+
+![int1_core](doc/int1_core_layout.png)
+
+Each p and n pair of the bank's wiring lies within 2.5 fF and OTA1's folding nodes within 3 fF of each other (signoff extract of each leaf). The assembly's op and on carry 304.6 and 296.1 fF, whose 8.5 fF difference is mostly coupling to vss in the assembly's own wiring. The shields cost some 4.5 ns of settling at slow (Design notes, section 37).
+
+## 4 Crossings
+
+Each block's shortest bench was run once at four crossings of the specification's ranges by `make crossings`, on the schematic netlists. ss_cold is ss at 1.08 V and -40 C with typical passives, ff_hot_low is ff at 1.08 V and 85 C, ss_bcs is ss at 1.08 V and -40 C with bcs passives, and ff_wcs is ff at 1.32 V and 85 C with wcs passives. The table below holds the results after the two fixes that the first run called for.
+
+| Bench and figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| int1_step settle_ns (200 max) | 150.4 | 155.1 | 125.7 | 69.6 |
+| ota1_loop pm_deg / cm_pm_deg | 58.5 / 70.0 | 57.7 / 77.1 | 57.6 / 70.6 | 58.2 / 71.1 |
+| ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
+| comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
+| bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The first run found integrator 1's step 2.6% short at ff_hot_low, because OTA1's NMOS cascodes left saturation there. Both of OTA1's cascode biases now come from replicas over devices in triode. The same run showed that bias_start took its expected current from the supply alone, and it now scales that current from a copy of the reference's resistor and the temperature. The ota2_loop and comparator_char rows come from the first run, before OTA1 changed.
+
+## 5 Run time
+
+The whole-circuit run holds 396 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
+
+The table below gives the run at each corner on one thread in the same fresh-clone CI run (modulator bench, extracted core). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient.
+
+| Corner | Run time | Time points per simulated us | MOS devices |
+|---|---|---|---|
+| tt | 1383 s | 1406 | 396 |
+| slow | 1303 s | 1311 | 396 |
+| fast | 1509 s | 1512 | 396 |
+
+The fast corner is just over the plan's 1500 time points per microsecond, which stands in the list of open items. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt. `make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic leaves), so the logic edges and the clock pin set the cost and the analog blocks add little.
+
+The whole CI run took 31 minutes on this 8-core machine. The three whole-circuit corners alone take some 77 minutes of one core, so on a 2-core machine, where signoff runs two benches at a time, they are estimated at about 40 minutes of CI, and CI misses the specification's 30-minute aim on either machine.
+
+## 6 Tools
 
 The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -55,24 +114,7 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | xschem | leaf netlists |
+| KLayout with its Python module | leaf and core layouts from the kit's PCells |
 | ngspice 45 | benches, with d_cosim for the sequencer |
 | Icarus Verilog | sequencer simulation and co-simulation |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
-
-## 4 Run time
-
-The whole-circuit run holds 393 MOS devices (273 in the analog blocks and 120 in the kit's inverters and buffers) and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
-
-The table below gives the run at each corner on one thread, with the three corners side by side on an 8-core machine shared with other runs (modulator bench, schematic). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient.
-
-| Corner | Run time | Time points per simulated us | MOS devices |
-|---|---|---|---|
-| tt | 1439 s | 1405 | 393 |
-| slow | 1334 s | 1295 | 393 |
-| fast | 1568 s | 1496 | 393 |
-
-The density errors, the analog current and the swings of section 1 come from the same three runs. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt, with the same density errors at every corner.
-
-`make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic), so the logic edges and the clock pin set the cost and the analog blocks add little. Its loads are linear capacitors sized from the switches' gate areas, not the switches themselves.
-
-A corner still takes 22 to 26 minutes, so the three corners take about 50 minutes of CI on a 2-core machine, and a whole CI run misses the 30-minute aim of the specification. While designing, `--at frames=8` runs the same deck in about 3.5 minutes at tt.
