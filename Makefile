@@ -106,7 +106,7 @@ $(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
 # ------------------------------------------------------------------------------
 # Whole circuit
 # ------------------------------------------------------------------------------
-# Use case 1 at tt, 64 frames from reset on the schematic netlists
+# Use case 1 at tt, 64 frames from reset, drawn leaves extracted
 sim: all
 	signoff sim signoff/adaplex.toml modulator --corner tt
 

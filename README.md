@@ -53,6 +53,8 @@ Three commands serve a new user. The first builds what the whole circuit needs a
 | `make check` | everything from source, the project's tests, `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the four crossings of section 4, from crossings/crossings.toml, which CI does not run |
 
+`make sim` was run in a fresh clone with an empty HOME: it built everything, converted use case 1 (err_ch1..3 of 0, 0.031 and 0 FS, 0.396 mA, 1406 points per microsecond, 396 devices, 1360 s) and then exited with status 1, because signoff sim also judges the agreement rows agree_ch1..3, which print nothing until the model is built and stand in the open items.
+
 Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulator --corner slow` runs the same bench at another corner, and `--at frames=8` shortens it to about 21 us for design work. `make floor` runs the modulator deck's sequencer, bridges and drivers with the analog core replaced by its estimated gate loads (8 frames, tt) and prints its time points per microsecond. `make pictures` remakes the layout pictures.
 
 ## 3 Layout
