@@ -158,23 +158,25 @@ ipn2 0 onx2 dc 0 ac 0
 * A held bank leaves the summing nodes with no DC path. OTA1's nodes return
 * through rsum1 to vsum1, which vsum sets relative to vcmi, and rcf1 across
 * each Cf1. OTA2's nodes return to vcmi through rsum2, with rcf2 across Cf2.
+* These paths and the refresh resistors are noiseless, because in the running
+* circuit the loop corrects their charge every sample.
 vsum vsum1 vcmi dc 0
-rbp1 sump1 vsum1 {rsum1}
-rbn1 sumn1 vsum1 {rsum1}
-rfp1 sump1 op1   {rcf1}
-rfn1 sumn1 on1   {rcf1}
-rbp2 sump2 vcmi  {rsum2}
-rbn2 sumn2 vcmi  {rsum2}
-rfp2 sump2 on2   {rcf2}
-rfn2 sumn2 op2   {rcf2}
+rbp1 sump1 vsum1 {rsum1} noisy=0
+rbn1 sumn1 vsum1 {rsum1} noisy=0
+rfp1 sump1 op1   {rcf1}  noisy=0
+rfn1 sumn1 on1   {rcf1}  noisy=0
+rbp2 sump2 vcmi  {rsum2} noisy=0
+rbn2 sumn2 vcmi  {rsum2} noisy=0
+rfp2 sump2 on2   {rcf2}  noisy=0
+rfn2 sumn2 op2   {rcf2}  noisy=0
 
 * The refresh moves Cr (v(op) - v(cmfb) - vcmo + vbref) from each output to
 * cmfb in every active cycle. With the switches held, its average is this
 * source behind req/2, which also sets the cmfb level for the operating point.
 bq1 q1 0 v = v(vbref) + (v(op1) + v(on1)) / 2 - v(vcmo)
-rq1 q1 cmfb1 {req / 2}
+rq1 q1 cmfb1 {req / 2} noisy=0
 bq2 q2 0 v = v(vbref) + (v(op2) + v(on2)) / 2 - v(vcmo)
-rq2 q2 cmfb2 {req / 2}
+rq2 q2 cmfb2 {req / 2} noisy=0
 
 * ------------------------------------------------------------------------------
 * Operating-point witness
