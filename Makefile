@@ -20,7 +20,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset flow sim floor test signoff check crossings clean
 
 all: netlists rtl extracted core
 
@@ -102,6 +102,14 @@ seq-reset: $(BUILD)/seq_tb.vvp
 $(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adaplex_seq_tb rtl/adaplex_seq.sv $(TB)
+
+# ------------------------------------------------------------------------------
+# Sequencer place and route
+# ------------------------------------------------------------------------------
+# ORFS on two cores in build/flow, then the worst slack of the slow and fast
+# corners with the 5% derate and the detailed route's violations
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Whole circuit
