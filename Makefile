@@ -99,9 +99,9 @@ seq-bench: $(BUILD)/seq_tb.vvp
 seq-reset: $(BUILD)/seq_tb.vvp
 	@vvp -n $< > $(BUILD)/seq_tb.log; grep '^unknown_outputs = ' $(BUILD)/seq_tb.log
 
-$(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
+$(BUILD)/seq_tb.vvp: $(RTL) $(TB)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s adaplex_seq_tb rtl/adaplex_seq.sv $(TB)
+	iverilog -g2012 -o $@ -s adaplex_seq_tb $(RTL) $(TB)
 
 # ------------------------------------------------------------------------------
 # Sequencer place and route

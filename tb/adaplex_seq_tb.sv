@@ -26,43 +26,10 @@ module adaplex_seq_tb;
   logic        cmp   = 1'b0;
   wire  [32:0] dout;
 
-  adaplex_seq dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .sh      (dout[32]),
-    .she     (dout[31]),
-    .ref1p   (dout[30]),
-    .ref1n   (dout[29]),
-    .ref2p   (dout[28]),
-    .ref2n   (dout[27]),
-    .ref3p   (dout[26]),
-    .ref3n   (dout[25]),
-    .sel1    (dout[24]),
-    .sel2    (dout[23]),
-    .sel3    (dout[22]),
-    .bs1     (dout[21]),
-    .bs2     (dout[20]),
-    .bs3     (dout[19]),
-    .bo1     (dout[18]),
-    .bo2     (dout[17]),
-    .bo3     (dout[16]),
-    .pk1     (dout[15]),
-    .pk2     (dout[14]),
-    .pk3     (dout[13]),
-    .eq      (dout[12]),
-    .rst     (dout[11]),
-    .phi1    (dout[10]),
-    .phi1e   (dout[9]),
-    .phi2    (dout[8]),
-    .phi2e   (dout[7]),
-    .refp    (dout[6]),
-    .refn    (dout[5]),
-    .cmp_clk (dout[4]),
-    .bit1    (dout[3]),
-    .bit2    (dout[2]),
-    .bit3    (dout[1]),
-    .frame   (dout[0])
+  adaplex_seq_cosim dut (
+    .din       ({clk, rst_n, cmp}),
+    .dout_high (dout[32:16]),
+    .dout_low  (dout[15:0])
   );
 
   string names [33] = '{"frame", "bit3", "bit2", "bit1", "cmp_clk", "refn", "refp",
@@ -274,7 +241,7 @@ module adaplex_seq_tb;
       if (!running) begin
         check(dout === RESET_STATE,
               {"reset state", differences(dout, RESET_STATE)});
-        check(dut.tick === 4'd0 && dut.slot === 2'd0, "counters move in reset");
+        check(dut.core.tick === 4'd0 && dut.core.slot === 2'd0, "counters move in reset");
         check_reset_banks();
       end else begin
         schedule = expected(position);

@@ -108,7 +108,19 @@ The fast corner is just over the plan's 1500 time points per microsecond, which 
 
 The whole CI run took 31 minutes on this 8-core machine. The three whole-circuit corners alone take some 77 minutes of one core, so on a 2-core machine, where signoff runs two benches at a time, they are estimated at about 40 minutes of CI, and CI misses the specification's 30-minute aim on either machine.
 
-## 6 Tools
+## 6 Sequencer place and route
+
+`make flow` places and routes the sequencer (adaplex_seq) with the kit's stock OpenROAD flow on sg13g2_stdcell, in build/flow on two cores, with timing repaired at the slow and the fast Liberty corner. The final database is then timed again in OpenSTA with the committed constraints (flow/constraint.sdc) at both corners with 5% early and late derates. The constraints state a 29.802 ns clock whose falling edge sits at half the period, because registers load on both edges, and every output is budgeted against both edges so that it settles within half a tick. The comparator input cmp has an input delay of 8 ns, an allowance for the strobe's delay and the latch's regeneration that has not been taken from the comparator bench. Both corners read the flow's one extracted parasitics file (nominal RC). The flow's own `make lvs` fails as installed and is not run, and the routed sequencer is not checked by DRC or LVS here.
+
+The table below gives the figures of the sequencer_flow bench run through `signoff sim`, which took 45 s and placed 200 cells (37 flip-flops).
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| Worst setup slack | 0 ns min | 6.53 ns | slow |
+| Worst hold slack | 0 ns min | 0.147 ns | fast |
+| Detailed-route violations | 0 max | 0 | |
+
+## 7 Tools
 
 The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -119,4 +131,5 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 | KLayout with its Python module | leaf and core layouts from the kit's PCells |
 | ngspice 45 | benches, with d_cosim for the sequencer |
 | Icarus Verilog | sequencer simulation and co-simulation |
+| OpenROAD flow scripts (ORFS) with OpenROAD and Yosys | the sequencer's place and route, from $FLOW_HOME (default /opt/orfs/flow) |
 | Python 3 with numpy and pytest | measurement scripts and their tests |

@@ -184,3 +184,7 @@ int1_bank's p and n wiring first differed by up to 91 fF (o3p 476 against o3n 38
 ## 38 Whole-circuit run just over its time-point budget at fast
 
 With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points per simulated microsecond at fast in two fresh-clone CI runs against the plan's 1500, while tt and slow stayed under it (modulator bench). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed.
+
+## 39 Sequencer reset input left without an input delay
+
+The first timing report of the sequencer's flow flagged rst_n as an input with no input delay, because the constraints gave it only a maximum delay of 10 ns. The constraints now give it an input delay of 0 against clk and keep the 10 ns bound with hold left out, so the constraint check is clean (sequencer_flow bench). The router leaves its violation report empty when the route is clean, so an empty file cannot be told from a report cut short. The figure script therefore also requires the flow's own violation count from the route metrics to agree.
