@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile : netlists, layouts, sequencer build and project tests
+# Makefile : netlists, layouts, sequencer, model and project tests
 # ==============================================================================
 
 PDK        := ihp-sg13g2
@@ -15,14 +15,15 @@ RAW        := $(patsubst %,$(BUILD)/extracted/%.spice,$(LEAVES))
 MERGED     := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(LEAVES))
 RTL        := $(wildcard rtl/*.sv)
 TB         := tb/adaplex_seq_tb.sv
+MODEL      := $(wildcard model/*.sv) tb/adaplex_model_tb.sv
 
 export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset model sim floor test signoff check crossings clean
 
-all: netlists rtl extracted core
+all: netlists rtl model extracted core
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -102,6 +103,15 @@ seq-reset: $(BUILD)/seq_tb.vvp
 $(BUILD)/seq_tb.vvp: rtl/adaplex_seq.sv $(TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adaplex_seq_tb rtl/adaplex_seq.sv $(TB)
+
+# ------------------------------------------------------------------------------
+# Real-number model and its slot-level testbench
+# ------------------------------------------------------------------------------
+model: $(BUILD)/model.vvp
+
+$(BUILD)/model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adaplex_model_tb $(MODEL)
 
 # ------------------------------------------------------------------------------
 # Whole circuit

@@ -1,0 +1,237 @@
+# ==============================================================================
+# test_model.py : known answers for the real-number modulator model
+# ==============================================================================
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import run_model  # noqa: E402
+import spectrum  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASE = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
+VFS = 0.5
+RATE_HZ = spectrum.RATE_HZ
+
+# Short spectra: 2^16 frames, 8 Hz a bin, the band from bin 3 to bin 256
+SHORT = 2 ** 16
+SHORT_BINS = (7, 9, 11)
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    run_model.build()
+    return run_model.read_parameters(CASE)
+
+
+def quiet(parameters, **changes):
+    """The case's parameters with every noise part set to zero, then changed."""
+    values = dict(parameters, ktc_v2=0.0, white_v2=0.0, flicker_v2_1hz=0.0)
+    values.update(changes)
+    return values
+
+
+def band_power_v2(row, points=SHORT):
+    """Input-referred noise in the band, DC and the first bins left out."""
+    power = spectrum.power_spectrum(row[-points:]) * VFS ** 2
+    edge = spectrum.band_edge(points)
+    return float(np.sum(power[spectrum.LOWEST_BIN:edge + 1])), \
+        (edge - spectrum.LOWEST_BIN + 1) / (points / 2)
+
+
+# ------------------------------------------------------------------------------
+# Exact ties after reset (R5)
+# ------------------------------------------------------------------------------
+def ideal(parameters, **changes):
+    values = quiet(parameters, gain1_mid_db=200.0, gain1_edge_db=200.0, gain2_mid_db=200.0,
+                   gain2_edge_db=200.0, tau1_ns=0.0, cmp_hyst_mv=0.0, carry1=0.0,
+                   retain1=1.0, retain2=1.0)
+    values.update(changes)
+    return values
+
+
+# Without leaks the first decision is made on v2 = 0 exactly, and the inputs of
+# use case 1 bring the loop back to exact ties every 8 frames, so the sign of
+# the offset sets channel 1's density.
+@pytest.mark.parametrize("offset_mv, first, densities", [
+    (5.0,  -1, (0.46875, -0.25, 0.125)),
+    (-5.0,  1, (0.5, -0.25, 0.125)),
+])
+def test_exact_tie_follows_offset(parameters, tmp_path, offset_mv, first, densities):
+    values = ideal(parameters, cmp_offset_mv=offset_mv)
+    bits, _, _ = run_model.simulate(values, str(tmp_path), 64, offsets=run_model.USE_CASE_1)
+    assert bits[0][0] == first
+    assert tuple(np.mean(bits, axis=1)) == densities
+
+
+def test_use_case_1_runner(tmp_path, capsys):
+    assert run_model.main(["uc1", "--params", CASE, "--out", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    densities = [float(printed[f"density_ch{channel}"]) for channel in (1, 2, 3)]
+    assert densities == [0.46875, -0.25, 0.125]
+    for density, wanted in zip(densities, run_model.USE_CASE_1):
+        assert abs(density - wanted) <= 0.05
+
+
+# ------------------------------------------------------------------------------
+# Known densities
+# ------------------------------------------------------------------------------
+def test_known_input_density(parameters, tmp_path):
+    bits, _, _ = run_model.simulate(parameters, str(tmp_path), 4096, offsets=(0.3, -0.15, 0.0))
+    densities = np.mean(bits, axis=1)
+    assert densities == pytest.approx([0.3, -0.15, 0.0], abs=0.003)
+
+
+# ------------------------------------------------------------------------------
+# OTA1 offset referred to the input (R13)
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cp_pf, referred_mv", [(1.0, 1.25), (0.0, 1.0)])
+def test_ota1_offset_is_referred_by_cp(parameters, tmp_path, cp_pf, referred_mv):
+    frames = 2 ** 15
+    inputs = (0.1, -0.3, 0.2)
+    shifts = []
+    for offset_mv in (0.0, 1.0):
+        values = quiet(parameters, cp_pf=cp_pf, ota1_offset_mv=offset_mv)
+        bits, _, _ = run_model.simulate(values, str(tmp_path / f"{offset_mv}"), frames,
+                                        offsets=inputs)
+        shifts.append(np.mean(bits, axis=1))
+    measured_mv = (shifts[1] - shifts[0]) * VFS * 1e3
+    assert measured_mv == pytest.approx([referred_mv] * 3, abs=0.08)
+
+
+# ------------------------------------------------------------------------------
+# Retention (R9)
+# ------------------------------------------------------------------------------
+def tones_sndr(values, folder):
+    bits, _, _ = run_model.simulate(values, folder, SHORT, amplitudes=(0.5,) * 3,
+                                    bins=SHORT_BINS, points=SHORT, settle=256)
+    return spectrum.figures(bits, SHORT_BINS, SHORT)["sndr_db"]
+
+
+def test_retention_lowers_sndr(parameters, tmp_path):
+    kept = tones_sndr(quiet(parameters, retain1=1.0, retain2=1.0), str(tmp_path / "kept"))
+    leaky = tones_sndr(quiet(parameters, retain1=0.99, retain2=0.92), str(tmp_path / "leaky"))
+    assert kept > 80.0
+    assert kept - leaky > 8.0
+
+
+# ------------------------------------------------------------------------------
+# Noise parts
+# ------------------------------------------------------------------------------
+def noise_run(values, folder, seed=3):
+    bits, _, _ = run_model.simulate(values, folder, SHORT, offsets=(0.05, -0.05, 0.1),
+                                    points=SHORT, settle=256, noise=True, seed=seed)
+    return bits
+
+
+# Each channel draws its own samples, so the three channels are averaged. One
+# channel's band holds some 170 independent bins, about 8% of scatter.
+@pytest.mark.parametrize("part", ["ktc_v2", "white_v2"])
+def test_white_part_in_band(parameters, tmp_path, part):
+    variance = 1e-6
+    bits = noise_run(quiet(parameters, **{part: variance}), str(tmp_path))
+    ratios = []
+    for row in bits:
+        measured, fraction = band_power_v2(row)
+        ratios.append(measured / (variance * fraction))
+    assert np.mean(ratios) == pytest.approx(1.0, abs=0.15)
+    assert ratios == pytest.approx([1.0] * 3, abs=0.3)
+
+
+# One OTA serves every channel, so the three channels carry the same flicker
+# and only channel 1 is read. An octave of 16 bins scatters by about 1.3 dB,
+# so the level is taken over the whole band and the slope by a fit.
+def test_flicker_follows_one_over_f(parameters, tmp_path):
+    density = 1.6e-8
+    referred = density * ((parameters["cs1_pf"] + parameters["cp_pf"]) / parameters["cs1_pf"]) ** 2
+    bits = noise_run(quiet(parameters, flicker_v2_1hz=density), str(tmp_path))
+    frequencies = np.arange(SHORT // 2 + 1) * RATE_HZ / SHORT
+    power = spectrum.power_spectrum(bits[0]) * VFS ** 2 / (RATE_HZ / SHORT)
+    normalised = power * frequencies / referred
+
+    band = (frequencies >= 32) & (frequencies < 2048)
+    assert 10 * np.log10(np.mean(normalised[band])) == pytest.approx(0.0, abs=1.0)
+
+    octaves = [10 * np.log10(np.mean(normalised[(frequencies >= low) & (frequencies < 2 * low)]))
+               for low in (32, 64, 128, 256, 512, 1024)]
+    slope = np.polyfit(np.arange(len(octaves)), octaves, 1)[0]
+    assert abs(slope) < 0.5
+    assert octaves == pytest.approx([0.0] * len(octaves), abs=3.0)
+
+
+# ------------------------------------------------------------------------------
+# Loop equations
+# ------------------------------------------------------------------------------
+def reference_bits(inputs, offset_v):
+    """Each channel's bits from the loop equations, one sample of delay."""
+    bits = []
+    for row in inputs:
+        v1 = v2 = 0.0
+        channel = []
+        for u in row:
+            y = 1.0 if v2 - offset_v > 0.0 else -1.0
+            v1, v2 = v1 + 0.25 * (u - y * VFS), v2 + 0.5 * v1 - 0.25 * y * VFS
+            channel.append(y)
+        bits.append(channel)
+    return np.array(bits)
+
+
+def test_ideal_model_follows_loop_equations(parameters, tmp_path):
+    frames, points, bins = 4096, 4096, (5, 7, 9)
+    values = ideal(parameters)
+    bits, _, _ = run_model.simulate(values, str(tmp_path), frames, amplitudes=(0.5,) * 3,
+                                    bins=bins, points=points)
+    samples = np.arange(frames)
+    inputs = [VFS * 0.5 * np.sin(2 * np.pi * bin_index * samples / points) for bin_index in bins]
+    expected = reference_bits(inputs, values["cmp_offset_mv"] * 1e-3)
+    assert np.array_equal(bits, expected)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+def write_case(folder, drop=None, replace=None):
+    lines = []
+    with open(CASE) as handle:
+        for line in handle:
+            name = line.split("=")[0].strip()
+            if name == drop:
+                continue
+            if replace and name == replace[0]:
+                line = f"{name} = {replace[1]}\n"
+            lines.append(line)
+    path = os.path.join(folder, "params.txt")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return path
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = write_case(str(tmp_path), drop="retain2")
+    with pytest.raises(run_model.ModelError, match="retain2"):
+        run_model.read_parameters(path)
+    assert run_model.main(["uc1", "--params", path, "--out", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("value", ["0.9995x", "nan", ""])
+def test_garbled_parameter_fails(tmp_path, value):
+    path = write_case(str(tmp_path), replace=("retain2", value))
+    with pytest.raises(run_model.ModelError):
+        run_model.read_parameters(path)
+
+
+def test_unused_names_are_ignored(tmp_path):
+    path = write_case(str(tmp_path))
+    with open(path, "a") as handle:
+        handle.write("settle_ns = 120.5\n")
+    assert run_model.read_parameters(path)["settle_ns"] == 120.5
+
+
+def test_failed_simulation_fails(parameters, tmp_path):
+    values = dict(parameters)
+    del values["carry1"]
+    with pytest.raises(run_model.ModelError, match="simulation failed"):
+        run_model.simulate(values, str(tmp_path), 64)
