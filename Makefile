@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile : netlists, layouts, sequencer build and project tests
+# Makefile : netlists, layouts, sequencer, model and project tests
 # ==============================================================================
 
 PDK        := ihp-sg13g2
@@ -15,14 +15,15 @@ RAW        := $(patsubst %,$(BUILD)/extracted/%.spice,$(LEAVES))
 MERGED     := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(LEAVES))
 RTL        := $(wildcard rtl/*.sv)
 TB         := tb/adaplex_seq_tb.sv
+MODEL      := $(wildcard model/*.sv) tb/adaplex_model_tb.sv
 
 export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset flow sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset seq-sim flow model plots sim floor test signoff check crossings clean
 
-all: netlists rtl extracted core
+all: netlists rtl model extracted core
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -103,6 +104,32 @@ $(BUILD)/seq_tb.vvp: $(RTL) $(TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s adaplex_seq_tb $(RTL) $(TB)
 
+# The sequencer in the loop with the model, which takes the test-case
+# parameters with its noise off. failures adds both testbenches' failures,
+# and a testbench that stops before its summary line fails the target.
+LOOP_TB     := tb/adaplex_loop_tb.sv
+LOOP_PARAMS := tests/cases/model_params_tt.txt
+
+seq-sim: $(BUILD)/seq_tb.vvp $(BUILD)/loop_tb.vvp
+	@vvp -n $(BUILD)/seq_tb.vvp > $(BUILD)/seq_tb.log || true
+	@vvp -n $(BUILD)/loop_tb.vvp +noise=0 \
+	    $$(sed -n 's/^\([a-z0-9_]*\) *= *\([^ ]*\).*/+\1=\2/p' $(LOOP_PARAMS)) \
+	    > $(BUILD)/loop_tb.log || true
+	@awk -F' = ' '$$1 == "failures" || $$1 == "unknown_outputs" { seq[$$1] = $$2; seen[$$1]++ } \
+	     END { if (seen["failures"] != 1 || seen["unknown_outputs"] != 1) exit 1; \
+	           printf "schedule_failures = %d\nunknown_outputs = %d\n", seq["failures"], seq["unknown_outputs"] }' \
+	     $(BUILD)/seq_tb.log || { echo "seq-sim: no summary in $(BUILD)/seq_tb.log" >&2; exit 1; }
+	@awk -F' = ' '$$1 ~ /^loop_/ { print; seen[$$1]++ } \
+	     END { if (seen["loop_failures"] != 1 || seen["loop_unknown_outputs"] != 1) exit 1 }' \
+	     $(BUILD)/loop_tb.log || { echo "seq-sim: no summary in $(BUILD)/loop_tb.log" >&2; exit 1; }
+	@cat $(BUILD)/seq_tb.log $(BUILD)/loop_tb.log | awk -F' = ' \
+	     '$$1 == "failures" || $$1 == "loop_failures" || $$1 == "loop_unknown_outputs" { total += $$2 } \
+	      END { printf "failures = %d\n", total }'
+
+$(BUILD)/loop_tb.vvp: $(RTL) $(wildcard model/*.sv) $(LOOP_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adaplex_loop_tb $(RTL) $(wildcard model/*.sv) $(LOOP_TB)
+
 # ------------------------------------------------------------------------------
 # Sequencer place and route
 # ------------------------------------------------------------------------------
@@ -110,6 +137,15 @@ $(BUILD)/seq_tb.vvp: $(RTL) $(TB)
 # corners with the 5% derate and the detailed route's violations
 flow:
 	flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Real-number model and its slot-level testbench
+# ------------------------------------------------------------------------------
+model: $(BUILD)/model.vvp
+
+$(BUILD)/model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s adaplex_model_tb $(MODEL)
 
 # ------------------------------------------------------------------------------
 # Whole circuit

@@ -135,6 +135,9 @@ let t_step = 201 / 33.554432e6
 let t_end  = t_step + 3000e-9
 let step_ideal = 0.25
 let vout = v(op1) - v(on1)
+set wr_singlescale
+set wr_vecnames
+wrdata int1_step.dat vout
 meas tran v_start find vout at=5985n
 meas tran v_final find vout at=8970n
 let step = v_final - v_start

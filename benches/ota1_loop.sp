@@ -92,6 +92,17 @@ foreach st 0 1 2
       setplot $p_ct
     end
     let tm = abs(t)
+
+    * Differential loop gain of the transfer state for the datasheet
+    if $st = 0
+      if $mode = 0
+        let loop_db = db(t)
+        let loop_deg = 180 / pi * cph(t)
+        set wr_singlescale
+        set wr_vecnames
+        wrdata ota1_loop_gain.dat loop_db loop_deg
+      end
+    end
     let ph = 180 / pi * cph(t)
     let n = length(tm)
     let k = 0

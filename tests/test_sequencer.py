@@ -101,6 +101,7 @@ def test_icarus_bench(vvp_file, tmp_path):
     compiled = str(tmp_path / "bench.vvp")
     run(["iverilog", "-g2012", "-o", compiled, "-s", "adaplex_seq_tb",
          os.path.join(ROOT, "rtl", "adaplex_seq.sv"),
+         os.path.join(ROOT, "rtl", "adaplex_seq_cosim.sv"),
          os.path.join(ROOT, "tb", "adaplex_seq_tb.sv")], tmp_path, 120)
 
     result = subprocess.run(["vvp", "-n", compiled], cwd=tmp_path,

@@ -1,0 +1,211 @@
+// =============================================================================
+// adaplex_loop_tb.sv : sequencer in the loop with the modulator model
+// =============================================================================
+`timescale 1ns / 1ps
+
+module adaplex_loop_tb;
+
+  // ---------------------------------------------------------------------------
+  // Clock, run length and inputs
+  // ---------------------------------------------------------------------------
+  localparam realtime HALF         = 14.901161;   // half of 1/33.554432 MHz
+  localparam realtime TICK         = 2.0 * HALF;
+  localparam int      FRAMES       = 256;
+  localparam real     VFS          = 0.5;
+  localparam real     DENSITY_TOL  = 0.05;
+  localparam int      REPORT_LIMIT = 25;
+
+  // Use case 1 in full scale
+  localparam real INPUT1 = 0.5;
+  localparam real INPUT2 = -0.25;
+  localparam real INPUT3 = 0.125;
+
+  // ---------------------------------------------------------------------------
+  // Sequencer and model
+  // ---------------------------------------------------------------------------
+  logic        clk   = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        cmp;
+  wire  [32:0] dout;
+
+  adaplex_seq_cosim sequencer (
+    .din       ({clk, rst_n, cmp}),
+    .dout_high (dout[32:16]),
+    .dout_low  (dout[15:0])
+  );
+
+  localparam int FRAME = 0,  BIT3 = 1,   BIT2 = 2,   BIT1 = 3,  CMP_CLK = 4;
+  localparam int REFN  = 5,  REFP = 6,   PHI2E = 7,  PHI2 = 8,  PHI1E = 9;
+  localparam int PHI1  = 10, RST  = 11,  EQ = 12,    PK3 = 13,  PK2 = 14, PK1 = 15;
+  localparam int BO3   = 16, BO2  = 17,  BO1 = 18,   BS3 = 19,  BS2 = 20, BS1 = 21;
+  localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
+  localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
+
+  adaplex_model model (
+    .rst     (dout[RST]),
+    .sh      (dout[SH]),
+    .eq      (dout[EQ]),
+    .bs1     (dout[BS1]),
+    .bs2     (dout[BS2]),
+    .bs3     (dout[BS3]),
+    .phi1    (dout[PHI1]),
+    .cmp_clk (dout[CMP_CLK]),
+    .phi2    (dout[PHI2]),
+    .sel1    (dout[SEL1]),
+    .sel2    (dout[SEL2]),
+    .sel3    (dout[SEL3]),
+    .ref1p   (dout[REF1P]),
+    .ref1n   (dout[REF1N]),
+    .ref2p   (dout[REF2P]),
+    .ref2n   (dout[REF2N]),
+    .ref3p   (dout[REF3P]),
+    .ref3n   (dout[REF3N]),
+    .vin1    (INPUT1 * VFS),
+    .vin2    (INPUT2 * VFS),
+    .vin3    (INPUT3 * VFS),
+    .cmp     (cmp)
+  );
+
+  always #(HALF) clk = ~clk;
+
+  // ---------------------------------------------------------------------------
+  // Scoreboard
+  // ---------------------------------------------------------------------------
+  int passed   = 0;
+  int failed   = 0;
+  int unknowns = 0;
+
+  task automatic check(input bit condition, input string message);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= REPORT_LIMIT)
+        $display("FAIL %0t: %s", $realtime, message);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Model decisions by channel
+  // ---------------------------------------------------------------------------
+  // The active channel is the bank whose summing side is closed at cmp_clk.
+  // The sequencer registers the latch half a tick later, so the decision is
+  // read just before that edge.
+  logic [3:1] decided;
+  logic [3:1] fresh;
+  int         channel;
+
+  initial begin
+    decided = 'x;
+    fresh   = '0;
+  end
+
+  always @(posedge dout[CMP_CLK]) begin
+    #(HALF - 1.0);
+    if (!dout[RST]) begin
+      channel = dout[BS1] ? 1 : dout[BS2] ? 2 : dout[BS3] ? 3 : 0;
+      check(channel != 0 && (dout[BS1] + dout[BS2] + dout[BS3]) == 1,
+            "cmp_clk with no single bank connected");
+      if (channel != 0) begin
+        decided[channel] = cmp;
+        fresh[channel]   = 1'b1;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Framed streams and frame marker
+  // ---------------------------------------------------------------------------
+  int      frames_seen = 0;
+  int      ones [3:1] = '{0, 0, 0};
+  realtime frame_rise;
+
+  always @(posedge dout[FRAME]) begin
+    frame_rise = $realtime;
+    check(dout[SH], "frame marker outside the simultaneous sample");
+    check(fresh === 3'b111, $sformatf("frame %0d without three decisions (%b)", frames_seen, fresh));
+    check({dout[BIT3], dout[BIT2], dout[BIT1]} === decided,
+          $sformatf("frame %0d bits %b%b%b, model decided %b", frames_seen,
+                    dout[BIT3], dout[BIT2], dout[BIT1], decided));
+    for (int k = 1; k <= 3; k++) ones[k] += (decided[k] === 1'b1);
+    fresh = '0;
+    frames_seen++;
+  end
+
+  always @(negedge dout[FRAME])
+    if (frames_seen > 0) check($realtime - frame_rise > 8.0 * TICK - 1.0 && $realtime - frame_rise < 8.0 * TICK + 1.0,
+          $sformatf("frame marker %.1f ns wide", $realtime - frame_rise));
+
+  // Framed bits move only at the start of the idle slot, never under the marker
+  always @(dout[BIT1] or dout[BIT2] or dout[BIT3])
+    if (!dout[RST]) check(!dout[FRAME], "framed bit moves under the frame marker");
+
+  // ---------------------------------------------------------------------------
+  // Exclusions
+  // ---------------------------------------------------------------------------
+  // Outputs that move on one edge update in any order within the instant, so
+  // each check waits for the instant to settle.
+  logic [32:0] previous = 'x;
+
+  always @(dout) begin
+    if ($isunknown(dout) && rst_n) unknowns++;
+    fork
+      begin
+        #0;
+        check_exclusions();
+      end
+    join_none
+  end
+
+  task automatic check_exclusions();
+    logic [3:1] bs, bo, sel, refp, refn;
+    bs   = {dout[BS3], dout[BS2], dout[BS1]};
+    bo   = {dout[BO3], dout[BO2], dout[BO1]};
+    sel  = {dout[SEL3], dout[SEL2], dout[SEL1]};
+    refp = {dout[REF3P], dout[REF2P], dout[REF1P]};
+    refn = {dout[REF3N], dout[REF2N], dout[REF1N]};
+    if (!rst_n || $isunknown(dout)) return;
+    check(!(dout[SHE] && !dout[SH]), "she without sh");
+    check(!(dout[PHI1] && dout[PHI2]), "phi1 overlaps phi2");
+    check(!(dout[SH] && (sel != 0)), "sample during a transfer");
+    check((sel & ~bs) == 0, "mux select without its bank");
+    check((refp & refn) == 0, "both references of a channel");
+    check(((refp | refn) & ~sel & ~{3{dout[PHI2]}}) == 0, "reference select outside its transfer");
+    if (!dout[RST]) begin
+      check(!(dout[EQ] && bs != 0), "eq with a bank summing switch");
+      check($countones(bs) <= 1, "two bank summing switches");
+      check((bs & ~bo) == 0, "summing side closed with its output side open");
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    #(3 * TICK + 7.3);
+    rst_n = 1'b1;
+    repeat ((FRAMES + 2) * 64) @(posedge clk);
+
+    // Densities of the framed streams against the inputs
+    check(frames_seen >= FRAMES, $sformatf("%0d frames seen", frames_seen));
+    check_density(1, INPUT1);
+    check_density(2, INPUT2);
+    check_density(3, INPUT3);
+
+    $display("loop_frames = %0d", frames_seen);
+    $display("loop_failures = %0d", failed);
+    $display("loop_unknown_outputs = %0d", unknowns);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  task automatic check_density(input int k, input real wanted);
+    real density;
+    density = (2.0 * ones[k] - frames_seen) / frames_seen;
+    $display("loop_density_ch%0d = %.4f", k, density);
+    check(density - wanted < DENSITY_TOL && wanted - density < DENSITY_TOL,
+          $sformatf("channel %0d density %.4f for %.4f", k, density, wanted));
+  endtask
+
+endmodule

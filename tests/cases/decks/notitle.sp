@@ -1,0 +1,2 @@
+.param frames = 64
+.end
