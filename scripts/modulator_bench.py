@@ -18,7 +18,9 @@ CHANNELS = range(1, len(INPUTS) + 1)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--frames", type=int, default=64, help="frames from reset")
+    parser.add_argument("--frames", type=int,
+                        default=int(float(os.environ.get("SIGNOFF_FRAMES", 64))),
+                        help="frames from reset")
     args = parser.parse_args(argv)
 
     root = os.getcwd()
