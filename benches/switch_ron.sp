@@ -336,12 +336,15 @@ end
 * ------------------------------------------------------------------------------
 * Sweep, minus itest first and then plus
 * ------------------------------------------------------------------------------
+* An aborted sweep leaves an empty plot, so the check stays at 0 unless the
+* point count can be read and is complete.
+set sweep_ok = 0
 dc vlev 0.15 0.9 10m vsign -1 1 2
 let points = length(v(lev))
-set sweep_ok = 1
-if points <> 152
-  set sweep_ok = 0
-  echo "error: the sweep has $&points points of 152"
+if points = 152
+  set sweep_ok = 1
+else
+  echo "error: the sweep is not complete"
 end
 if $sweep_ok = 1
   let level = v(lev)[76, 151]
