@@ -84,6 +84,34 @@ pictures: layout core
 	done
 
 # ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Each curve is drawn at tt from a bench run or from the model with the
+# parameters that the model bench characterised. signoff sim exits non-zero
+# while a row it prints is open, so each run is judged by the table it wrote.
+PLOTS     := $(BUILD)/plots
+PLOT_RUNS := $(PLOTS)/runs
+
+plots: all
+	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	for bench in int1_step ota1_loop model; do \
+	    signoff sim signoff/adaplex.toml $$bench --corner tt --out $(PLOT_RUNS)/$$bench \
+	        > $(PLOTS)/$$bench.log 2>&1; \
+	done
+	python3 scripts/plot_curves.py step --data $(PLOT_RUNS)/int1_step/spec/int1_step/tt/int1_step.dat \
+	    --out doc/int1_step.png --title "Integrator 1 full-scale step, tt, extracted core"
+	python3 scripts/plot_curves.py loop --data $(PLOT_RUNS)/ota1_loop/spec/ota1_loop/tt/ota1_loop_gain.dat \
+	    --out doc/ota1_loop_gain.png --title "OTA1 loop gain in the transfer state, tt, extracted core"
+	python3 scripts/model_curves.py spectrum --params $(PLOT_RUNS)/model/spec/model/tt/model_params.txt \
+	    --folder $(PLOTS)/model --table $(PLOTS)/spectrum.dat
+	python3 scripts/plot_curves.py spectrum --data $(PLOTS)/spectrum.dat \
+	    --out doc/model_spectrum.png --title "Model at -6 dBFS, 2^18 samples, Hann window, tt"
+	python3 scripts/model_curves.py levels --params $(PLOT_RUNS)/model/spec/model/tt/model_params.txt \
+	    --folder $(PLOTS)/model --table $(PLOTS)/levels.dat --workers 4
+	python3 scripts/plot_curves.py levels --data $(PLOTS)/levels.dat \
+	    --out doc/model_sndr_levels.png --title "Model SNDR against input level, worst channel, tt"
+
+# ------------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ------------------------------------------------------------------------------
 rtl: $(BUILD)/seq.vvp

@@ -11,6 +11,9 @@ module adaplex_integrator (
   input  logic     transfer,
   input  real      step,
   input  real      gain_mid_db,
+  input  real      gain_100_db,
+  input  real      gain_200_db,
+  input  real      gain_300_db,
   input  real      gain_edge_db,
   input  real      load,
   input  real      tau_ns,
@@ -37,18 +40,28 @@ module adaplex_integrator (
   // ---------------------------------------------------------------------------
   // OTA gain over the output swing
   // ---------------------------------------------------------------------------
-  // Linear in dB between 0 V and 0.4 V differential, carried on past 0.4 V
-  // and never below unity.
+  // Linear in dB between the levels measured at 0, 0.1, 0.2, 0.3 and 0.4 V
+  // differential, carried on past 0.4 V and never below unity.
+  function automatic real measured(input int index);
+    case (index)
+      0:       return gain_mid_db;
+      1:       return gain_100_db;
+      2:       return gain_200_db;
+      3:       return gain_300_db;
+      default: return gain_edge_db;
+    endcase
+  endfunction
+
   function automatic real gain(input real level);
-    real decibels;
-    decibels = gain_mid_db + (gain_edge_db - gain_mid_db) * ((level < 0.0 ? -level : level) / EDGE_V);
+    real position, decibels;
+    int  index;
+    position = (level < 0.0 ? -level : level) / (EDGE_V / 4.0);
+    index    = (position >= 3.0) ? 3 : $rtoi(position);
+    decibels = measured(index) + (measured(index + 1) - measured(index)) * (position - index);
     if (decibels < 0.0) decibels = 0.0;
     return 10.0 ** (decibels / 20.0);
   endfunction
 
-  // ---------------------------------------------------------------------------
-  // Error left at the end of the transfer window
-  // ---------------------------------------------------------------------------
   function automatic real unsettled(input real distance, input real window_ns);
     real rate, linear_span, slewing_ns;
     if (tau_ns <= 0.0) return 0.0;

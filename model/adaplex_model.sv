@@ -41,7 +41,8 @@ module adaplex_model (
   // Parameters from the characterisation file
   // ---------------------------------------------------------------------------
   real a1, cs1_pf, cp_pf;
-  real gain1_mid_db, gain1_edge_db, gain2_mid_db, gain2_edge_db;
+  real gain1_mid_db, gain1_100_db, gain1_200_db, gain1_300_db, gain1_edge_db;
+  real gain2_mid_db, gain2_100_db, gain2_200_db, gain2_300_db, gain2_edge_db;
   real tau1_ns, slew1_v_per_us;
   real cmp_offset_mv, cmp_hyst_mv;
   real ktc_v2, white_v2, flicker_v2_1hz;
@@ -60,8 +61,14 @@ module adaplex_model (
     required("cs1_pf",         cs1_pf);
     required("cp_pf",          cp_pf);
     required("gain1_mid_db",   gain1_mid_db);
+    required("gain1_100_db",   gain1_100_db);
+    required("gain1_200_db",   gain1_200_db);
+    required("gain1_300_db",   gain1_300_db);
     required("gain1_edge_db",  gain1_edge_db);
     required("gain2_mid_db",   gain2_mid_db);
+    required("gain2_100_db",   gain2_100_db);
+    required("gain2_200_db",   gain2_200_db);
+    required("gain2_300_db",   gain2_300_db);
     required("gain2_edge_db",  gain2_edge_db);
     required("tau1_ns",        tau1_ns);
     required("slew1_v_per_us", slew1_v_per_us);
@@ -175,6 +182,9 @@ module adaplex_model (
     .transfer      (transfer),
     .step          (step1),
     .gain_mid_db   (gain1_mid_db),
+    .gain_100_db   (gain1_100_db),
+    .gain_200_db   (gain1_200_db),
+    .gain_300_db   (gain1_300_db),
     .gain_edge_db  (gain1_edge_db),
     .load          (load1),
     .tau_ns        (tau1_ns),
@@ -205,6 +215,9 @@ module adaplex_model (
     .transfer      (transfer),
     .step          (step2),
     .gain_mid_db   (gain2_mid_db),
+    .gain_100_db   (gain2_100_db),
+    .gain_200_db   (gain2_200_db),
+    .gain_300_db   (gain2_300_db),
     .gain_edge_db  (gain2_edge_db),
     .load          (LOAD2),
     .tau_ns        (0.0),

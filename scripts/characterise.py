@@ -24,6 +24,8 @@ FRAME_START = 16
 SLOT = 16
 
 OTA_EDGE_V = 0.4
+GAIN_LEVELS_V = (0.0, 0.1, 0.2, 0.3, OTA_EDGE_V)
+GAIN_NAMES = ("mid", "100", "200", "300", "edge")
 WHITE_FROM_HZ = 1e5
 FLICKER_BAND_HZ = (2.0, 2048.0)
 COMPARATOR_RESOLUTION_V = 0.05 / 2 ** 10
@@ -35,8 +37,14 @@ PARAMETERS = [
     ("cs1_pf",           "{:.4f}"),
     ("cp_pf",            "{:.4f}"),
     ("gain1_mid_db",     "{:.2f}"),
+    ("gain1_100_db",     "{:.2f}"),
+    ("gain1_200_db",     "{:.2f}"),
+    ("gain1_300_db",     "{:.2f}"),
     ("gain1_edge_db",    "{:.2f}"),
     ("gain2_mid_db",     "{:.2f}"),
+    ("gain2_100_db",     "{:.2f}"),
+    ("gain2_200_db",     "{:.2f}"),
+    ("gain2_300_db",     "{:.2f}"),
     ("gain2_edge_db",    "{:.2f}"),
     ("tau1_ns",          "{:.3f}"),
     ("slew1_v_per_us",   "{:.2f}"),
@@ -168,18 +176,24 @@ def load_raw(path):
 # ------------------------------------------------------------------------------
 # OTA gain
 # ------------------------------------------------------------------------------
-def ota_gains(output, error, edge=OTA_EDGE_V):
-    """DC gain in dB at zero output and the lower of the two at +-edge."""
+def ota_gain_curve(output, error, levels):
+    """DC gain in dB at each output level, the lower of the two signs."""
     order = np.argsort(output)
     output, error = output[order], error[order]
-    if output[0] > -edge or output[-1] < edge:
-        raise CharacterisationError(f"the sweep does not reach +-{edge} V of output")
+    if output[0] > -max(levels) or output[-1] < max(levels):
+        raise CharacterisationError(f"the sweep does not reach +-{max(levels)} V of output")
     slope = np.gradient(output) / np.gradient(error)
     if np.any(~np.isfinite(slope)) or np.any(slope * np.median(slope) <= 0):
         raise CharacterisationError("the OTA's transfer is not monotonic over the sweep")
     gain = np.abs(slope)
-    mid, low, high = (np.interp(point, output, gain) for point in (0.0, -edge, edge))
-    return 20 * math.log10(mid), 20 * math.log10(min(low, high))
+    return [20 * math.log10(min(np.interp(level, output, gain), np.interp(-level, output, gain)))
+            for level in levels]
+
+
+def ota_gains(output, error, edge=OTA_EDGE_V):
+    """DC gain in dB at zero output and the lower of the two at +-edge."""
+    mid, low = ota_gain_curve(output, error, (0.0, edge))
+    return mid, low
 
 
 # ------------------------------------------------------------------------------
@@ -401,9 +415,9 @@ def main():
     check_operating_point("char_ota_gain", printed_values(log, ["dc_op"])["dc_op"])
     table = load_table(folder / "char_ota_gain.dat")
     for index in (1, 2):
-        mid, edge = ota_gains(table[f"vod{index}"], table[f"vie{index}"])
-        values[f"gain{index}_mid_db"] = mid
-        values[f"gain{index}_edge_db"] = edge
+        curve = ota_gain_curve(table[f"vod{index}"], table[f"vie{index}"], GAIN_LEVELS_V)
+        for name, gain in zip(GAIN_NAMES, curve):
+            values[f"gain{index}_{name}_db"] = gain
 
     # Sampling kT/C
     log = run("char_ktc")

@@ -20,8 +20,10 @@ import spectrum  # noqa: E402
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 VVP = os.path.join(ROOT, "build", "model.vvp")
 
-PARAMETERS = ("a1", "cs1_pf", "cp_pf", "gain1_mid_db", "gain1_edge_db",
-              "gain2_mid_db", "gain2_edge_db", "tau1_ns", "slew1_v_per_us",
+PARAMETERS = ("a1", "cs1_pf", "cp_pf",
+              "gain1_mid_db", "gain1_100_db", "gain1_200_db", "gain1_300_db", "gain1_edge_db",
+              "gain2_mid_db", "gain2_100_db", "gain2_200_db", "gain2_300_db", "gain2_edge_db",
+              "tau1_ns", "slew1_v_per_us",
               "cmp_offset_mv", "cmp_hyst_mv", "ktc_v2", "white_v2",
               "flicker_v2_1hz", "carry1", "retain1", "retain2")
 OPTIONAL = ("ota1_offset_mv",)

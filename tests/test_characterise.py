@@ -99,6 +99,20 @@ def test_ota_gain_known():
     assert edge == pytest.approx(20 * math.log10(1500), abs=0.02)
 
 
+def test_ota_gain_curve_known():
+    output, error = sweep(lambda v: 2000 * (1 - (v / 0.8) ** 2))
+    curve = ch.ota_gain_curve(output, error, (0.0, 0.2, 0.4))
+    expected = [20 * math.log10(2000 * (1 - (level / 0.8) ** 2)) for level in (0.0, 0.2, 0.4)]
+    assert curve == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ota_gain_curve_picks_lower_side(sign):
+    output, error = sweep(lambda v: 2000 * (1 - sign * v))
+    _, inner = ch.ota_gain_curve(output, error, (0.0, 0.2))
+    assert inner == pytest.approx(20 * math.log10(1600), abs=0.02)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_ota_gain_picks_lower_edge(sign):
     output, error = sweep(lambda v: 2000 * (1 - sign * v))

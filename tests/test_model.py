@@ -46,8 +46,8 @@ def band_power_v2(row, points=SHORT):
 # Exact ties after reset (R5)
 # ------------------------------------------------------------------------------
 def ideal(parameters, **changes):
-    values = quiet(parameters, gain1_mid_db=200.0, gain1_edge_db=200.0, gain2_mid_db=200.0,
-                   gain2_edge_db=200.0, tau1_ns=0.0, cmp_hyst_mv=0.0, carry1=0.0,
+    values = quiet(parameters, **{f"gain{index}_{level}_db": 200.0 for index in (1, 2)
+                                  for level in ("mid", "100", "200", "300", "edge")}, tau1_ns=0.0, cmp_hyst_mv=0.0, carry1=0.0,
                    retain1=1.0, retain2=1.0)
     values.update(changes)
     return values

@@ -188,3 +188,35 @@ With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points
 ## 39 Sequencer reset input left without an input delay
 
 The first timing report of the sequencer's flow flagged rst_n as an input with no input delay, because the constraints gave it only a maximum delay of 10 ns. The constraints now give it an input delay of 0 against clk and keep the 10 ns bound with hold left out, so the constraint check is clean (sequencer_flow bench). The router leaves its violation report empty when the route is clean, so an empty file cannot be told from a report cut short. The figure script therefore also requires the flow's own violation count from the route metrics to agree.
+
+## 40 Summing-node parasitic six times the budget's
+
+The budget took OTA1's summing-node parasitic Cp as about 1 pF, so that OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1 = 1.25. The characterisation deck measures Cp with the bank open and a differential test current into the summing nodes, and reads 6.11 pF per side at tt, 5.57 at slow and 6.60 at fast (model bench, char_noise), most of it the gate capacitance of OTA1's 960/1 um input pair that the flicker budget sized. The factor is therefore 2.53, and OTA1's in-band flicker referred to the input is some 8e-11 V^2 at tt against the budget's 3e-11. The model refers OTA1's noise and offset by the measured factor, so the SNDR row carries the cost. A smaller pair would raise the flicker density as fast as it lowers Cp, so the pair was kept.
+
+## 41 CMFB not yet settled in a short transient
+
+From a zero start the switched-capacitor CMFB needs some 17 refresh cycles, so after one reset frame OTA1's output common mode in the carry-over deck was still 0.47 V per side against its steady 0.64 V. The deck now starts the CMFB capacitors at their steady charge with .ic (outputs at vcmo, the CMFB node and the refresh capacitor's lower plate at vbref). A plain op ignores .ic and then failed gmin stepping, and source stepping left vbref at 0.078 V, so vbref is read from a 20 ps transient whose initial solution holds the .ic nodes.
+
+## 42 Transfer noise read at the OTA output
+
+The first white-noise figure, integrated at OTA1's output in the held transfer state, was 3.2e-7 V^2 per sample at the input. That output carries OTA1's input noise times the noise gain, which leaves with the summing node's charge, and the bank switches' channel noise up to GHz, neither of which Cf1 keeps. The deck now reads the noise across Cf1's own plates, which gives 9.9e-9 V^2 at tt (model bench, char_noise).
+
+## 43 Slew read from the feedthrough step
+
+In the first 4 ns of a transfer the summing node's jump couples through Cf1 and moves the output by -0.28 V, against the step's direction. The steepest slope of either sign read 54 V/us at tt. The deck now takes the steepest slope toward the final value, 16.7 V/us at tt (model bench, char_int1 step).
+
+## 44 Gain deck loaded by its feedback resistors
+
+With 1 Mohm and 10 Mohm as the DC feedback of the gain deck, OTA1 read 0.8 dB and OTA2 1.5 dB low, because the resistors load the cascoded outputs. The characterisation deck uses 100 Mohm and 1 Gohm. The older design check ota2_gain still uses 1 Mohm and 10 Mohm, so its 55.8 dB reads low against the 57.4 dB of the characterisation at tt.
+
+## 45 Flicker contributions read by name
+
+ngspice lists two flicker vectors for each PSP device in its noise summary, and the first is zero for these devices, so a lookup by name returned nothing for most of OTA1. The characterisation now sums every flicker vector that belongs to OTA1, and reads 1.357 uV/rtHz at 1 Hz at tt, as ota1_noise did. A test of this sum first passed with a wrong expected value, because pytest.approx allows 1e-12 absolute by default, so tests of small quantities set abs=0.
+
+## 46 Quantization noise above the linear estimate
+
+With every non-ideal term off, the model gives 84.5 to 85.4 dB at -6 dBFS, an in-band error of 0.9e-10 to 1.1e-10 V^2, against the budget's 4.9e-11 V^2 (88 dB) from the linear estimate. An ideal run matches a direct iteration of the loop equations bit for bit, so this is the loop itself. The margin on the 78 dB row is therefore smaller than the budget's 3.9 dB, and the 84 dB stretch row cannot be met by halving the white and flicker parts alone.
+
+## 47 Model gain taken as a straight line in dB
+
+The model first took OTA1's and OTA2's DC gain at 0 V and at 0.4 V of differential output and joined them by a straight line in dB. At fast the gain holds 63.2 dB out to 0.2 V and 61.7 dB at 0.3 V before it falls to 55.7 dB at 0.4 V (model bench, fast, gain deck), so the line read some 4 dB too little gain at integrator 1's 0.34 V peak, and the model printed 78.00 dB of SNDR at fast against the row's 78. The gain deck now also prints the gain at 0.1, 0.2 and 0.3 V, the model interpolates between all five levels, and the same parameters give 78.82 dB at fast (run_model.py sndr on the fast corner's parameter file).
