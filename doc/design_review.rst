@@ -20,12 +20,12 @@ The plan was read before any circuit work by reviewers who had only the specific
      - With a1 = 0.5 a +0.5 FS input from reset drives integrator 1 to 0.625 V differential and a -6 dBFS sine to 0.68 V, beyond OTA1's swing at 1.08 V.
      - blocker at slow
      - a1 = b1 = 0.25, a separate input capacitor (g2 = 0.5) and reference capacitor (b2 = 0.25) in integrator 2, so the peak swings are 0.34 V and 0.26 V.
-     - modulator bench prints int1_swing_v and int2_swing_v at every corner. The OTA's gain over 0.4 V differential and the model's swing check come with the OTA bench and the model.
+     - modulator bench prints int1_swing_v and int2_swing_v at every corner (0.35 to 0.37 V and 0.16 to 0.21 V for use case 1). The model bench's gain deck prints each OTA's gain at 0 to 0.4 V differential, and the model prints each integrator's peak at -6 dBFS (0.34 V and 0.26 to 0.27 V at every corner).
    * - R2
      - OTA1's summing node (about 1 pF) hands each channel's state to the next bank, which puts a -6 dBFS tone of channel 1 on channel 2 at -75.6 dB.
      - blocker for crosstalk
      - Each OTA's inputs and outputs are shorted (eq) while no bank is connected on the summing side. Carry-over budget 3e-5 referred to the input.
-     - carry-over deck of the model bench, feeding the crosstalk row (comes with the model).
+     - carry-over deck of the model bench (carry1 of 3.6e-6, -4.3e-6 and 2.4e-5 at tt, slow and fast, the first two at the deck's numerical floor), feeding the crosstalk row: -100.4, -98.0 and -86.6 dB (model bench).
    * - R3
      - 2 kohm in the Cs1 path, wcs capacitors and a 194 ns window give 225 to 270 ns of settling at slow.
      - blocker for int1_settling
@@ -35,12 +35,12 @@ The plan was read before any circuit work by reviewers who had only the specific
      - A deselected bank's output plate floats and follows OTA1's output through off-state leakage at 85 C, about -48 to -68 dB of crosstalk.
      - major
      - Each deselected bank's output plate is parked at vcmo by its own switch (pk1..pk3).
-     - carry-over deck of the model bench at the fast corner (comes with the model).
+     - carry-over deck of the model bench at every corner, which holds bank 1 through two slots while OTA1 swings some 0.25 V with the other channels; at fast it reads carry1 = 2.4e-5 and retain1 = 0.99873, and crosstalk is -86.6 dB (model bench, fast).
    * - R5
      - The first decision after reset is made on exactly 0 V, and dyadic inputs return to exact ties every 8 samples, which moves channel 1 by 0.031 FS.
      - major
      - Comparator with a deliberate offset of about 5 mV, taken into the model.
-     - agree_ch1..3 at every corner and a model test with an exact tie (come with the model). The comparator's offset is printed by its characterisation deck.
+     - agree_ch1..3 at every corner (at most 0.031 FS, modulator bench) and the model test of an exact tie after reset (tests/test_model.py). The comparator's offset is measured with its sign by the characterisation (4.6, 3.6 and 5.7 mV at tt, slow and fast).
    * - R6
      - A bias stuck at zero or a dead integrator shows a flat output that already sits at its final value, so two benches could pass on nothing.
      - major
@@ -50,7 +50,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - OTA1's noise was left out of the budget, which at the fast corner gives 82.8 dB in band with 3 pF.
      - minor
      - Cs1 = 4 pF, OTA noise in the budget, the model's noise from a .noise run of the whole integrator in its transfer phase.
-     - model bench at every corner (comes with the model).
+     - model bench at every corner: the transfer-phase white noise is 9.9e-9, 6.2e-9 and 1.5e-8 V^2 per sample at the input at tt, slow and fast, and the model's SNDR is 80.7, 81.6 and 79.0 dB.
    * - R8
      - The whole-circuit run's CPU time was not estimated.
      - minor
@@ -60,7 +60,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - A bank opened on the edge that closed eq, so driver skew decided the overlap. One nanosecond of overlap discharges integrator 2 by 8% a frame and costs about 14 dB of SNDR.
      - blocker for SNDR
      - Summing-side and output-side bank switches driven separately, half-tick gaps around a one-tick eq, no summing-side switch closed while eq is on, no eq in the idle slot. The model applies each integrator's retention as a leak.
-     - the sequencer's Icarus bench checks that no summing-side bank switch is ever closed with eq. The retention figure of the carry-over deck comes with the model.
+     - the sequencer's Icarus testbenches check that no summing-side bank switch is ever closed with eq, alone and in the loop with the model. The carry-over deck prints retain1 and retain2 at every corner (0.99873 and 0.99717 at fast), the model applies them, and a model test shows that retention below 1 lowers SNDR (tests/test_model.py).
    * - R10
      - Phase margin measured only in the transfer phase reads 65 deg, while at tick 8 (Cs1 and Cs2 off) the crossover rises about three times and the margin falls to about 37 deg.
      - blocker for ota1_pm and ota2_pm
@@ -70,7 +70,7 @@ The plan was read before any circuit work by reviewers who had only the specific
      - Cs1 samples against vcmi, so OTA1's flicker noise is not cancelled. 7 uV/rtHz at 1 Hz gives 77.7 dB at -6 dBFS, while a model that adds one rms figure per sample prints 83 dB. The sampling phase's kT/C was missing.
      - major
      - A flicker budget of 3e-11 V^2 in band sets the input pair's area. The model adds OTA1's flicker noise as a fitted spectrum from a seeded generator, and the sampling kT/C from its own .noise run.
-     - model bench at every corner (comes with the model).
+     - model bench at every corner: the model adds OTA1's flicker noise from a sum of eight seeded first-order sources fitted to K/f, and the sampling kT/C from its own .noise run of the sampler (2.2e-9, 1.6e-9 and 2.9e-9 V^2 a sample at tt, slow and fast). A model test holds the generator's spectrum to K/f within 1 dB from 32 to 2048 Hz.
    * - R12
      - A probe of 256 devices cost 0.04 s of CPU per device per simulated microsecond, so 500 devices would take about 40 minutes a corner.
      - major for CI time
@@ -80,12 +80,12 @@ The plan was read before any circuit work by reviewers who had only the specific
      - eq empties the summing node's parasitic capacitance every frame, so OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1, about 1.25.
      - major
      - Flicker budget of 1.66 uV/rtHz at 1 Hz at OTA1's input. The model refers OTA1's noise and offset by (Cs1 + Cp)/Cs1 with Cp from the netlist.
-     - model test with 1 mV of OTA offset and the model bench (come with the model).
+     - model test with 1 mV of OTA offset, which moves the input by 1.25 mV with Cp/Cs1 = 0.25 (tests/test_model.py), and the model bench at every corner, which measures Cp itself: 6.11, 5.57 and 6.60 pF, so the factor is 2.53, 2.27 and 2.83 (section 4 below).
    * - R14
      - The noise budget left out flicker noise. All three parts give 81.9 dB at -6 dBFS, so the 84 dB stretch row cannot be met from this budget.
      - minor
      - The budget states 81.9 dB and a 3.9 dB margin on the 78 dB row.
-     - model bench and the datasheet's noise table (come with the model).
+     - model bench and the datasheet's noise section. The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, so the stretch row is out of reach (section 4 below).
    * - R15
      - A 400-device run of 124 us takes about 33 minutes, past signoff's default time-out of 30 minutes, which would fail every density row.
      - minor, a blocker for CI if left
@@ -140,7 +140,7 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
      - A planted fault in the OTA's schematic stops moving anything once the drawn OTA's extracted netlist is simulated.
      - major
      - The fault that must move the model's SNDR goes into a leaf that stays schematic (the bias leaf or the sampler).
-     - comes with the model, listed as open (fault_ota1_sndr).
+     - planted fault sampler_cs1_halved in the sampler, which stays schematic, with fails = "spec:sndr".
    * - R22
      - At 1500 time points per microsecond a corner still takes some 21 minutes, and the clock's pulse source alone costs about 1000 points per microsecond in restarts after its edges.
      - major
@@ -150,9 +150,44 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
      - OTA1's flicker noise read 2.1 uV/rtHz at 1 Hz against the 1.66 of the budget, with the input pair giving 63% of the power and the CMFB sinks 22%.
      - minor
      - A rerun of the same measurement, from the devices' own flicker contributions in a .noise run of the phi2 state, reads 1.34 uV/rtHz, with the pair at 64% and the CMFB sinks at 22%. Longer CMFB sinks cut their share but slowed settling at fast (286.9 ns), so they were kept.
-     - ota1_noise at tt, schematic (run outside the sign-off configuration). The model's noise deck will print it at every corner.
+     - ota1_noise at tt, schematic (run outside the sign-off configuration), and the model bench's noise deck at every corner: 1.36, 1.27 and 1.46 uV/rtHz at tt, slow and fast on the extracted OTA.
    * - R24
      - A held-phase .noise run integrates gate-current and switch noise into the summing node for ever, ten times OTA1's own flicker below 1 kHz.
      - major for sndr
      - The model takes OTA1's flicker from the OTA's own device contributions, its white noise above the 1/f corner and the kT/C parts from their own runs.
-     - comes with the model, listed as open. ota1_noise already sums the OTA's own device contributions.
+     - the model bench's noise deck takes OTA1's flicker from the sum of OTA1's own device contributions and the white noise above 100 kHz across Cf1's plates, and a model test holds the kT/C and white parts to their parameters within 15% in band (tests/test_model.py).
+
+4 Findings of the model work
+============================
+
+The characterisation decks and the model were read against the budgets of the plan once they ran at every corner. Each finding below was shown with its figures, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - OTA1's summing-node parasitic is 6.11 pF per side at tt, not the 1 pF of the budget, so OTA1's flicker noise and offset reach the input multiplied by 2.53 and its in-band flicker is some 8e-11 V^2 against the 3e-11 of the budget.
+     - major for sndr
+     - None in the circuit, because the referred flicker is lowest where the pair's capacitance is near Cs1, and the pair sits close to that. The model refers OTA1's noise and offset by the measured factor, so the SNDR row carries the cost.
+     - model bench at every corner, which prints cp_pf and the SNDR (80.7, 81.6 and 79.0 dB at tt, slow and fast).
+   * - R26
+     - OTA1's DC gain is 64.3 dB at tt and 63.4 dB at fast, below the budget's 66 dB, and at fast it falls to 55.7 dB at 0.4 V of differential output. A model that joined the gains at 0 and 0.4 V by a line read 78.00 dB at fast.
+     - major for sndr
+     - The gain deck prints the gain at 0, 0.1, 0.2, 0.3 and 0.4 V, and the model interpolates between them.
+     - model bench at fast: 78.95 dB with the five levels (design notes, section 47).
+   * - R27
+     - The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, against the budget's 88 dB from the linear estimate, so the budget's margin of 3.9 dB on the 78 dB row is smaller and the 84 dB stretch row cannot be met by halving the white and flicker parts.
+     - minor
+     - None. The stretch row gates nothing and stays printed as missed.
+     - model test that matches the ideal model with a direct iteration of the loop equations bit for bit (tests/test_model.py).
+   * - R28
+     - The CMFB's eight switches are the only minimum-length switches of the design and read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow, against the 2 kohm of the switch budget.
+     - major
+     - See the design notes for the sizing.
+     - switch_ron at tt, slow and fast, which prints every switch's worst resistance over its range.

@@ -183,7 +183,7 @@ int1_bank's p and n wiring first differed by up to 91 fF (o3p 476 against o3n 38
 
 ## 38 Whole-circuit run just over its time-point budget at fast
 
-With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points per simulated microsecond at fast in two fresh-clone CI runs against the plan's 1500, while tt and slow stayed under it (modulator bench). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed.
+With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points per simulated microsecond at fast in two fresh-clone CI runs against the plan's 1500, while tt and slow stayed under it (modulator bench). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed. Two more levers were tried over 8 frames at fast, against 1474.8 points a microsecond for the deck as it stands. A trtol of 10 gave 1109.6 but moved channel 3's density from 0 to 0.25 and integrator 2's peak swing from 0.139 to 0.172 V, and trapezoidal integration gave 693.3 but moved all three densities (modulator deck copies, fast, 8 frames, extracted core). Neither keeps the waveform of the accepted run, so neither was kept.
 
 ## 39 Sequencer reset input left without an input delay
 
@@ -220,3 +220,7 @@ With every non-ideal term off, the model gives 84.5 to 85.4 dB at -6 dBFS, an in
 ## 47 Model gain taken as a straight line in dB
 
 The model first took OTA1's and OTA2's DC gain at 0 V and at 0.4 V of differential output and joined them by a straight line in dB. At fast the gain holds 63.2 dB out to 0.2 V and 61.7 dB at 0.3 V before it falls to 55.7 dB at 0.4 V (model bench, fast, gain deck), so the line read some 4 dB too little gain at integrator 1's 0.34 V peak, and the model printed 78.00 dB of SNDR at fast against the row's 78. The gain deck now also prints the gain at 0.1, 0.2 and 0.3 V, the model interpolates between all five levels, and the same parameters give 78.82 dB at fast (run_model.py sndr on the fast corner's parameter file).
+
+## 48 Planted slip that the model stopped catching
+
+The first planted fault for the SNDR row shortened RD2 of the bias leaf's vcmi and vcmo divider from 57.7 to 5.77 um, which lifts vcmo by some 0.17 V and cuts both OTAs' gain at 0.4 V of swing to 48 to 50 dB. With the gain joined by a straight line in dB, the model printed 76.15 dB at tt and caught it. Once the model took the gain at five levels (note 47), the same slip gave 79.7, 81.8 and 78.3 dB at tt, slow and fast, because the gain holds within 4 dB out to 0.2 V where most of the swing lies (model bench on a patched copy). The planted fault now draws the sampler's hold capacitors at 2 pF in place of 4 pF, which the model reads as 76.2 dB at tt and 74.4 dB at fast (model bench on a patched copy).

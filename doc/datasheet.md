@@ -1,0 +1,136 @@
+# Adaplex datasheet
+
+Adaplex is a three-channel, time-multiplexed, second-order switched-capacitor delta-sigma modulator for rail telemetry in a power-management chip, built in IHP SG13G2 on 1.2 V sg13_lv devices. Three hold capacitors sample their rails together at 524288 Hz, and one modulator clocked at 2.097152 MHz converts them one after another in a frame of four slots, the fourth of which is idle and carries the simultaneous sample. Each integrator keeps one bank of feedback capacitors for each channel, so every channel keeps its own noise-shaping state. The oversampling ratio is 128 in a 2048 Hz band, and three framed bitstreams leave the sequencer for a decimator that follows.
+
+## 1 Design
+
+Each channel obeys the loop equations below, with both integrators delaying, a noise transfer function of (1 - z^-1)^2 and a signal transfer function of z^-2.
+
+    v1[n+1] = v1[n] + a1 (u[n] - y[n] Vfs)          a1 = Cs1/Cf1 = 0.25
+    v2[n+1] = v2[n] + g2 v1[n] - b2 y[n] Vfs        g2 = Cs2/Cf2 = 0.5, b2 = Cr2/Cf2 = 0.25
+    y[n]    = sign(v2[n] - vos)
+
+The hold capacitor Cs1 of each channel is also the input and reference capacitor of integrator 1. It samples its rail in the idle slot and gives its charge to the channel's own bank of Cf1 in the channel's slot, with its plate switched to the reference that the channel's bit selects. Between two banks each OTA's inputs and outputs are shorted for one tick (eq) while no bank is connected on its summing side, so no charge of one channel is handed to the next. A deselected bank's output plate is parked at vcmo.
+
+The blocks are listed in the table below. Leaf cells are xschem schematics, the levels above them are SPICE subcircuits, and the sequencer is synthesisable SystemVerilog.
+
+| Block | Contents |
+|---|---|
+| sampler (three) | bottom-plate sampling transmission gates, Cs1 = 4 pF per side, reference switches |
+| mux | transmission-gate 3-to-1 mux from the samplers' plates to OTA1 |
+| ota | OTA1, fully differential folded cascode with a PMOS input pair of 960/1 um, 280 uA |
+| ota2 | OTA2, the same topology sized for 89 uA |
+| cmfb (two) | switched-capacitor common-mode feedback, one for each OTA |
+| int1_bank | three banks of Cf1 = 16 pF per side with bank, park, reset and eq switches |
+| int2_bank | Cs2 = 1 pF, Cr2 = 0.5 pF and three banks of Cf2 = 2 pF with their switches |
+| comparator | StrongARM with SR latch and a deliberate offset of about 5 mV |
+| bias | constant-gm reference on rppd with start-up, vcmi = vdda/4 and vcmo = vdda/2 |
+| sequencer | phases, selects, reference selects and the three framed bitstreams |
+
+## 2 Changes from the published modulator
+
+Adaplex carries the multiplexed modulator of the three-phase energy meter described in "Multi-channel sigma-delta A/D converter for an integrated power meter" (Mirković and Petković, sections 3 and 4) to SG13G2. That design keeps the original 524288 Hz sampling rate, adds sample-and-holds ahead of a 3-to-1 mux, and raises the switching rate four times to about 2.1 MHz, which its conclusion names as the limit of its existing OTA (7.3 MHz GBW and 5 V/us). Three things changed here.
+
+- The supply is 1.2 V, so the swing budget is 0.25 to 0.83 V per side. The first integrator's coefficient is a1 = 0.25, with a separate input and reference capacitor in integrator 2, so integrator 1 stays within 0.34 V and integrator 2 within 0.27 V differential at -6 dBFS (model, every corner).
+- The capacitors were rescaled for the fourfold rate and the noise budget. Cs1 = 4 pF sets the sampled kT/C, and Cf1 = 16 pF, Cs2 = 1 pF, Cr2 = 0.5 pF and Cf2 = 2 pF set the coefficients. Each transfer has 194 ns.
+- The OTA is new. OTA1 crosses over at 22.1 MHz in the transfer state with 73 deg of margin (ota1_loop, tt, extracted), integrator 1 slews at 16.7 V/us with a 4.1 ns time constant (characterisation, tt), and its full-scale step settles to 0.05% in 87.6 ns (int1_step, tt, extracted).
+
+## 3 Pins
+
+The pins are listed in the table below. Full scale is a differential input of plus or minus (vrefp - vrefn) = 0.5 V.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda | supply | analog supply, 1.08 to 1.32 V |
+| vddd | supply | digital supply of the sequencer and the switch drivers |
+| vss | supply | ground |
+| clk | input | 33.554432 MHz, 16 ticks a slot |
+| rst_n | input | asynchronous reset, active low |
+| vrefp, vrefn | input | 0.85 V and 0.35 V, from the bench through 100 ohm |
+| inp1..inp3, inn1..inn3 | input | rails from their dividers, 25 kohm per pin, common mode 0.6 V |
+| bit1..bit3 | output | framed bitstreams, one bit a frame for each channel |
+| frame | output | frame marker, high for 8 ticks of the idle slot |
+
+## 4 Timing
+
+The sequencer runs at 16 ticks per slot (29.8 ns a tick) and every phase edge falls on a half tick. The table below gives one slot of channel N, where k.5 is the falling clock edge in tick k.
+
+| Signal | High during |
+|---|---|
+| eq | 0.5 to 1.5 of slots 1, 2 and 3 |
+| bsN (summing side of bank N) | 2.0 of slot N to 0.0 of the next slot, bank 3 through the idle slot |
+| boN (output side of bank N) | 1.0 of slot N to 0.5 of the next slot |
+| phi1 | 3.0 to 8.0, integrator 2 samples OTA1's output |
+| cmp_clk | 8.0 to 9.0, the comparator decides |
+| phi2, selN and the reference selects | 9.0 to 16.0, selN and phi2e fall at 15.5 |
+| sh, she | ticks 1 to 14 of the idle slot, she half a tick earlier |
+| frame | ticks 4 to 12 of the idle slot |
+
+The framed bits change at 0.0 of the idle slot and hold the three decisions of the frame just converted. After rst_n rises the sequencer holds every bank in reset for one frame, and the first frame marker follows the first converted frame.
+
+## 5 Performance
+
+The table below gives every row of the specification at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). OTA1, its CMFB and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. Transistor figures come from the modulator, int1_step, ota1_loop, ota2_loop, ota1_psrr and bias_start benches of `signoff run signoff/adaplex.toml`, model figures from its model bench, and the core's figure from `signoff run signoff/int1_core.toml`, in the CI run named in the README.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Channel 1 density error, +0.5 FS, 64 frames | 0.05 FS max | 0 | 0.031 | 0 | transistors |
+| Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | transistors |
+| Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | transistors |
+| Model against transistors, channel 1 | 0.05 FS max | 0 | 0.031 | 0.031 | model and transistors |
+| Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
+| Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | model and transistors |
+| Analog supply current | 1.0 mA max at tt | 0.396 mA | 0.220 mA | 0.614 mA | transistors |
+| Integrator 1 step settling to 0.05% | 200 ns max | 87.6 ns | 189.1 ns | 55.5 ns | extracted core |
+| Core step settling, core alone | 200 ns max | 86.4 ns | 196.1 ns | 56.8 ns | extracted int1_core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 59.7 deg | 57.7 deg | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 80.7 deg | 79.4 deg | 82.6 deg | extracted core |
+| OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 66.8 dB | | | extracted core |
+| OTA2 loop phase margin | 55 deg min | 75.8 deg | 76.2 deg | 74.2 deg | schematic |
+| OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | schematic |
+| Bias settling after 1 and 100 us ramps | 20 us max | 0 / 0 us | 0.03 / 0 us | 0 / 0 us | schematic |
+| SNDR at -6 dBFS, worst channel | 78 dB min | 80.7 dB | 81.6 dB | 79.0 dB | model |
+| SNDR stretch | 84 dB, gates nothing | 80.7 dB | 81.6 dB | 79.0 dB | model |
+| Crosstalk, worst pair | -80 dB max | -100.4 dB | -98.0 dB | -86.6 dB | model |
+
+The sequencer's rows are judged once, since no transistor corner bears on them. Its testbenches report no failure and no unknown output after reset, and the placed and routed sequencer has 6.53 ns of setup slack (slow), 0.147 ns of hold slack (fast) with a 5% derate, and no routing violation (sequencer_sim and sequencer_flow benches).
+
+Offset is untrimmed. The 0.031 FS density errors are two bits of 64, which the comparator's deliberate offset and the exact ties that dyadic inputs return to after reset leave in the first frames.
+
+## 6 Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure below is an estimate from .noise runs of the blocks, which the model bench makes at its own corner and the model adds from a seeded generator. The kT/C of the sampling phase comes from a .noise run of the sampler with sh closed, the white noise of integrator 1 from a .noise run of its transfer phase read across Cf1's own plates above 100 kHz, and OTA1's flicker noise from the OTA's own device contributions in the same run. OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1, because eq empties the summing node's parasitic Cp every frame. The table below gives each part at each corner (model bench).
+
+| Part | tt | slow | fast |
+|---|---|---|---|
+| Sampling kT/C per sample, differential input | 2.21e-9 V^2 | 1.59e-9 V^2 | 2.90e-9 V^2 |
+| Transfer white noise per sample, differential input | 9.89e-9 V^2 | 6.19e-9 V^2 | 1.49e-8 V^2 |
+| OTA1 flicker at 1 Hz, at its input | 1.36 uV/rtHz | 1.27 uV/rtHz | 1.46 uV/rtHz |
+| Summing-node parasitic Cp per side | 6.11 pF | 5.57 pF | 6.60 pF |
+| Factor (Cs1 + Cp)/Cs1 | 2.53 | 2.27 | 2.83 |
+
+The parasitic Cp is mostly the gate capacitance of OTA1's input pair, whose area the flicker budget set, and it is six times the 1 pF that the noise budget assumed. OTA1's in-band flicker referred to the input is therefore some 8e-11 V^2 at tt against the budget's 3e-11. The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, below the linear estimate of 88 dB, so the stretch row of 84 dB is out of reach of this design.
+
+## 7 Model
+
+The real-number model (model/) is SystemVerilog and runs in Icarus Verilog. It holds one state for each channel in each integrator and applies, at the events of the sequencer's own outputs, the loop equations with OTA1's and OTA2's DC gain over the output swing, integrator 1's settling and slew within the transfer, the comparator's offset and hysteresis, each integrator's retention over a frame as a leak, the carry-over of integrator 1's state into the next channel, and the three noise parts. Its parameters come from five characterisation decks that the model bench and the modulator bench run at their own corner, so a change of a leaf reaches the model. The modulator bench runs the model without noise on use case 1 beside the transistors and prints the agreement of each channel's 64-frame mean.
+
+SNDR is measured by scripts/spectrum.py from 2^18 samples a channel with a Hann window, tones at bins 25, 35 and 45 of 2^18 (50, 70 and 90 Hz) at -6 dBFS on the three channels at once, and the band from bin 3 to 2048 Hz. Crosstalk is the power at one channel's tone bins in another channel over that tone's power.
+
+## 8 Layout
+
+Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assembly int1_core of 550.7 by 983.2 um. OTA1's input pair is a common-centroid quad inside a ring of dummies, its mirrors are interdigitated with end dummies, and the 24 units of Cf1 form a 4 by 6 common-centroid array inside a ring of dummy strips. Summing-side and output-side wires run on different metals and cross only at right angles. The assembly has no DRC violation, matches its schematic in LVS, and settles its full-scale step within the row at every corner on its extracted netlist (int1_core sign-off).
+
+![int1_core layout](int1_core_layout.png)
+
+## 9 Curves
+
+The curves below are drawn by `make plots` (scripts/plot_curves.py and scripts/model_curves.py) at tt, from the int1_step and ota1_loop benches on the extracted core and from the model with the parameters of the model bench.
+
+![Model spectrum at -6 dBFS](model_spectrum.png)
+
+![SNDR against input level](model_sndr_levels.png)
+
+![Integrator 1 step](int1_step.png)
+
+![OTA1 loop gain](ota1_loop_gain.png)
