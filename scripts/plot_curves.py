@@ -81,7 +81,7 @@ def spectrum(args):
                       label=f"channel {channel}")
     axes.axvline(2048, color="grey", lw=0.6, ls="--")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("power (dBFS)")
+    axes.set_ylabel("power per bin (dBFS)")
     axes.set_title(args.title, fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)

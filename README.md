@@ -30,16 +30,29 @@ The table below holds every figure of the current design with the run that made 
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | ota2_loop | OTA2 schematic, core extracted |
 | Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start | schematic |
 | Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start | schematic |
+| Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0.031 | 0.031 | modulator | model and extracted core |
+| Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
+| Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | modulator | model and extracted core |
+| SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 80.7 dB | 81.6 dB | 79.0 dB | model | model, parameters from the extracted core |
+| SNDR, stretch | 84 dB, gates nothing | 80.7 dB | 81.6 dB | 79.0 dB | model | model |
+| Crosstalk, worst pair | -80 dB max | -100.4 dB | -98.0 dB | -86.6 dB | model | model |
+| Sequencer testbench failures, alone and around the model | 0 max | 0 | | | sequencer_sim | Icarus |
 | Sequencer outputs unknown after reset | 0 max | 0 | | | sequencer_sim | Icarus |
+| Sequencer setup and hold slack at slow and fast, 5% derate | 0 ns min | 6.53 / 0.147 ns | | | sequencer_flow | OpenROAD |
+| Sequencer detailed-route violations | 0 max | 0 | | | sequencer_flow | OpenROAD |
 | Core step settling to 0.05%, core alone | 200 ns max | 86.4 ns | 196.1 ns | 56.8 ns | int1_core_step | extracted int1_core |
 
-The figures below have no row of their own. They were made by `signoff sim` with the bench and corner given, outside the CI run.
+The figures below have no row of their own. Those marked as characterisation are printed by the model bench in the same CI run, and the others were made by `signoff sim` with the bench and corner given, outside the CI run.
 
 | Figure | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|
 | OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 55.8 dB | 56.5 dB | 55.3 dB | ota2_gain | schematic |
 | Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | 96.4 ns | 151.5 ns | 68.3 ns | int2_step | schematic |
-| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.36 uV/rtHz | | | ota1_noise, outside the sign-off configuration | schematic |
+| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.36 uV/rtHz | 1.27 uV/rtHz | 1.46 uV/rtHz | model (characterisation) | extracted core |
+| OTA1 summing-node parasitic Cp per side | 6.11 pF | 5.57 pF | 6.60 pF | model (characterisation) | extracted core |
+| OTA1 DC gain at 0 and 0.4 V differential output | 64.3 / 63.3 dB | 65.6 / 65.0 dB | 63.4 / 55.7 dB | model (characterisation) | extracted core |
+| Worst switch on-resistance, Cs1 path (budget 1 kohm) | 306 ohm | 394 ohm | 236 ohm | switch_ron | extracted core |
+| Worst switch on-resistance, CMFB (budget 2 kohm) | 11.0 kohm | 266.5 kohm | 3.7 kohm | switch_ron | extracted core |
 
 A loop deck prints 0 for a state whose operating point is not a DC solution or whose OTA misbiases, and every state's margin, common mode and offset stand in its log. The blocks' shortest benches were also run at four crossings of the ranges (section 4).
 
@@ -52,8 +65,11 @@ Three commands serve a new user. The first builds what the whole circuit needs a
 | `make sim` | leaf netlists, layouts, extracted leaves and the sequencer from source, then the whole circuit from reset at tt for 64 frames (modulator bench); prints err_ch1..3, ianalog_ma, each integrator's peak swing, the run's time in seconds (run_s), the time points per simulated microsecond (points_per_us) and the MOS devices in the simulated netlist (devices) |
 | `make check` | everything from source, the project's tests, `signoff run` on each configuration in signoff/, then the open items |
 | `make crossings` | each block's shortest bench at the four crossings of section 4, from crossings/crossings.toml, which CI does not run |
+| `make plots` | the datasheet's curves at tt (doc/*.png) from the int1_step and ota1_loop benches and from the model, with the parameters that the model bench characterised |
+| `make seq-sim` | the sequencer's two Icarus testbenches, alone with a patterned comparator and in the loop with the model |
+| `make flow` | the sequencer's place and route (section 6) |
 
-`make sim` was run in a fresh clone with an empty HOME: it built everything, converted use case 1 (err_ch1..3 of 0, 0.031 and 0 FS, 0.396 mA, 1406 points per microsecond, 396 devices, 1360 s) and then exited with status 1, because signoff sim also judges the agreement rows agree_ch1..3, which print nothing until the model is built and stand in the open items.
+`make sim` characterises the blocks at tt, converts use case 1 on transistors, runs the model without noise on the same inputs, and prints the agreement of each channel's 64-frame mean beside the transistor figures.
 
 Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulator --corner slow` runs the same bench at another corner, and `--at frames=8` shortens it to about 21 us for design work. `make floor` runs the modulator deck's sequencer, bridges and drivers with the analog core replaced by its estimated gate loads (8 frames, tt) and prints its time points per microsecond. `make pictures` remakes the layout pictures.
 
@@ -120,7 +136,21 @@ The table below gives the figures of the sequencer_flow bench run through `signo
 | Worst hold slack | 0 ns min | 0.147 ns | fast |
 | Detailed-route violations | 0 max | 0 | |
 
-## 7 Tools
+## 7 Model
+
+The real-number model (model/) is SystemVerilog with real numbers and runs in Icarus Verilog 13 (`iverilog -g2012`), the simulator that already builds the sequencer for d_cosim. Icarus was chosen because it takes real ports, reads the parameters as plusargs and draws a seeded normal variate, so the model runs repeatably from a fixed seed with no C++ build, and the sequencer drives the same ports in the bench around the model. The model holds one state for each channel in each integrator and acts on the sequencer's own outputs. Its parameters, listed below, come from five characterisation decks (benches/char_*.sp) that scripts/characterise.py runs at the bench's own corner, with the extracted core, and writes into model_params.txt.
+
+| Parameter | Deck | Meaning |
+|---|---|---|
+| a1, tau1_ns, slew1_v_per_us, carry1, retain1, retain2 | char_carry | integrator 1's charge gain, time constant and slew, the carry-over into the next channel and each integrator's retention over a frame |
+| gain1_*, gain2_* | char_ota_gain | each OTA's DC gain at 0, 0.1, 0.2, 0.3 and 0.4 V differential output |
+| cmp_offset_mv, cmp_hyst_mv | char_comparator | the comparator's offset with its sign and its hysteresis |
+| ktc_v2, cs1_pf | char_ktc | the sampling kT/C per sample and Cs1 |
+| white_v2, flicker_v2_1hz, cp_pf | char_noise | integrator 1's transfer white noise, OTA1's flicker noise from its own devices and the summing-node parasitic |
+
+The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 53 s and the model some 70 s a corner on one thread. The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
+
+## 8 Tools
 
 The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -133,3 +163,4 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 | Icarus Verilog | sequencer simulation and co-simulation |
 | OpenROAD flow scripts (ORFS) with OpenROAD and Yosys | the sequencer's place and route, from $FLOW_HOME (default /opt/orfs/flow) |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
+| matplotlib | the datasheet's curves (make plots), outside CI |

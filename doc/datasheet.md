@@ -127,6 +127,8 @@ Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assemb
 
 The curves below are drawn by `make plots` (scripts/plot_curves.py and scripts/model_curves.py) at tt, from the int1_step and ota1_loop benches on the extracted core and from the model with the parameters of the model bench.
 
+The model's SNDR rises with the input level up to 83.6 dB at -1 dBFS with no overload, and reads 80.7 dB at -6 dBFS, 77.0 dB at -10 dBFS and 7.3 dB at -80 dBFS (make plots, tt, worst channel). The spectrum shows the second-order shaping above the band and OTA1's flicker noise below some 20 Hz.
+
 ![Model spectrum at -6 dBFS](model_spectrum.png)
 
 ![SNDR against input level](model_sndr_levels.png)

@@ -203,7 +203,7 @@ The first white-noise figure, integrated at OTA1's output in the held transfer s
 
 ## 43 Slew read from the feedthrough step
 
-In the first 4 ns of a transfer the summing node's jump couples through Cf1 and moves the output by -0.28 V, against the step's direction. The steepest slope of either sign read 54 V/us at tt. The deck now takes the steepest slope toward the final value, 16.7 V/us at tt (model bench, char_int1 step).
+In the first 4 ns of a transfer the summing node's jump couples through Cf1 and moves the output by -0.28 V, against the step's direction. The steepest slope of either sign read 54 V/us at tt. The deck now takes the steepest slope toward the final value, 16.7 V/us at tt (model bench, char_carry).
 
 ## 44 Gain deck loaded by its feedback resistors
 
