@@ -14,7 +14,7 @@ GDS        := $(patsubst %,$(BUILD)/gds/%.gds,$(LEAVES))
 RAW        := $(patsubst %,$(BUILD)/extracted/%.spice,$(LEAVES))
 MERGED     := $(patsubst %,$(BUILD)/extracted/%.merged.spice,$(LEAVES))
 RTL        := $(wildcard rtl/*.sv)
-TB         := tb/adaplex_seq_tb.sv
+TB         := tb/adaplex_seq_tb.sv tb/adaplex_tb.svh
 MODEL      := $(wildcard model/*.sv) tb/adaplex_model_tb.sv
 
 export PDK PDK_ROOT
@@ -130,7 +130,7 @@ seq-reset: $(BUILD)/seq_tb.vvp
 
 $(BUILD)/seq_tb.vvp: $(RTL) $(TB)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s adaplex_seq_tb $(RTL) $(TB)
+	iverilog -g2012 -I tb -o $@ -s adaplex_seq_tb $(RTL) tb/adaplex_seq_tb.sv
 
 # The sequencer in the loop with the model, which takes the test-case
 # parameters with its noise off. failures adds both testbenches' failures,
@@ -154,9 +154,9 @@ seq-sim: $(BUILD)/seq_tb.vvp $(BUILD)/loop_tb.vvp
 	     '$$1 == "failures" || $$1 == "loop_failures" || $$1 == "loop_unknown_outputs" { total += $$2 } \
 	      END { printf "failures = %d\n", total }'
 
-$(BUILD)/loop_tb.vvp: $(RTL) $(wildcard model/*.sv) $(LOOP_TB)
+$(BUILD)/loop_tb.vvp: $(RTL) $(wildcard model/*.sv) $(LOOP_TB) tb/adaplex_tb.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s adaplex_loop_tb $(RTL) $(wildcard model/*.sv) $(LOOP_TB)
+	iverilog -g2012 -I tb -o $@ -s adaplex_loop_tb $(RTL) $(wildcard model/*.sv) $(LOOP_TB)
 
 # ------------------------------------------------------------------------------
 # Sequencer place and route

@@ -189,5 +189,5 @@ The characterisation decks and the model were read against the budgets of the pl
    * - R28
      - The CMFB's eight switches are the only minimum-length switches of the design and read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow, against the 2 kohm of the switch budget.
      - major
-     - See the design notes for the sizing.
-     - switch_ron at tt, slow and fast, which prints every switch's worst resistance over its range.
+     - None yet. Switches sized for 2 kohm (NMOS 8/0.35 and PMOS 16/0.18 um, then 7.5/0.35 and 15/0.18 um) let the refresh capacitor load OTA1 in the transfer, and the core then settled in 200.44 and 200.27 ns at slow against its 200 ns row, so the first sizes were kept (design notes, section 49). Refreshing in phi1 would remove the conflict.
+     - switch_ron at tt, slow and fast, which prints every switch's worst resistance over its range; the miss stands in the open items.

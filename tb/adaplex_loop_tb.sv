@@ -13,7 +13,6 @@ module adaplex_loop_tb;
   localparam int      FRAMES       = 256;
   localparam real     VFS          = 0.5;
   localparam real     DENSITY_TOL  = 0.05;
-  localparam int      REPORT_LIMIT = 25;
 
   // Use case 1 in full scale
   localparam real INPUT1 = 0.5;
@@ -34,12 +33,7 @@ module adaplex_loop_tb;
     .dout_low  (dout[15:0])
   );
 
-  localparam int FRAME = 0,  BIT3 = 1,   BIT2 = 2,   BIT1 = 3,  CMP_CLK = 4;
-  localparam int REFN  = 5,  REFP = 6,   PHI2E = 7,  PHI2 = 8,  PHI1E = 9;
-  localparam int PHI1  = 10, RST  = 11,  EQ = 12,    PK3 = 13,  PK2 = 14, PK1 = 15;
-  localparam int BO3   = 16, BO2  = 17,  BO1 = 18,   BS3 = 19,  BS2 = 20, BS1 = 21;
-  localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
-  localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
+  `include "adaplex_tb.svh"
 
   adaplex_model model (
     .rst     (dout[RST]),
@@ -67,23 +61,6 @@ module adaplex_loop_tb;
   );
 
   always #(HALF) clk = ~clk;
-
-  // ---------------------------------------------------------------------------
-  // Scoreboard
-  // ---------------------------------------------------------------------------
-  int passed   = 0;
-  int failed   = 0;
-  int unknowns = 0;
-
-  task automatic check(input bit condition, input string message);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      if (failed <= REPORT_LIMIT)
-        $display("FAIL %0t: %s", $realtime, message);
-    end
-  endtask
 
   // ---------------------------------------------------------------------------
   // Model decisions by channel

@@ -12,7 +12,6 @@ module adaplex_seq_tb;
   localparam realtime PERIOD       = 2.0 * HALF;
   localparam int      SLOT_HALVES  = 32;
   localparam int      FRAME_HALVES = 128;
-  localparam int      REPORT_LIMIT = 25;
 
   // Decisions per frame as {ch3, ch2, ch1}, frame 0 in the low bits
   localparam logic [23:0] PATTERN = {3'b100, 3'b011, 3'b001, 3'b110,
@@ -32,40 +31,18 @@ module adaplex_seq_tb;
     .dout_low  (dout[15:0])
   );
 
+  `include "adaplex_tb.svh"
+
   string names [33] = '{"frame", "bit3", "bit2", "bit1", "cmp_clk", "refn", "refp",
                         "phi2e", "phi2", "phi1e", "phi1", "rst", "eq",
                         "pk3", "pk2", "pk1", "bo3", "bo2", "bo1", "bs3", "bs2", "bs1",
                         "sel3", "sel2", "sel1", "ref3n", "ref3p", "ref2n", "ref2p",
                         "ref1n", "ref1p", "she", "sh"};
 
-  localparam int FRAME = 0,  BIT3 = 1,   BIT2 = 2,   BIT1 = 3,  CMP_CLK = 4;
-  localparam int REFN  = 5,  REFP = 6,   PHI2E = 7,  PHI2 = 8,  PHI1E = 9;
-  localparam int PHI1  = 10, RST  = 11,  EQ = 12,    PK3 = 13,  PK2 = 14, PK1 = 15;
-  localparam int BO3   = 16, BO2  = 17,  BO1 = 18,   BS3 = 19,  BS2 = 20, BS1 = 21;
-  localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
-  localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
-
   localparam logic [32:0] RESET_STATE = (33'b1 << RST) | (33'b1 << EQ)  |
                                         (33'b1 << PK1) | (33'b1 << PK2) |
                                         (33'b1 << PK3) | (33'b1 << BS1) |
                                         (33'b1 << BS2) | (33'b1 << BS3);
-
-  // ---------------------------------------------------------------------------
-  // Scoreboard
-  // ---------------------------------------------------------------------------
-  int passed   = 0;
-  int failed   = 0;
-  int unknowns = 0;
-
-  task automatic check(input bit condition, input string message);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      if (failed <= REPORT_LIMIT)
-        $display("FAIL %0t: %s", $realtime, message);
-    end
-  endtask
 
   function automatic string differences(input logic [32:0] seen, input logic [32:0] wanted);
     string text = "";

@@ -99,7 +99,7 @@ def vvp_file():
 def test_icarus_bench(vvp_file, tmp_path):
     tool("vvp")
     compiled = str(tmp_path / "bench.vvp")
-    run(["iverilog", "-g2012", "-o", compiled, "-s", "adaplex_seq_tb",
+    run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tb"), "-o", compiled, "-s", "adaplex_seq_tb",
          os.path.join(ROOT, "rtl", "adaplex_seq.sv"),
          os.path.join(ROOT, "rtl", "adaplex_seq_cosim.sv"),
          os.path.join(ROOT, "tb", "adaplex_seq_tb.sv")], tmp_path, 120)

@@ -224,3 +224,7 @@ The model first took OTA1's and OTA2's DC gain at 0 V and at 0.4 V of differenti
 ## 48 Planted slip that the model stopped catching
 
 The first planted fault for the SNDR row shortened RD2 of the bias leaf's vcmi and vcmo divider from 57.7 to 5.77 um, which lifts vcmo by some 0.17 V and cuts both OTAs' gain at 0.4 V of swing to 48 to 50 dB. With the gain joined by a straight line in dB, the model printed 76.15 dB at tt and caught it. Once the model took the gain at five levels (note 47), the same slip gave 79.7, 81.8 and 78.3 dB at tt, slow and fast, because the gain holds within 4 dB out to 0.2 V where most of the swing lies (model bench on a patched copy). The planted fault now draws the sampler's hold capacitors at 2 pF in place of 4 pF, which the model reads as 76.2 dB at tt and 74.4 dB at fast (model bench on a patched copy).
+
+## 49 CMFB switches over the switch budget
+
+The CMFB's eight switches are drawn at minimum length (NMOS 0.5/0.13 um, PMOS 1/0.13 um), and because the halo implant gives a short device the higher threshold they read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow against the 2 kohm budget (switch_ron, slow, extracted cmfb). The refresh capacitor is 100 fF, so even at slow its time constant of 27 ns leaves some 7.7 time constants in a 7-tick phase, and both common-mode loops hold their margins. Two resizings were tried. NMOS 8/0.35 um with PMOS 16/0.18 um in the sense gates and NMOS 5/0.35 um at the refresh side read 1735 and 1609 ohm at slow, but with a low-resistance phi2 path the refresh capacitor loads OTA1's outputs during the transfer, and the core's step then settled in 200.44 ns at slow against the 200 ns row (int1_core sign-off on a branch). NMOS 7.5/0.35 um with PMOS 15/0.18 um, the smallest that meets 2 kohm, gave 200.27 ns. Both also raised the output common mode in phi1 by up to 77 mV at fast, from the refresh switches' channel charge. The switches were therefore kept at their first sizes and the miss stays listed. Moving the CMFB's refresh to phi1, so that the refresh capacitor never loads a transfer, would remove the conflict and needs a change of the phase table.
