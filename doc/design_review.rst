@@ -5,7 +5,7 @@ Design review
 1 Findings
 ==========
 
-The plan was read before any circuit work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. The plan was then fixed, and no limit was eased. The table below lists each finding with its severity, its fix, and the test or run that covers it. A run that belongs to a part not built yet is named with that part, and the part stands in the list of open items.
+The plan was read before any circuit work by a reading that had only the specification and the plan. Concrete cases were worked through it, and each fault was reported with its failing case. The plan was then fixed, and no limit was eased. The table below lists each finding with its severity, its fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan was read before any circuit work by reviewers who had only the specific
 2 Cases of the second reading
 =============================
 
-A second reading of the plan raised three cases, which are R9, R10 and R11 above. Each held for the plan as it then stood, and the plan was changed as the table says. The first is covered by the sequencer's own bench, the second by the three-state loop benches, and the third waits for the model.
+A second reading of the plan raised three cases, which are R9, R10 and R11 above. Each held for the plan as it then stood, and the plan was changed as the table says. The first is covered by the sequencer's own bench, the second by the three-state loop benches, and the third by the model bench.
 
 3 Review of the first cut and of the plan for the drawn core
 ============================================================
