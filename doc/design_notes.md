@@ -183,7 +183,7 @@ int1_bank's p and n wiring first differed by up to 91 fF (o3p 476 against o3n 38
 
 ## 38 Whole-circuit run just over its time-point budget at fast
 
-With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points per simulated microsecond at fast in two fresh-clone CI runs against the plan's 1500, while tt and slow stayed under it (modulator bench). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed. Two more levers were tried over 8 frames at fast, against 1474.8 points a microsecond for the deck as it stands. A trtol of 10 gave 1109.6 but moved channel 3's density from 0 to 0.25 and integrator 2's peak swing from 0.139 to 0.172 V, and trapezoidal integration gave 693.3 but moved all three densities (modulator deck copies, fast, 8 frames, extracted core). Neither keeps the waveform of the accepted run, so neither was kept.
+With the drawn leaves extracted, the 64-frame run took 1511 and 1512 time points per simulated microsecond at fast in two fresh-clone CI runs against the plan's 1500, while tt and slow stayed under it (modulator bench). Four levers were tried beyond those kept in note 28. A maximum step of 10 ns in place of 5 ns raised a 2-frame run at tt from 1302 to 1562 points a microsecond, bridge edges of 1 ns in place of 200 ps gave 1475 against 1466, a charge tolerance of 1e-13 broke the 64-frame densities (note 29), and an absolute current tolerance of 1e-10 A with a voltage tolerance of 10 uV gave 1476.7 against 1474.8 over 8 frames at fast (modulator deck copies, fast, 8 frames, extracted core). The floor that the sequencer, its bridges and the clock pin leave is 1426 points a microsecond at tt (make floor), so the logic sets the cost and the miss stays listed. Two more levers were tried over 8 frames at fast, against 1474.8 points a microsecond for the deck as it stands. A trtol of 10 gave 1109.6 but moved channel 3's density from 0 to 0.25 and integrator 2's peak swing from 0.139 to 0.172 V, and trapezoidal integration gave 693.3 but moved all three densities (modulator deck copies, fast, 8 frames, extracted core). Neither keeps the waveform of the accepted run, so neither was kept. A trtol of 8.5 kept every 8-frame figure at fast and took 1336.7 points a microsecond, and over 64 frames it gave 1284.9, 1186.4 and 1367.5 at tt, slow and fast, within the budget at every corner. It moved two densities, though, channel 1 at slow from 0.469 to 0.5 and channel 2 at fast from -0.219 to -0.25, and integrator 2's peak swing at slow from 0.158 to 0.207 V (modulator deck copy with trtol 8.5, 64 frames, extracted core), so the decision sequence after reset is not the accepted run's and the lever was not kept. A trtol of 7.5 gave exactly the time points of 7.
 
 ## 39 Sequencer reset input left without an input delay
 
