@@ -112,17 +112,17 @@ The first run found integrator 1's step 2.6% short at ff_hot_low, because OTA1's
 
 The whole-circuit run holds 396 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
 
-The table below gives the run at each corner on one thread in the same fresh-clone CI run (modulator bench, extracted core). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient.
+The table below gives the run at each corner on one thread in the same fresh-clone CI run (modulator bench, extracted core). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient. The bench also characterises the blocks first and runs the model on use case 1 afterwards, which adds the characterisation's time and about 2 s.
 
-| Corner | Run time | Time points per simulated us | MOS devices |
-|---|---|---|---|
-| tt | 1383 s | 1406 | 396 |
-| slow | 1303 s | 1311 | 396 |
-| fast | 1509 s | 1512 | 396 |
+| Corner | Run time | Characterisation | Time points per simulated us | MOS devices |
+|---|---|---|---|---|
+| tt | 1418 s | 55 s | 1406 | 396 |
+| slow | 1336 s | 56 s | 1311 | 396 |
+| fast | 1561 s | 57 s | 1512 | 396 |
 
-The fast corner is just over the plan's 1500 time points per microsecond, which stands in the list of open items. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt. `make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic leaves), so the logic edges and the clock pin set the cost and the analog blocks add little.
+The fast corner is just over the plan's 1500 time points per microsecond, which stands in the list of open items with the levers tried (Design notes, section 38). The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt. `make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic leaves), so the logic edges and the clock pin set the cost and the analog blocks add little.
 
-The whole CI run took 31 minutes on this 8-core machine. The three whole-circuit corners alone take some 77 minutes of one core, so on a 2-core machine, where signoff runs two benches at a time, they are estimated at about 40 minutes of CI, and CI misses the specification's 30-minute aim on either machine.
+The whole CI run took 38 minutes on this 8-core machine, with other runs sharing it. The runs of both configurations, faults included, add up to some 122 minutes of one core by their folders' times, of which the three whole-circuit corners take some 82 minutes, so a 2-core machine, where signoff runs two benches at a time, is estimated at over an hour, and CI misses the specification's 30-minute aim on either machine.
 
 ## 6 Sequencer place and route
 
@@ -148,7 +148,7 @@ The real-number model (model/) is SystemVerilog with real numbers and runs in Ic
 | ktc_v2, cs1_pf | char_ktc | the sampling kT/C per sample and Cs1 |
 | white_v2, flicker_v2_1hz, cp_pf | char_noise | integrator 1's transfer white noise, OTA1's flicker noise from its own devices and the summing-node parasitic |
 
-The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 53 s and the model some 70 s a corner on one thread. The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
+The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 55 s and the model some 75 s a corner on one thread (CI run). The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
 
 ## 8 Tools
 
