@@ -31,10 +31,10 @@ con  on 0 1p
 vid  vid 0 0
 bsp  srcp 0 v = (11 * v(vcmi) - v(vcmo)) / 10 + v(vid) / 2
 bsn  srcn 0 v = (11 * v(vcmi) - v(vcmo)) / 10 - v(vid) / 2
-rip  srcp sump 1meg
-rin  srcn sumn 1meg
-rfp  sump on   10meg
-rfn  sumn op   10meg
+rip  srcp sump 100meg
+rin  srcn sumn 100meg
+rfp  sump on   1g
+rfn  sumn op   1g
 
 * Averaged CMFB refresh, as in the loop decks
 bq   q 0 v = v(vbref) + (v(op) + v(on)) / 2 - v(vcmo)

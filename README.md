@@ -46,7 +46,7 @@ The figures below have no row of their own. Those marked as characterisation are
 
 | Figure | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|
-| OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 55.8 dB | 56.5 dB | 55.3 dB | ota2_gain | schematic |
+| OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 57.3 dB | 58.6 dB | 56.5 dB | ota2_gain | schematic |
 | Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | 96.4 ns | 151.5 ns | 68.3 ns | int2_step | schematic |
 | OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.36 uV/rtHz | 1.27 uV/rtHz | 1.46 uV/rtHz | model (characterisation) | extracted core |
 | OTA1 summing-node parasitic Cp per side | 6.11 pF | 5.57 pF | 6.60 pF | model (characterisation) | extracted core |

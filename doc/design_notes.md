@@ -207,7 +207,7 @@ In the first 4 ns of a transfer the summing node's jump couples through Cf1 and 
 
 ## 44 Gain deck loaded by its feedback resistors
 
-With 1 Mohm and 10 Mohm as the DC feedback of the gain deck, OTA1 read 0.8 dB and OTA2 1.5 dB low, because the resistors load the cascoded outputs. The characterisation deck uses 100 Mohm and 1 Gohm. The older design check ota2_gain still uses 1 Mohm and 10 Mohm, so its 55.8 dB reads low against the 57.4 dB of the characterisation at tt.
+With 1 Mohm and 10 Mohm as the DC feedback of the gain deck, OTA1 read 0.8 dB and OTA2 1.5 dB low, because the resistors load the cascoded outputs. The characterisation deck uses 100 Mohm and 1 Gohm. The design check ota2_gain used the same 1 Mohm and 10 Mohm and read 55.8 dB at tt. It now uses 100 Mohm and 1 Gohm as well and reads 57.3, 58.6 and 56.5 dB at tt, slow and fast (ota2_gain, schematic).
 
 ## 45 Flicker contributions read by name
 
