@@ -8,12 +8,14 @@ model_params.txt in the run folder."""
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TICK = 1 / 33.554432e6
@@ -58,8 +60,6 @@ PARAMETERS = [
     ("retain2",          "{:.6f}"),
 ]
 
-ERROR_LINE = re.compile(r"(^\s*Error\b|Timestep too small|simulation\(s\) aborted|"
-                        r"Simulation interrupted|fatal error)", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -70,33 +70,23 @@ class CharacterisationError(Exception):
 # ------------------------------------------------------------------------------
 # Running decks
 # ------------------------------------------------------------------------------
-def run_deck(name, folder, header, netlist, stdcells):
+def run_deck(name, folder, header, netlist):
     """Writes the run deck for benches/NAME.sp, runs ngspice and returns its log."""
-    source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    if not source or source[0].startswith((".", "*")):
-        raise CharacterisationError(f"benches/{name}.sp has no title line")
-    includes = [f".include {header}", f".include {netlist}"]
-    if stdcells:
-        includes.append(f".include {stdcells}")
-    body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
-    deck = Path(folder) / f"{name}.run.sp"
-    deck.write_text("\n".join([source[0]] + includes + body) + "\n")
-
-    log_path = Path(folder) / f"{name}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CharacterisationError(f"ngspice exited {result.returncode} on {name} (see {log_path})")
+    try:
+        deck = decks.write(str(ROOT / "benches" / f"{name}.sp"), str(folder), str(ROOT),
+                           str(header), str(netlist), name=f"{name}.run.sp")
+        log = decks.ngspice(deck)
+    except decks.DeckError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
     check_log(name, log)
     return log
 
 
 def check_log(name, log):
-    for line in log.splitlines():
-        if ERROR_LINE.search(line):
-            raise CharacterisationError(f"{name}: ngspice reported '{line.strip()}'")
+    try:
+        decks.check_errors(log)
+    except decks.DeckError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
 
 
 def printed_values(log, names):
@@ -391,22 +381,18 @@ def format_parameters(values):
 
 def main():
     started = time.time()
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise CharacterisationError(f"{key} is not set")
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    for path in (header, netlist, folder):
-        if not path.exists():
-            raise CharacterisationError(f"{path} does not exist")
-    stdcells = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
-                / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
-    if not stdcells.is_file():
-        raise CharacterisationError(f"no standard-cell netlist at {stdcells}")
+    try:
+        corner = decks.corner()
+    except decks.DeckError as error:
+        raise CharacterisationError(str(error)) from None
+    header = Path(corner["header"]).resolve()
+    netlist = Path(corner["netlist"]).resolve()
+    folder = Path(corner["folder"]).resolve()
+    if not folder.is_dir():
+        raise CharacterisationError(f"{folder} does not exist")
 
     def run(name):
-        return run_deck(name, folder, header, netlist, stdcells)
+        return run_deck(name, folder, header, netlist)
 
     values = {}
 

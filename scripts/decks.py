@@ -18,7 +18,8 @@ COSIM_LINK = "seq.vvp"
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|"
-                    r"interrupted due to error|is not a valid .* line", re.IGNORECASE | re.MULTILINE)
+                    r"interrupted due to error|simulation interrupted|fatal error|"
+                    r"is not a valid .* line", re.IGNORECASE | re.MULTILINE)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+\S+.*failed!\s*$", re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -89,8 +90,10 @@ def write(template, folder, root, header, netlist, params=None, name="run.sp"):
     if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
         raise DeckError(f"{template} has no title line")
     body = set_params(lines[1:], params or {})
-    deck = [lines[0], f".include {header}", f".include {netlist}",
-            f".include {expand(STDCELLS, root)}"] + body
+    stdcells = expand(STDCELLS, root)
+    if not os.path.isfile(stdcells):
+        raise DeckError(f"no standard-cell netlist at {stdcells}")
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {stdcells}"] + body
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
@@ -108,14 +111,19 @@ def write(template, folder, root, header, netlist, params=None, name="run.sp"):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def check_log(text, expected=()):
-    """Figures printed by a deck; an error or a missing figure raises."""
+def check_errors(text):
+    """An ngspice error or a failed measure in a log raises."""
     found = ERRORS.search(text)
     if found:
         raise DeckError(f"ngspice reported: {found.group(0).strip()}")
     found = FAILED_MEASURE.search(text)
     if found:
         raise DeckError(f"a measure failed: {found.group(0).strip()}")
+
+
+def check_log(text, expected=()):
+    """Figures printed by a deck; an error or a missing figure raises."""
+    check_errors(text)
     values = {}
     for line in text.splitlines():
         match = VALUE.match(line)
@@ -127,8 +135,8 @@ def check_log(text, expected=()):
     return values
 
 
-def run(deck, expected=()):
-    """ngspice in batch mode in the deck's folder; returns the printed figures."""
+def ngspice(deck):
+    """ngspice in batch mode in the deck's folder; returns its log."""
     folder = os.path.dirname(os.path.abspath(deck))
     log = os.path.splitext(deck)[0] + ".log"
     with open(log, "w") as handle:
@@ -138,7 +146,12 @@ def run(deck, expected=()):
         text = handle.read()
     if status != 0:
         raise DeckError(f"ngspice exited with {status} on {deck}")
-    return check_log(text, expected)
+    return text
+
+
+def run(deck, expected=()):
+    """The figures that a deck prints, from a run that reported no error."""
+    return check_log(ngspice(deck), expected)
 
 
 def script(command, cwd, expected=()):
