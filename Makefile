@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-reset seq-sim flow model plots sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
 
 all: netlists rtl model extracted core
 
@@ -123,11 +123,6 @@ $(BUILD)/seq.vvp: $(RTL)
 seq-bench: $(BUILD)/seq_tb.vvp
 	vvp -n $<
 
-# The reset figure alone. The testbench's other checks belong to the bench
-# around the model, so only a run that never reached its summary fails here.
-seq-reset: $(BUILD)/seq_tb.vvp
-	@vvp -n $< > $(BUILD)/seq_tb.log; grep '^unknown_outputs = ' $(BUILD)/seq_tb.log
-
 $(BUILD)/seq_tb.vvp: $(RTL) $(TB)
 	@mkdir -p $(@D)
 	iverilog -g2012 -I tb -o $@ -s adaplex_seq_tb $(RTL) tb/adaplex_seq_tb.sv
@@ -143,16 +138,14 @@ seq-sim: $(BUILD)/seq_tb.vvp $(BUILD)/loop_tb.vvp
 	@vvp -n $(BUILD)/loop_tb.vvp +noise=0 \
 	    $$(sed -n 's/^\([a-z0-9_]*\) *= *\([^ ]*\).*/+\1=\2/p' $(LOOP_PARAMS)) \
 	    > $(BUILD)/loop_tb.log || true
-	@awk -F' = ' '$$1 == "failures" || $$1 == "unknown_outputs" { seq[$$1] = $$2; seen[$$1]++ } \
-	     END { if (seen["failures"] != 1 || seen["unknown_outputs"] != 1) exit 1; \
-	           printf "schedule_failures = %d\nunknown_outputs = %d\n", seq["failures"], seq["unknown_outputs"] }' \
-	     $(BUILD)/seq_tb.log || { echo "seq-sim: no summary in $(BUILD)/seq_tb.log" >&2; exit 1; }
-	@awk -F' = ' '$$1 ~ /^loop_/ { print; seen[$$1]++ } \
-	     END { if (seen["loop_failures"] != 1 || seen["loop_unknown_outputs"] != 1) exit 1 }' \
-	     $(BUILD)/loop_tb.log || { echo "seq-sim: no summary in $(BUILD)/loop_tb.log" >&2; exit 1; }
-	@cat $(BUILD)/seq_tb.log $(BUILD)/loop_tb.log | awk -F' = ' \
-	     '$$1 == "failures" || $$1 == "loop_failures" || $$1 == "loop_unknown_outputs" { total += $$2 } \
-	      END { printf "failures = %d\n", total }'
+	@awk -F' = ' 'FILENAME ~ /seq_tb/ && ($$1 == "failures" || $$1 == "unknown_outputs") { schedule[$$1] = $$2; seen[$$1]++ } \
+	     FILENAME ~ /loop_tb/ && $$1 ~ /^loop_/ { print; loop[$$1] = $$2; seen[$$1]++ } \
+	     END { if (seen["failures"] != 1 || seen["unknown_outputs"] != 1 || \
+	               seen["loop_failures"] != 1 || seen["loop_unknown_outputs"] != 1) { \
+	               print "seq-sim: a testbench stopped before its summary line" > "/dev/stderr"; exit 1 } \
+	           printf "schedule_failures = %d\nunknown_outputs = %d\nfailures = %d\n", schedule["failures"], \
+	               schedule["unknown_outputs"], schedule["failures"] + loop["loop_failures"] + loop["loop_unknown_outputs"] }' \
+	     $(BUILD)/seq_tb.log $(BUILD)/loop_tb.log
 
 $(BUILD)/loop_tb.vvp: $(RTL) $(wildcard model/*.sv) $(LOOP_TB) tb/adaplex_tb.svh
 	@mkdir -p $(@D)
