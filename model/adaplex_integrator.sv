@@ -5,6 +5,9 @@
 
 module adaplex_integrator (
   input  logic     rst,
+  input  logic     rst1,
+  input  logic     rst2,
+  input  logic     rst3,
   input  logic     bs1,
   input  logic     bs2,
   input  logic     bs3,
@@ -84,6 +87,18 @@ module adaplex_integrator (
     previous  = 0;
     out       = 0.0;
   end
+
+  // A bank reset of one channel comes with eq held on, which leaves the
+  // OTA's output at zero until the next bank connects
+  task automatic clear(input int bank);
+    if (rst) return;
+    state[bank] = 0.0;
+    out         = 0.0;
+  endtask
+
+  always @(posedge rst1) clear(1);
+  always @(posedge rst2) clear(2);
+  always @(posedge rst3) clear(3);
 
   // ---------------------------------------------------------------------------
   // Bank connection

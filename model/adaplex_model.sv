@@ -5,6 +5,9 @@
 
 module adaplex_model (
   input  logic rst,
+  input  logic rst1,
+  input  logic rst2,
+  input  logic rst3,
   input  logic sh,
   input  logic eq,
   input  logic bs1,
@@ -176,6 +179,9 @@ module adaplex_model (
 
   adaplex_integrator integrator1 (
     .rst           (rst),
+    .rst1          (rst1),
+    .rst2          (rst2),
+    .rst3          (rst3),
     .bs1           (bs1),
     .bs2           (bs2),
     .bs3           (bs3),
@@ -209,6 +215,9 @@ module adaplex_model (
 
   adaplex_integrator integrator2 (
     .rst           (rst),
+    .rst1          (rst1),
+    .rst2          (rst2),
+    .rst3          (rst3),
     .bs1           (bs1),
     .bs2           (bs2),
     .bs3           (bs3),

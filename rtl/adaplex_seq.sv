@@ -40,7 +40,13 @@ module adaplex_seq (
   output logic bit1,
   output logic bit2,
   output logic bit3,
-  output logic frame
+  output logic frame,
+  output logic rst1,
+  output logic rst2,
+  output logic rst3,
+  output logic ovl1,
+  output logic ovl2,
+  output logic ovl3
 );
 
   // ---------------------------------------------------------------------------
@@ -50,6 +56,10 @@ module adaplex_seq (
   localparam logic [1:0] SLOT2 = 2'd1;
   localparam logic [1:0] SLOT3 = 2'd2;
   localparam logic [1:0] IDLE  = 2'd3;
+
+  // A run of equal decisions longer than this marks a channel overloaded
+  localparam int RUN_LIMIT    = 24;
+  localparam int CLEAN_FRAMES = 64;
 
   // ---------------------------------------------------------------------------
   // Reset synchroniser
@@ -94,10 +104,23 @@ module adaplex_seq (
   logic       run_next;
   logic [3:1] bank_sum, bank_out, transfer;
   logic       sample;
+  logic [3:1] hold, hold_next, pending;
 
   assign active_next = (slot_next != IDLE);
   assign rst_next    = rst && !((slot_next == SLOT1) && (tick_next == 4'd0));
   assign run_next    = !rst_next;
+
+  // Bank hold of an overloaded channel
+  // A bank flagged in its own decision is held out of the loop for its whole
+  // slot in the next frame, bank 3 through the idle slot as well, while its
+  // reset switches clear both plates.
+  assign hold_next[1] = (slot_next == SLOT1) &&
+                        (((tick_next == 4'd0) && pending[1]) || ((tick_next != 4'd0) && hold[1]));
+  assign hold_next[2] = (slot_next == SLOT2) &&
+                        (((tick_next == 4'd0) && pending[2]) || ((tick_next != 4'd0) && hold[2]));
+  assign hold_next[3] = ((slot_next == SLOT3) &&
+                         (((tick_next == 4'd0) && pending[3]) || ((tick_next != 4'd0) && hold[3]))) ||
+                        ((slot_next == IDLE) && hold[3]);
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -108,20 +131,30 @@ module adaplex_seq (
       cmp_clk  <= 1'b0;
       phi2     <= 1'b0;
       sample   <= 1'b0;
+      hold     <= '0;
+      rst1     <= 1'b1;
+      rst2     <= 1'b1;
+      rst3     <= 1'b1;
     end else begin
-      bank_sum[1] <= rst_next || ((slot_next == SLOT1) && (tick_next >= 4'd2));
-      bank_sum[2] <= rst_next || ((slot_next == SLOT2) && (tick_next >= 4'd2));
-      bank_sum[3] <= rst_next || ((slot_next == SLOT3) && (tick_next >= 4'd2)) ||
-                                 (slot_next == IDLE);
+      hold <= hold_next;
 
-      bank_out[1] <= run_next && (slot_next == SLOT1) && (tick_next >= 4'd1);
-      bank_out[2] <= run_next && (slot_next == SLOT2) && (tick_next >= 4'd1);
-      bank_out[3] <= run_next && (((slot_next == SLOT3) && (tick_next >= 4'd1)) ||
-                                  (slot_next == IDLE));
+      bank_sum[1] <= rst_next || (!hold_next[1] && (slot_next == SLOT1) && (tick_next >= 4'd2));
+      bank_sum[2] <= rst_next || (!hold_next[2] && (slot_next == SLOT2) && (tick_next >= 4'd2));
+      bank_sum[3] <= rst_next || (!hold_next[3] && (((slot_next == SLOT3) && (tick_next >= 4'd2)) ||
+                                                    (slot_next == IDLE)));
 
-      transfer[1] <= run_next && (slot_next == SLOT1) && (tick_next >= 4'd9);
-      transfer[2] <= run_next && (slot_next == SLOT2) && (tick_next >= 4'd9);
-      transfer[3] <= run_next && (slot_next == SLOT3) && (tick_next >= 4'd9);
+      bank_out[1] <= run_next && !hold_next[1] && (slot_next == SLOT1) && (tick_next >= 4'd1);
+      bank_out[2] <= run_next && !hold_next[2] && (slot_next == SLOT2) && (tick_next >= 4'd1);
+      bank_out[3] <= run_next && !hold_next[3] && (((slot_next == SLOT3) && (tick_next >= 4'd1)) ||
+                                                   (slot_next == IDLE));
+
+      transfer[1] <= run_next && !hold_next[1] && (slot_next == SLOT1) && (tick_next >= 4'd9);
+      transfer[2] <= run_next && !hold_next[2] && (slot_next == SLOT2) && (tick_next >= 4'd9);
+      transfer[3] <= run_next && !hold_next[3] && (slot_next == SLOT3) && (tick_next >= 4'd9);
+
+      rst1 <= rst_next || hold_next[1];
+      rst2 <= rst_next || hold_next[2];
+      rst3 <= rst_next || hold_next[3];
 
       phi1    <= active_next && (tick_next >= 4'd3) && (tick_next <= 4'd7);
       cmp_clk <= active_next && (tick_next == 4'd8);
@@ -142,6 +175,9 @@ module adaplex_seq (
   logic       cut_phi1, cut_phi2, cut_sample;
   logic       decision;
   logic [3:1] captured;
+  logic [3:1] last, overloaded;
+  logic [3:1][4:0] run;
+  logic [3:1][5:0] clean;
 
   assign active = (slot != IDLE);
 
@@ -154,12 +190,18 @@ module adaplex_seq (
       cut_sample <= 1'b0;
       decision   <= 1'b0;
       captured   <= '0;
+      pending    <= '0;
+      last       <= '0;
+      overloaded <= '0;
+      run        <= '0;
+      clean      <= '0;
     end else begin
-      eq <= rst || (active && (tick == 4'd0));
+      // eq stays on through a held slot, so neither OTA is left open
+      eq <= rst || (active && (tick == 4'd0)) || (|hold);
 
-      bank_tail[1] <= !rst && (slot == SLOT1) && (tick == 4'd15);
-      bank_tail[2] <= !rst && (slot == SLOT2) && (tick == 4'd15);
-      bank_tail[3] <= !rst && (slot == IDLE)  && (tick == 4'd15);
+      bank_tail[1] <= !rst && !hold[1] && (slot == SLOT1) && (tick == 4'd15);
+      bank_tail[2] <= !rst && !hold[2] && (slot == SLOT2) && (tick == 4'd15);
+      bank_tail[3] <= !rst && !hold[3] && (slot == IDLE)  && (tick == 4'd15);
 
       cut_phi1   <= (tick == 4'd7);
       cut_phi2   <= (tick == 4'd15);
@@ -173,12 +215,41 @@ module adaplex_seq (
           default: captured[3] <= cmp;
         endcase
       end
+
+      // Overload watch
+      for (int k = 1; k <= 3; k++) begin
+        if (rst) begin
+          pending[k]    <= 1'b0;
+          run[k]        <= '0;
+          overloaded[k] <= 1'b0;
+          clean[k]      <= '0;
+        end else if (hold[k]) begin
+          pending[k] <= 1'b0;
+          run[k]     <= '0;
+          clean[k]   <= '0;
+        end else if (active && (tick == 4'd8) && (slot == 2'(k - 1))) begin
+          last[k] <= cmp;
+          if ((run[k] != '0) && (cmp == last[k]) && (run[k] == 5'(RUN_LIMIT))) begin
+            pending[k]    <= 1'b1;
+            overloaded[k] <= 1'b1;
+            run[k]        <= '0;
+            clean[k]      <= '0;
+          end else begin
+            run[k] <= ((run[k] != '0) && (cmp == last[k])) ? run[k] + 5'd1 : 5'd1;
+            if (overloaded[k]) begin
+              overloaded[k] <= (clean[k] != 6'(CLEAN_FRAMES - 1));
+              clean[k]      <= clean[k] + 6'd1;
+            end
+          end
+        end
+      end
     end
 
   // ---------------------------------------------------------------------------
   // Reset stretch and framed bits
   // ---------------------------------------------------------------------------
   logic [3:1] bits;
+  logic [3:1] flags;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -191,6 +262,13 @@ module adaplex_seq (
         bits <= captured;
       frame <= !rst && (slot_next == IDLE) && (tick_next >= 4'd4) && (tick_next <= 4'd11);
     end
+
+  // Overload flags move with the framed bits
+  always_ff @(posedge clk or posedge reset)
+    if (reset)
+      flags <= '0;
+    else if (!rst && (slot_next == IDLE) && (tick_next == 4'd0))
+      flags <= overloaded;
 
   // ---------------------------------------------------------------------------
   // Output gating
@@ -233,5 +311,6 @@ module adaplex_seq (
   assign she = sample & ~cut_sample;
 
   assign {bit1, bit2, bit3} = {bits[1], bits[2], bits[3]};
+  assign {ovl1, ovl2, ovl3} = {flags[1], flags[2], flags[3]};
 
 endmodule

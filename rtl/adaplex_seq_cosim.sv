@@ -3,20 +3,24 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-// The output vector is split in two ports because the Icarus shim of d_cosim
+// The output vector is split in ports because the Icarus shim of d_cosim
 // carries each port in one 32-bit word and hangs on a wider one. Ports are
-// packed in order of declaration, so the node list in SPICE is still
-// dout[32] first and dout[0] last.
+// packed in order of declaration, so the node list in SPICE is dout[32]
+// first, dout[0] next to last and the bank port last. The bank port comes
+// last because d_cosim drops bits beyond the end of a shorter node list, so
+// a deck that lists only the first 33 nodes still runs.
 module adaplex_seq_cosim (
   input  logic [2:0]   din,
   output logic [32:16] dout_high,
-  output logic [15:0]  dout_low
+  output logic [15:0]  dout_low,
+  output logic [38:33] dout_bank
 );
 
-  logic [32:0] dout;
+  logic [38:0] dout;
 
   assign dout_high = dout[32:16];
   assign dout_low  = dout[15:0];
+  assign dout_bank = dout[38:33];
 
   // ---------------------------------------------------------------------------
   // Input levels
@@ -73,7 +77,13 @@ module adaplex_seq_cosim (
     .bit1    (dout[3]),
     .bit2    (dout[2]),
     .bit3    (dout[1]),
-    .frame   (dout[0])
+    .frame   (dout[0]),
+    .rst1    (dout[38]),
+    .rst2    (dout[37]),
+    .rst3    (dout[36]),
+    .ovl1    (dout[35]),
+    .ovl2    (dout[34]),
+    .ovl3    (dout[33])
   );
 
 endmodule

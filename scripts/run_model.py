@@ -2,7 +2,8 @@
 # ==============================================================================
 # run_model.py : runs the real-number modulator model in Icarus
 # ==============================================================================
-"""Runs the model on use case 1 (densities) or on three tones (SNDR and crosstalk)."""
+"""Runs the model on use case 1 (densities), on three tones (SNDR and crosstalk) or on DC
+levels (longest run of equal decisions)."""
 
 import argparse
 import math
@@ -34,6 +35,9 @@ USE_CASE_FRAMES = 64
 TONE_AMPLITUDE = 0.5            # -6 dBFS
 SETTLE_FRAMES = 1024
 SEED = 1
+
+RUN_LEVELS = (0.8, -0.8, 0.7, -0.7, 0.6, -0.6, 0.5, -0.5)
+RUN_FRAMES = 65536
 
 
 class ModelError(Exception):
@@ -139,9 +143,31 @@ def tones(parameters, folder, seed=SEED):
     return result
 
 
+def longest_run(row):
+    """Longest run of equal decisions in a row of +1 and -1."""
+    values = np.asarray(row)
+    if values.ndim != 1 or values.size == 0:
+        raise ModelError("a run length needs one non-empty row of decisions")
+    if not np.all(np.isin(values, (-1, 1))):
+        raise ModelError("decisions must be +1 or -1")
+    edges = np.flatnonzero(np.diff(values)) + 1
+    bounds = np.concatenate(([0], edges, [values.size]))
+    return int(np.max(np.diff(bounds)))
+
+
+def run_lengths(parameters, folder, levels=RUN_LEVELS, frames=RUN_FRAMES, seed=SEED):
+    """Longest run of each channel at each DC level, all three channels at the level."""
+    result = {}
+    for level in levels:
+        bits, _, _ = simulate(parameters, os.path.join(folder, f"level_{level:+.3f}"), frames,
+                              offsets=(level,) * 3, noise=True, seed=seed)
+        result[level] = [longest_run(row) for row in bits]
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("uc1", "sndr"))
+    parser.add_argument("mode", choices=("uc1", "sndr", "runs"))
     parser.add_argument("--params", required=True, help="characterisation parameter file")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model_run"))
     parser.add_argument("--seed", type=int, default=SEED)
@@ -152,6 +178,10 @@ def main(argv=None):
     try:
         parameters = read_parameters(args.params)
         build()
+        if args.mode == "runs":
+            for level, lengths in run_lengths(parameters, args.out, seed=args.seed).items():
+                print(f"longest_run {level:+.3f} = {' '.join(str(length) for length in lengths)}")
+            return 0
         if args.mode == "uc1":
             result = use_case_1(parameters, args.out, args.frames)
             names = ("density_ch1", "density_ch2", "density_ch3")

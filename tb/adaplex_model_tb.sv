@@ -34,6 +34,9 @@ module adaplex_model_tb;
 
   adaplex_model dut (
     .rst     (rst),
+    .rst1    (rst),
+    .rst2    (rst),
+    .rst3    (rst),
     .sh      (sh),
     .eq      (eq),
     .bs1     (bs1),

@@ -235,3 +235,55 @@ def test_failed_simulation_fails(parameters, tmp_path):
     del values["carry1"]
     with pytest.raises(run_model.ModelError, match="simulation failed"):
         run_model.simulate(values, str(tmp_path), 64)
+
+
+# ------------------------------------------------------------------------------
+# Run lengths for the overload threshold
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("row, longest", [
+    ([1, 1, -1, -1, -1, 1], 3),
+    ([-1, 1, 1, 1, 1], 4),
+    ([1, -1, 1, -1], 1),
+    ([-1] * 7, 7),
+])
+def test_longest_run(row, longest):
+    assert run_model.longest_run(row) == longest
+
+
+@pytest.mark.parametrize("row", [[], [1, 0, -1], [[1, 1], [1, -1]]])
+def test_longest_run_refuses_bad_rows(row):
+    with pytest.raises(run_model.ModelError):
+        run_model.longest_run(row)
+
+
+# A DC input at the edge of the stable range keeps its runs well inside the
+# sequencer's threshold, while one beyond full scale crosses it at once.
+def test_run_lengths_against_threshold(parameters, tmp_path):
+    lengths = run_model.run_lengths(parameters, str(tmp_path), levels=(0.8, -0.8, 1.2),
+                                    frames=8192)
+    assert max(lengths[0.8] + lengths[-0.8]) <= 20
+    assert min(lengths[1.2]) > 24
+
+
+# ------------------------------------------------------------------------------
+# Overload reset around the sequencer
+# ------------------------------------------------------------------------------
+# The loop testbench drives channel 1 at 1.2 FS for 24 frames after use case 1.
+# The bank reset must clear channel 1's states in both integrators, and the
+# flag must fall 64 frames after the last reset, with channels 2 and 3 left
+# alone (the testbench's own checks, counted in loop_failures).
+def test_overload_resets_channel_and_clears_flag(parameters):
+    import subprocess
+    result = subprocess.run(["make", "-s", "-C", ROOT, "build/loop_tb.vvp"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    arguments = ["vvp", "-n", os.path.join(ROOT, "build", "loop_tb.vvp"), "+noise=0"]
+    arguments += [f"+{name}={value:.12g}" for name, value in parameters.items()]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert int(printed["loop_failures"]) == 0, result.stdout[-3000:]
+    assert int(printed["loop_unknown_outputs"]) == 0
+    assert int(printed["loop_overload_resets"]) >= 1
+    assert float(printed["loop_reset_state_v"]) == 0.0
+    assert int(printed["loop_flag_clear_frames"]) == 64
+    assert 0 <= int(printed["loop_recovery_frames"]) <= 16

@@ -228,3 +228,20 @@ The first planted fault for the SNDR row shortened RD2 of the bias leaf's vcmi a
 ## 49 CMFB switches over the switch budget
 
 The CMFB's eight switches are drawn at minimum length (NMOS 0.5/0.13 um, PMOS 1/0.13 um), and because the halo implant gives a short device the higher threshold they read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow against the 2 kohm budget (switch_ron, slow, extracted cmfb). The refresh capacitor is 100 fF, so even at slow its time constant of 27 ns leaves some 7.7 time constants in a 7-tick phase, and both common-mode loops hold their margins. Two resizings were tried. NMOS 8/0.35 um with PMOS 16/0.18 um in the sense gates and NMOS 5/0.35 um at the refresh side read 1735 and 1609 ohm at slow, but with a low-resistance phi2 path the refresh capacitor loads OTA1's outputs during the transfer, and the core's step then settled in 200.44 ns at slow against the 200 ns row (int1_core sign-off on a branch). NMOS 7.5/0.35 um with PMOS 15/0.18 um, the smallest that meets 2 kohm, gave 200.27 ns. Both also raised the output common mode in phi1 by up to 77 mV at fast, from the refresh switches' channel charge. The switches were therefore kept at their first sizes and the miss stays listed. Moving the CMFB's refresh to phi1, so that the refresh capacitor never loads a transfer, would remove the conflict and needs a change of the phase table.
+
+## 50 Overload threshold from the model's run lengths
+
+A second-order loop driven beyond full scale winds its integrators up to the rails and does not come back on its own (design review R33). The sequencer therefore takes a run of equal decisions as the sign of overload. The model was run with all three channels at one DC level, noise on, seed 1 and 65536 frames a level (`run_model.py runs`, parameters of the test case at tt). The table below gives the longest run of each channel.
+
+| Level (FS) | Channel 1 | Channel 2 | Channel 3 |
+|---|---|---|---|
+| +0.8 | 16 | 15 | 15 |
+| -0.8 | 17 | 17 | 17 |
+| +0.7 | 11 | 11 | 11 |
+| -0.7 | 11 | 11 | 11 |
+| +0.6 | 9 | 8 | 8 |
+| -0.6 | 8 | 9 | 8 |
+| +0.5 | 7 | 7 | 7 |
+| -0.5 | 7 | 7 | 7 |
+
+Seeds 2 and 3 at plus and minus 0.8 FS gave 15 to 17 as well. Beyond the stable range the runs grow quickly: 18 to 24 at plus and minus 0.85 FS, 27 to 37 at 0.9 FS and 58 at 0.95 FS (32768 frames, seed 1). A run longer than 24 decisions marks a channel overloaded, which is 7 decisions beyond the longest run at 0.8 FS and as long as the longest run at -0.85 FS.
