@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
+.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor overload test signoff check crossings clean
 
 all: netlists rtl model extracted core
 
@@ -196,6 +196,24 @@ floor: rtl
 	     /^simulated_us = / { span = $$3 } \
 	     END { if (found != 2 || span <= 0) { print "floor: no statistics in the log"; exit 1 } \
 	           printf "points_per_us = %.0f\n", points / span }' $(FLOOR)/floor.log
+
+# ------------------------------------------------------------------------------
+# Stepped overload, outside CI
+# ------------------------------------------------------------------------------
+# Channel 1 at 1.2 FS for 24 frames, then 0.5 FS, beside the unmodified use
+# case 1 at the same corner. Each run takes about 25 minutes on one thread, so
+# the two run side by side and one corner is taken at a time.
+OVERLOAD_CORNER ?= slow
+OVERLOAD_RUNS   := $(BUILD)/overload/$(OVERLOAD_CORNER)
+
+overload: all
+	@mkdir -p $(OVERLOAD_RUNS)
+	signoff sim overload/overload.toml overload --corner $(OVERLOAD_CORNER) \
+	    --out $(OVERLOAD_RUNS)/overload > $(OVERLOAD_RUNS)/overload.log 2>&1 & \
+	signoff sim overload/overload.toml reference --corner $(OVERLOAD_CORNER) \
+	    --out $(OVERLOAD_RUNS)/reference > $(OVERLOAD_RUNS)/reference.log 2>&1 & \
+	wait
+	tail -n 3 $(OVERLOAD_RUNS)/overload.log $(OVERLOAD_RUNS)/reference.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

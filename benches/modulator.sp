@@ -64,11 +64,14 @@ rinn3 sn3 inn3 {rsource}
 * Device under test
 * ------------------------------------------------------------------------------
 xdut vdda vddd 0 clk rst_n vrefp vrefn inp1 inn1 inp2 inn2 inp3 inn3
-+    bit1 bit2 bit3 frame adaplex
++    bit1 bit2 bit3 frame ovl1 ovl2 ovl3 adaplex
 cbit1  bit1  0 20f
 cbit2  bit2  0 20f
 cbit3  bit3  0 20f
 cframe frame 0 20f
+covl1  ovl1  0 20f
+covl2  ovl2  0 20f
+covl3  ovl3  0 20f
 
 .csparam tstop = {tstop}
 

@@ -230,10 +230,10 @@ OUTPUT  = ["o%d%s" % (bank, side) for bank in (1, 2, 3) for side in "pn"]
 COLUMNS = {
     "left":  ["vss", "s1p", "vss", "s1n", "vss", "s2p", "vss", "s2n", "vss", "s3p", "vss", "s3n", "vss",
               "ip", "vss", "in", "vss",
-              "vcmi", "bs1", "bs2", "bs3", "rst", "eq"],
+              "vcmi", "bs1", "bs2", "bs3", "rst1", "rst2", "rst3", "eq"],
     "right": ["vss", "o1p", "vss", "o1n", "vss", "o2p", "vss", "o2n", "vss", "o3p", "vss", "o3n", "vss",
               "op", "vss", "on", "vss",
-              "vcmo", "rstb", "eqb"]
+              "vcmo", "rst1b", "rst2b", "rst3b", "eqb"]
              + ["%s%d%s" % (stem, bank, suffix)
                 for bank in (1, 2, 3) for stem in ("bo", "pk") for suffix in ("", "b")],
 }

@@ -29,8 +29,12 @@ C {ipin.sym} -400 300 0 0 {name=p21 lab=pk3}
 C {ipin.sym} -400 320 0 0 {name=p22 lab=pk3b}
 C {ipin.sym} -400 340 0 0 {name=p23 lab=eq}
 C {ipin.sym} -400 360 0 0 {name=p24 lab=eqb}
-C {ipin.sym} -400 380 0 0 {name=p25 lab=rst}
-C {ipin.sym} -400 400 0 0 {name=p26 lab=rstb}
+C {ipin.sym} -400 380 0 0 {name=p25 lab=rst1}
+C {ipin.sym} -400 400 0 0 {name=p26 lab=rst1b}
+C {ipin.sym} -400 500 0 0 {name=p31 lab=rst2}
+C {ipin.sym} -400 520 0 0 {name=p32 lab=rst2b}
+C {ipin.sym} -400 540 0 0 {name=p33 lab=rst3}
+C {ipin.sym} -400 560 0 0 {name=p34 lab=rst3b}
 C {iopin.sym} -400 420 0 0 {name=p27 lab=vcmi}
 C {iopin.sym} -400 440 0 0 {name=p28 lab=vcmo}
 C {iopin.sym} -400 460 0 0 {name=p29 lab=vdda}
@@ -320,109 +324,109 @@ T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 2905 0 0 0 0.2 0.2 {}
 T {reset} 0 3040 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNRS1P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l223 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} -20 3120 0 0 {name=l224 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 3120 0 0 {name=l224 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 20 3150 0 0 {name=l225 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 20 3120 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} -20 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 3120 0 0 {name=MNRS1N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3090 0 0 {name=l227 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 240 3120 0 0 {name=l228 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 240 3120 0 0 {name=l228 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 280 3150 0 0 {name=l229 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 280 3120 0 0 {name=l230 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 240 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3120 0 0 {name=MNRS2P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3090 0 0 {name=l231 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 500 3120 0 0 {name=l232 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 3120 0 0 {name=l232 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 540 3150 0 0 {name=l233 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 540 3120 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 500 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 3120 0 0 {name=MNRS2N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3090 0 0 {name=l235 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 760 3120 0 0 {name=l236 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 760 3120 0 0 {name=l236 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 800 3150 0 0 {name=l237 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 800 3120 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 760 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3120 0 0 {name=MNRS3P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3090 0 0 {name=l239 sig_type=std_logic lab=s3p}
-C {lab_pin.sym} 1020 3120 0 0 {name=l240 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1020 3120 0 0 {name=l240 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1060 3150 0 0 {name=l241 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1060 3120 0 0 {name=l242 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 1020 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3120 0 0 {name=MNRS3N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3090 0 0 {name=l243 sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 1280 3120 0 0 {name=l244 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1280 3120 0 0 {name=l244 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1320 3150 0 0 {name=l245 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1320 3120 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 1280 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3120 0 0 {name=MNRO1P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3090 0 0 {name=l247 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1540 3120 0 0 {name=l248 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1540 3120 0 0 {name=l248 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 1580 3150 0 0 {name=l249 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1580 3120 0 0 {name=l250 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1540 3165 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 3380 0 0 {name=MPRO1P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 3350 0 0 {name=l251 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1800 3380 0 0 {name=l252 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1800 3380 0 0 {name=l252 sig_type=std_logic lab=rst1b}
 C {lab_pin.sym} 1840 3410 0 0 {name=l253 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1840 3380 0 0 {name=l254 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1800 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=MNRO1N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l255 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} -20 3380 0 0 {name=l256 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 3380 0 0 {name=l256 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 20 3410 0 0 {name=l257 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 20 3380 0 0 {name=l258 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} -20 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 3380 0 0 {name=MPRO1N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3350 0 0 {name=l259 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 240 3380 0 0 {name=l260 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 240 3380 0 0 {name=l260 sig_type=std_logic lab=rst1b}
 C {lab_pin.sym} 280 3410 0 0 {name=l261 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 280 3380 0 0 {name=l262 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3380 0 0 {name=MNRO2P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3350 0 0 {name=l263 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 500 3380 0 0 {name=l264 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 3380 0 0 {name=l264 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 540 3410 0 0 {name=l265 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 540 3380 0 0 {name=l266 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 500 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 3380 0 0 {name=MPRO2P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 3350 0 0 {name=l267 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 760 3380 0 0 {name=l268 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 760 3380 0 0 {name=l268 sig_type=std_logic lab=rst2b}
 C {lab_pin.sym} 800 3410 0 0 {name=l269 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 800 3380 0 0 {name=l270 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 760 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3380 0 0 {name=MNRO2N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3350 0 0 {name=l271 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 1020 3380 0 0 {name=l272 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1020 3380 0 0 {name=l272 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 1060 3410 0 0 {name=l273 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1060 3380 0 0 {name=l274 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1020 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3380 0 0 {name=MPRO2N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 3350 0 0 {name=l275 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 1280 3380 0 0 {name=l276 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1280 3380 0 0 {name=l276 sig_type=std_logic lab=rst2b}
 C {lab_pin.sym} 1320 3410 0 0 {name=l277 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1320 3380 0 0 {name=l278 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1280 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3380 0 0 {name=MNRO3P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 3350 0 0 {name=l279 sig_type=std_logic lab=o3p}
-C {lab_pin.sym} 1540 3380 0 0 {name=l280 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1540 3380 0 0 {name=l280 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1580 3410 0 0 {name=l281 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1580 3380 0 0 {name=l282 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1540 3425 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 3640 0 0 {name=MPRO3P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 3610 0 0 {name=l283 sig_type=std_logic lab=o3p}
-C {lab_pin.sym} 1800 3640 0 0 {name=l284 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1800 3640 0 0 {name=l284 sig_type=std_logic lab=rst3b}
 C {lab_pin.sym} 1840 3670 0 0 {name=l285 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1840 3640 0 0 {name=l286 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1800 3685 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3640 0 0 {name=MNRO3N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l287 sig_type=std_logic lab=o3n}
-C {lab_pin.sym} -20 3640 0 0 {name=l288 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 3640 0 0 {name=l288 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 20 3670 0 0 {name=l289 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 20 3640 0 0 {name=l290 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} -20 3685 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 3640 0 0 {name=MPRO3N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3610 0 0 {name=l291 sig_type=std_logic lab=o3n}
-C {lab_pin.sym} 240 3640 0 0 {name=l292 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 240 3640 0 0 {name=l292 sig_type=std_logic lab=rst3b}
 C {lab_pin.sym} 280 3670 0 0 {name=l293 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 280 3640 0 0 {name=l294 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 3685 0 0 0 0.2 0.2 {}

@@ -43,8 +43,12 @@ C {ipin.sym} -400 580 0 0 {name=p35 lab=pk3}
 C {ipin.sym} -400 600 0 0 {name=p36 lab=pk3b}
 C {ipin.sym} -400 620 0 0 {name=p37 lab=eq}
 C {ipin.sym} -400 640 0 0 {name=p38 lab=eqb}
-C {ipin.sym} -400 660 0 0 {name=p39 lab=rst}
-C {ipin.sym} -400 680 0 0 {name=p40 lab=rstb}
+C {ipin.sym} -400 660 0 0 {name=p39 lab=rst1}
+C {ipin.sym} -400 680 0 0 {name=p40 lab=rst1b}
+C {ipin.sym} -400 820 0 0 {name=p47 lab=rst2}
+C {ipin.sym} -400 840 0 0 {name=p48 lab=rst2b}
+C {ipin.sym} -400 860 0 0 {name=p49 lab=rst3}
+C {ipin.sym} -400 880 0 0 {name=p50 lab=rst3b}
 C {iopin.sym} -400 700 0 0 {name=p41 lab=vrefp}
 C {iopin.sym} -400 720 0 0 {name=p42 lab=vrefn}
 C {iopin.sym} -400 740 0 0 {name=p43 lab=vcmi}
@@ -531,109 +535,109 @@ T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 4205 0 0 0 0.2 0.2 {}
 T {reset} 0 4340 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4420 0 0 {name=MNRS1P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4390 0 0 {name=l331 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} -20 4420 0 0 {name=l332 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 4420 0 0 {name=l332 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 20 4450 0 0 {name=l333 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 20 4420 0 0 {name=l334 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} -20 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 4420 0 0 {name=MNRS1N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 4390 0 0 {name=l335 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 240 4420 0 0 {name=l336 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 240 4420 0 0 {name=l336 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 280 4450 0 0 {name=l337 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 280 4420 0 0 {name=l338 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 240 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 4420 0 0 {name=MNRS2P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4390 0 0 {name=l339 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 500 4420 0 0 {name=l340 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 4420 0 0 {name=l340 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 540 4450 0 0 {name=l341 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 540 4420 0 0 {name=l342 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 500 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 4420 0 0 {name=MNRS2N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 4390 0 0 {name=l343 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 760 4420 0 0 {name=l344 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 760 4420 0 0 {name=l344 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 800 4450 0 0 {name=l345 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 800 4420 0 0 {name=l346 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 760 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4420 0 0 {name=MNRS3P l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 4390 0 0 {name=l347 sig_type=std_logic lab=s3p}
-C {lab_pin.sym} 1020 4420 0 0 {name=l348 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1020 4420 0 0 {name=l348 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1060 4450 0 0 {name=l349 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1060 4420 0 0 {name=l350 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 1020 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 4420 0 0 {name=MNRS3N l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4390 0 0 {name=l351 sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 1280 4420 0 0 {name=l352 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1280 4420 0 0 {name=l352 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1320 4450 0 0 {name=l353 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1320 4420 0 0 {name=l354 sig_type=std_logic lab=vss}
 T {NMOS to vcmi, 2 k at ss} 1280 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4420 0 0 {name=MNRO1P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 4390 0 0 {name=l355 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1540 4420 0 0 {name=l356 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1540 4420 0 0 {name=l356 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 1580 4450 0 0 {name=l357 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1580 4420 0 0 {name=l358 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1540 4465 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 4680 0 0 {name=MPRO1P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 4650 0 0 {name=l359 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1800 4680 0 0 {name=l360 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1800 4680 0 0 {name=l360 sig_type=std_logic lab=rst1b}
 C {lab_pin.sym} 1840 4710 0 0 {name=l361 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1840 4680 0 0 {name=l362 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1800 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MNRO1N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4650 0 0 {name=l363 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} -20 4680 0 0 {name=l364 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 4680 0 0 {name=l364 sig_type=std_logic lab=rst1}
 C {lab_pin.sym} 20 4710 0 0 {name=l365 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 20 4680 0 0 {name=l366 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} -20 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 4680 0 0 {name=MPRO1N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4650 0 0 {name=l367 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 240 4680 0 0 {name=l368 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 240 4680 0 0 {name=l368 sig_type=std_logic lab=rst1b}
 C {lab_pin.sym} 280 4710 0 0 {name=l369 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 280 4680 0 0 {name=l370 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 4680 0 0 {name=MNRO2P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 4650 0 0 {name=l371 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 500 4680 0 0 {name=l372 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 4680 0 0 {name=l372 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 540 4710 0 0 {name=l373 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 540 4680 0 0 {name=l374 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 500 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 4680 0 0 {name=MPRO2P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 4650 0 0 {name=l375 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 760 4680 0 0 {name=l376 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 760 4680 0 0 {name=l376 sig_type=std_logic lab=rst2b}
 C {lab_pin.sym} 800 4710 0 0 {name=l377 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 800 4680 0 0 {name=l378 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 760 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4680 0 0 {name=MNRO2N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 4650 0 0 {name=l379 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 1020 4680 0 0 {name=l380 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1020 4680 0 0 {name=l380 sig_type=std_logic lab=rst2}
 C {lab_pin.sym} 1060 4710 0 0 {name=l381 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1060 4680 0 0 {name=l382 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1020 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4680 0 0 {name=MPRO2N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 4650 0 0 {name=l383 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 1280 4680 0 0 {name=l384 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1280 4680 0 0 {name=l384 sig_type=std_logic lab=rst2b}
 C {lab_pin.sym} 1320 4710 0 0 {name=l385 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1320 4680 0 0 {name=l386 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1280 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4680 0 0 {name=MNRO3P l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 4650 0 0 {name=l387 sig_type=std_logic lab=o3p}
-C {lab_pin.sym} 1540 4680 0 0 {name=l388 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1540 4680 0 0 {name=l388 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 1580 4710 0 0 {name=l389 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1580 4680 0 0 {name=l390 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1540 4725 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 4940 0 0 {name=MPRO3P l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 4910 0 0 {name=l391 sig_type=std_logic lab=o3p}
-C {lab_pin.sym} 1800 4940 0 0 {name=l392 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1800 4940 0 0 {name=l392 sig_type=std_logic lab=rst3b}
 C {lab_pin.sym} 1840 4970 0 0 {name=l393 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1840 4940 0 0 {name=l394 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 1800 4985 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4940 0 0 {name=MNRO3N l=0.35u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4910 0 0 {name=l395 sig_type=std_logic lab=o3n}
-C {lab_pin.sym} -20 4940 0 0 {name=l396 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 4940 0 0 {name=l396 sig_type=std_logic lab=rst3}
 C {lab_pin.sym} 20 4970 0 0 {name=l397 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 20 4940 0 0 {name=l398 sig_type=std_logic lab=vss}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} -20 4985 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 4940 0 0 {name=MPRO3N l=0.18u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 4910 0 0 {name=l399 sig_type=std_logic lab=o3n}
-C {lab_pin.sym} 240 4940 0 0 {name=l400 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 240 4940 0 0 {name=l400 sig_type=std_logic lab=rst3b}
 C {lab_pin.sym} 280 4970 0 0 {name=l401 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 280 4940 0 0 {name=l402 sig_type=std_logic lab=vdda}
 T {TG, 0.25-0.83 V, 2 k at ss, half the 1 k gate} 240 4985 0 0 0 0.2 0.2 {}

@@ -245,3 +245,19 @@ A second-order loop driven beyond full scale winds its integrators up to the rai
 | -0.5 | 7 | 7 | 7 |
 
 Seeds 2 and 3 at plus and minus 0.8 FS gave 15 to 17 as well. Beyond the stable range the runs grow quickly: 18 to 24 at plus and minus 0.85 FS, 27 to 37 at 0.9 FS and 58 at 0.95 FS (32768 frames, seed 1). A run longer than 24 decisions marks a channel overloaded, which is 7 decisions beyond the longest run at 0.8 FS and as long as the longest run at -0.85 FS.
+
+## 51 Bank reset of an overloaded channel
+
+A channel whose run of equal decisions grows past 24 (note 50) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
+
+The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 24 frames after use case 1, then 0.5 FS (make seq-sim, model with the test-case parameters and noise off).
+
+| Figure | Value |
+|---|---|
+| Bank resets of channel 1 | 1 |
+| Frames from the overload's start to the flag | 24 |
+| Frames from the bank reset to the flag's fall | 64 |
+| Largest state of channel 1 in either integrator after its reset | 0 V |
+| Frames from the step to a 16-frame density within 0.125 FS of 0.5 for good | 0 |
+
+The reset gates of int1_bank and int2_bank are split into one pair a bank (rst1/rst1b to rst3/rst3b), and each pair is driven from its own sequencer output through a kit inverter pair, which brings the whole circuit to 416 MOS devices with the three overload pins buffered like the framed bits. The drawn int1_bank carries three reset trunks on each side in place of one, which widens it to 554.2 x 652.1 um and int1_core to 558.7 x 995.2 um, and int1_core passes DRC and LVS (signoff run of the int1_core configuration, DRC and LVS only). The sequencer's co-simulation wrapper carries the new outputs on a third port after the first two, because d_cosim drops the bits beyond a shorter node list, so a deck that lists only the first 33 outputs still runs.
