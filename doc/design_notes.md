@@ -261,3 +261,5 @@ The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 2
 | Frames from the step to a 16-frame density within 0.125 FS of 0.5 for good | 0 |
 
 The reset gates of int1_bank and int2_bank are split into one pair a bank (rst1/rst1b to rst3/rst3b), and each pair is driven from its own sequencer output through a kit inverter pair, which brings the whole circuit to 416 MOS devices with the three overload pins buffered like the framed bits. The drawn int1_bank carries three reset trunks on each side in place of one, which widens it to 554.2 x 652.1 um and int1_core to 558.7 x 995.2 um, and int1_core passes DRC and LVS (signoff run of the int1_core configuration, DRC and LVS only). The sequencer's co-simulation wrapper carries the new outputs on a third port after the first two, because d_cosim drops the bits beyond a shorter node list, so a deck that lists only the first 33 outputs still runs.
+
+The overload watch adds run and clean counters for each channel, and the sequencer grows from 200 to 593 placed cells. Its worst setup slack is 4.97 ns at slow and its worst hold slack 0.134 ns at fast, with no detailed-route violation (make flow).
