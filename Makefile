@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
+.PHONY: finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
 
 all: netlists rtl model extracted core
 
@@ -196,6 +196,25 @@ floor: rtl
 	     /^simulated_us = / { span = $$3 } \
 	     END { if (found != 2 || span <= 0) { print "floor: no statistics in the log"; exit 1 } \
 	           printf "points_per_us = %.0f\n", points / span }' $(FLOOR)/floor.log
+
+# OTA1's operating point in the loop deck from the merged and the per-finger
+# extraction at tt. Every state's output common mode and offset must agree
+# within 1 mV, so the merge and the deck's DC paths add no leakage of their own.
+FINGERS := $(BUILD)/fingers
+
+finger-op: extracted
+	@rm -rf $(FINGERS) && mkdir -p $(FINGERS)
+	sed 's|build/extracted/ota.merged.spice|build/extracted/ota.spice|' signoff/adaplex.toml > $(FINGERS)/fingers.toml
+	signoff sim signoff/adaplex.toml ota1_loop --corner tt --out $(FINGERS)/merged > $(FINGERS)/merged.log 2>&1 || true
+	signoff sim $(FINGERS)/fingers.toml ota1_loop --corner tt --out $(FINGERS)/fingers > $(FINGERS)/fingers.log 2>&1 || true
+	@awk '/^state [0-9] mode 0 / { key = $$2; \
+	         if (FILENAME ~ /merged/) { ocm[key] = $$8; offset[key] = $$10; seen[key]++ } \
+	         else { docm = $$8 - ocm[key]; doff = $$10 - offset[key]; seen[key]++; \
+	                worst = (docm < 0 ? -docm : docm) > worst ? (docm < 0 ? -docm : docm) : worst; \
+	                worst = (doff < 0 ? -doff : doff) > worst ? (doff < 0 ? -doff : doff) : worst } } \
+	     END { if (seen[0] != 2 || seen[1] != 2 || seen[2] != 2) { print "finger-op: a state is missing"; exit 1 } \
+	           printf "finger_op_mv = %.4f\n", 1000 * worst; if (worst > 1e-3) exit 1 }' \
+	     $(FINGERS)/merged/spec/ota1_loop/tt/run.log $(FINGERS)/fingers/spec/ota1_loop/tt/run.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

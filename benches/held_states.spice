@@ -12,11 +12,6 @@
 * three active slots of four.
 .param req = {1 / (2.097152e6 * 0.75 * 100f)}
 
-* The rppd model's internal nodes leave the DC matrix singular, and ngspice
-* then falls back to a 10 us transient that integrates the reference step
-* onto the banks. 10 Gohm at every node lets the DC operating point converge
-* in every state and corner, and moves a summing node by 0.1% of vcmi.
-.option rshunt = 1e10
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and references
@@ -177,6 +172,46 @@ bq1 q1 0 v = v(vbref) + (v(op1) + v(on1)) / 2 - v(vcmo)
 rq1 q1 cmfb1 {req / 2} noisy=0
 bq2 q2 0 v = v(vbref) + (v(op2) + v(on2)) / 2 - v(vcmo)
 rq2 q2 cmfb2 {req / 2} noisy=0
+
+* Capacitor plates that a held state leaves floating get 10 Gohm to ground.
+* Without them op fails and ngspice falls back to a transient that integrates
+* the reference step onto the banks. rshunt is not used, because it also loads
+* every device's internal nodes, so a per-finger OTA would leak more than the
+* merged one. A path that stops reaching its node fails the witness below.
+rfl_a1p   a1p          0 10g noisy=0
+rfl_a1n   a1n          0 10g noisy=0
+rfl_a2p   a2p          0 10g noisy=0
+rfl_a2n   a2n          0 10g noisy=0
+rfl_a3p   a3p          0 10g noisy=0
+rfl_a3n   a3n          0 10g noisy=0
+rfl_l1p   xs1.lpp      0 10g noisy=0
+rfl_l1n   xs1.lpn      0 10g noisy=0
+rfl_l2p   xs2.lpp      0 10g noisy=0
+rfl_l2n   xs2.lpn      0 10g noisy=0
+rfl_l3p   xs3.lpp      0 10g noisy=0
+rfl_l3n   xs3.lpn      0 10g noisy=0
+rfl_b12p  xbank1.s2p   0 10g noisy=0
+rfl_b12n  xbank1.s2n   0 10g noisy=0
+rfl_b13p  xbank1.s3p   0 10g noisy=0
+rfl_b13n  xbank1.s3n   0 10g noisy=0
+rfl_b22p  xbank2.s2p   0 10g noisy=0
+rfl_b22n  xbank2.s2n   0 10g noisy=0
+rfl_b23p  xbank2.s3p   0 10g noisy=0
+rfl_b23n  xbank2.s3n   0 10g noisy=0
+rfl_c2lp  xbank2.lp    0 10g noisy=0
+rfl_c2ln  xbank2.ln    0 10g noisy=0
+rfl_c2tp  xbank2.topp  0 10g noisy=0
+rfl_c2tn  xbank2.topn  0 10g noisy=0
+rfl_c2ra  xbank2.ra    0 10g noisy=0
+rfl_c2rb  xbank2.rb    0 10g noisy=0
+rfl_f1tp  xcmfb1.tp    0 10g noisy=0
+rfl_f1tn  xcmfb1.tn    0 10g noisy=0
+rfl_f1bp  xcmfb1.bp    0 10g noisy=0
+rfl_f1bn  xcmfb1.bn    0 10g noisy=0
+rfl_f2tp  xcmfb2.tp    0 10g noisy=0
+rfl_f2tn  xcmfb2.tn    0 10g noisy=0
+rfl_f2bp  xcmfb2.bp    0 10g noisy=0
+rfl_f2bn  xcmfb2.bn    0 10g noisy=0
 
 * ------------------------------------------------------------------------------
 * Operating-point witness

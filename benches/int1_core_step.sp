@@ -133,6 +133,13 @@ let step = v_final - v_start
 let tolerance = 5e-4 * abs(step)
 let error = abs(vout - v_final)
 
+* Error when the mux select opens, 6.5 ticks after phi2 rises. The start
+* value stands until the measure succeeds, so a failed one reads 1e6 ppm.
+let t_window = t_step + 6.5 / 33.554432e6
+let v_window = v_start
+meas tran v_window find vout at=$&t_window
+let err_window_ppm = 1e6 * abs(v_window - v_final) / abs(step)
+
 * A failed search leaves the default, the end of the window.
 let t_last = t_end
 meas tran t_last when error=tolerance cross=last from=5991n
@@ -142,9 +149,11 @@ let settle_ns = (t_last - t_step) * 1e9
 * did not act, so the whole window is printed and the row fails.
 if abs(abs(step) - step_ideal) > 0.02 * step_ideal
   let settle_ns = (t_end - t_step) * 1e9
+  let err_window_ppm = 1e6
 end
 let step_v = step
 print step_v
 print settle_ns
+print err_window_ppm
 .endc
 .end

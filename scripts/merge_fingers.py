@@ -95,11 +95,14 @@ def merge(text):
         if head.startswith("x") and len(words) >= 6 and words[5] in MOS_MODELS:
             name, (drain, gate, source, bulk), model, parameters = parse_mos(line)
             counts["fingers"] += 1
-            if drain == source:
+            # A device whose gate sits on its shorted channel is a dummy. One
+            # with its gate elsewhere still loads that net and stays.
+            if drain == source == gate:
                 counts["dummies"] += 1
                 continue
             channel = tuple(sorted((drain, source)))
-            key = (model, gate, bulk, channel, value(parameters["l"]))
+            finger_width = value(parameters["w"]) / value(parameters.get("ng", "1"))
+            key = (model, gate, bulk, channel, value(parameters["l"]), round(finger_width * 1e9))
             if key not in groups:
                 groups[key] = {"name": name, "nets": (drain, gate, source, bulk),
                                "parameters": parameters, "fingers": 0,

@@ -69,6 +69,30 @@ def test_every_capacitor_is_kept():
     assert lines == ["Cw0 ip op 1.5e-15", "Cw1 in on 2.5f", "Cw2 tail vss 1e-14"]
 
 
+def shorted_case():
+    with open(os.path.join(os.path.dirname(__file__), "cases", "fingers_shorted.spice")) as handle:
+        return merge_fingers.merge(handle.read())
+
+
+def test_shorted_channel_under_a_live_gate_is_kept():
+    text, counts = shorted_case()
+    kept = device(text, ("a", "b", "a", "vss"))
+    assert merge_fingers.value(kept["w"]) == pytest.approx(2e-6)
+    assert counts["dummies"] == 1
+    assert all(nets != ("a", "a", "a", "vss") for nets, _ in devices(text))
+
+
+def test_fingers_of_unlike_width_stay_apart():
+    text, counts = shorted_case()
+    widths = sorted(merge_fingers.value(parameters["w"]) for nets, parameters in devices(text)
+                    if nets[1] == "b" and "c" in (nets[0], nets[2]))
+    assert widths == pytest.approx([1e-6, 10e-6])
+    wide = [parameters for nets, parameters in devices(text)
+            if nets[1] == "b" and merge_fingers.value(parameters["w"]) > 2e-6]
+    assert wide[0]["ng"] == "2"
+    assert counts["devices"] == 3
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

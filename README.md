@@ -79,7 +79,7 @@ Integrator 1's core is drawn: OTA1 (ota), its switched-capacitor CMFB (cmfb) and
 
 The matching is drawn as follows. OTA1's input pair is a common-centroid quad in its own well inside a ring of dummies, its sinks and top sources are interdigitated with end dummies, and its cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
 
-Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 431 extracted fingers become its 22 devices. int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
+Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 435 extracted fingers, 118 of them shorted dummies, become 24 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
 
 The pictures below are made from the built GDS by `make pictures` (scripts/layout_picture.py).
 
