@@ -226,13 +226,20 @@ signoff: all
 	signoff run signoff/adaplex.toml
 
 # Every check of a landing: netlists and RTL from source, the project's own
-# tests, then each sign-off configuration whole, then the open items.
+# tests, then the sign-off configurations side by side, each into its own log
+# that is printed whole once both have ended, then the open items.
 check: all
 	python3 -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/check
+	status=0; pids=""; configs=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/check/$$name.log 2>&1 & \
+	    pids="$$pids $$!"; configs="$$configs $$name"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$configs; do echo "=== signoff run signoff/$$name.toml"; cat $(BUILD)/check/$$name.log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -54,6 +54,9 @@ def main(argv=None):
 
     for name, value in {**blocks, **transistors}.items():
         print(f"{name} = {value:.6g}")
+
+    # Run cost: time points per simulated microsecond times MOS devices
+    print(f"points_devices = {transistors['points_per_us'] * transistors['devices']:.6g}")
     for k in CHANNELS:
         print(f"model_density_ch{k} = {model[f'density_ch{k}']:.6g}")
         print(f"agree_ch{k} = {abs(model[f'density_ch{k}'] - transistors[f'density_ch{k}']):.6g}")
