@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
+.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
 
 all: netlists rtl model extracted core
 
@@ -215,6 +215,19 @@ finger-op: extracted
 	     END { if (seen[0] != 2 || seen[1] != 2 || seen[2] != 2) { print "finger-op: a state is missing"; exit 1 } \
 	           printf "finger_op_mv = %.4f\n", 1000 * worst; if (worst > 1e-3) exit 1 }' \
 	     $(FINGERS)/merged/spec/ota1_loop/tt/run.log $(FINGERS)/fingers/spec/ota1_loop/tt/run.log
+
+# Each channel's input-referred offset, untrimmed, over 20 fixed-seed
+# mismatch samples at every corner (offset bench, six frames from reset with
+# every input at zero), outside CI. The last lines give the mean and the worst
+# sample of each corner.
+OFFSETS := $(BUILD)/offsets
+
+offsets: all
+	@rm -rf $(OFFSETS) && mkdir -p $(OFFSETS)
+	signoff sim signoff/adaplex.toml offset --corner tt,slow,fast --samples 20 -j 4 \
+	    --out $(OFFSETS)/runs > $(OFFSETS)/offsets.log 2>&1 || true
+	python3 scripts/offset_table.py $(OFFSETS)/runs/spec/offset --samples 20 > $(OFFSETS)/offsets.txt
+	@cat $(OFFSETS)/offsets.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
