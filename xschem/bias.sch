@@ -46,7 +46,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l26 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1980 0 0 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {about 1 M, holds ng at vss when off, 0.2 uA in operation} 1980 45 0 0 0 0.2 0.2 {}
+T {about 1 M, 0.2 uA from ng, part of the reference} 1980 45 0 0 0 0.2 0.2 {}
 T {outputs} 0 180 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP5 l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=vdda}
@@ -85,22 +85,24 @@ C {lab_pin.sym} 2400 230 0 0 {name=l50 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 2400 290 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {route to both CMFB cells} 2380 305 0 0 0 0.2 0.2 {}
 T {start-up} 0 440 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l52 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 0 550 0 0 {name=l53 sig_type=std_logic lab=kick}
-T {0.6 pF holds kick at vdda during a 100 us ramp against leakage} -20 565 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=MN9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 490 0 0 {name=l54 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 380 520 0 0 {name=l55 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 420 550 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 520 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {mirrors MN1, clears kick in about 150 ns once the core runs} 380 565 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MN10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 490 0 0 {name=l58 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 780 520 0 0 {name=l59 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 820 550 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 520 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {pulls pg low, L 1 um limits the kick current} 780 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP12 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l52 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 520 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 550 0 0 {name=l54 sig_type=std_logic lab=start}
+C {lab_pin.sym} 20 520 0 0 {name=l55 sig_type=std_logic lab=vdda}
+T {always on, 0.11 to 0.18 uA sets the release threshold} -20 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=MN13 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 490 0 0 {name=l56 sig_type=std_logic lab=start}
+C {lab_pin.sym} 380 520 0 0 {name=l57 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 420 550 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 520 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {copy of MN1, releases above the pull-up current} 380 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MN14 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 490 0 0 {name=l60 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 780 520 0 0 {name=l61 sig_type=std_logic lab=start}
+C {lab_pin.sym} 820 550 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 520 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {pulls pg low, narrow for 6 nA of leakage at fast} 780 565 0 0 0 0.2 0.2 {}
 T {common-mode dividers} 0 700 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RD1 w=1e-6 l=57.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l62 sig_type=std_logic lab=vdda}
@@ -126,6 +128,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 780 0 0 {name=CO model=cap_cmim w=81.57e-6 l=81.
 C {lab_pin.sym} 2000 750 0 0 {name=l72 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 2000 810 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {10 pF against bank and CMFB kicks} 1980 825 0 0 0 0.2 0.2 {}
-T {The start-up acts on pg. CK lifts kick with the supply, MN10 pulls pg low and the core starts.} 0 960 0 0 0 0.3 0.3 {}
-T {MN9 then holds kick at vss with no drain voltage, so the start-up draws no current in operation.} 0 990 0 0 0 0.3 0.3 {}
-T {MN11 shunts leakage away from ng, so the core stays off without the start-up at tt and slow. At ff and 85 C the leakage during the ramp can still start it.} 0 1020 0 0 0 0.3 0.3 {}
+T {The start-up acts on pg. MP12 holds start at vdda while the core is off, so MN14 pulls pg low at any supply ramp.} 0 960 0 0 0 0.3 0.3 {}
+T {Once MN13 carries more than MP12 supplies, start falls to a few mV and MN14 is off. MP12's current is all that remains.} 0 990 0 0 0 0.3 0.3 {}
+T {MN11 takes part of MP3's current from MN1 and so sets the reference. Without it ibias1 rises 8% at tt and 19% at slow.} 0 1020 0 0 0 0.3 0.3 {}
