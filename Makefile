@@ -231,7 +231,7 @@ crossings: all
 	        --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/$$bench.log; \
 	done
-	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100 \
+	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100,1000,10000 \
 	    --out $(BUILD)/crossings/bias_start > $(BUILD)/crossings/bias_start.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/bias_start.log
 

@@ -228,3 +228,31 @@ The first planted fault for the SNDR row shortened RD2 of the bias leaf's vcmi a
 ## 49 CMFB switches over the switch budget
 
 The CMFB's eight switches are drawn at minimum length (NMOS 0.5/0.13 um, PMOS 1/0.13 um), and because the halo implant gives a short device the higher threshold they read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow against the 2 kohm budget (switch_ron, slow, extracted cmfb). The refresh capacitor is 100 fF, so even at slow its time constant of 27 ns leaves some 7.7 time constants in a 7-tick phase, and both common-mode loops hold their margins. Two resizings were tried. NMOS 8/0.35 um with PMOS 16/0.18 um in the sense gates and NMOS 5/0.35 um at the refresh side read 1735 and 1609 ohm at slow, but with a low-resistance phi2 path the refresh capacitor loads OTA1's outputs during the transfer, and the core's step then settled in 200.44 ns at slow against the 200 ns row (int1_core sign-off on a branch). NMOS 7.5/0.35 um with PMOS 15/0.18 um, the smallest that meets 2 kohm, gave 200.27 ns. Both also raised the output common mode in phi1 by up to 77 mV at fast, from the refresh switches' channel charge. The switches were therefore kept at their first sizes and the miss stays listed. Moving the CMFB's refresh to phi1, so that the refresh capacitor never loads a transfer, would remove the conflict and needs a change of the phase table.
+
+## 50 Bias left off by a slow supply ramp
+
+The bias's first start-up was a capacitive kick. A 0.6 pF capacitor from vdda lifted the gate of an NMOS that pulled pg low, and its drive followed the ramp's slope, so a slow ramp left it too weak to start the core. MN11 (0.15/40 um, gate on vdda) holds the zero-current state, and the core stayed off after a 1 ms ramp at tt (ibias1 0.035 uA against 15 uA) and after a 2 ms ramp at slow (0.44 uA against 8.7 uA, bias_start, schematic). A power-management rail with a soft start ramps in milliseconds.
+
+The kick is replaced by a DC start-up of three devices. MP12 (0.15/40 um, gate on vss) pulls the start node towards vdda, MN13, a copy of MN1, pulls it down with the core's current, and MN14 (0.5/1 um) pulls pg low while the start node is high. The start-up therefore injects at any ramp rate for as long as the core carries less than MP12's current, and it is released once the core passes that threshold. With MN14's source tied to its drain the core stayed off at tt (ibias1 0.008 uA) and at slow after both a 1 us and a 10 ms ramp, and started at fast only (a copy of the bias_start deck, schematic), so the start-up is what starts the core at tt and slow.
+
+In operation MP12's current is all that the start-up draws, and MN14's leakage into pg is the only current it adds to the core. The table below gives both from the same deck copy with zero-volt sources in series with MP12 and MN14 (schematic, 1 ms ramp).
+
+| Corner | MP12 current | Start node | MN14 leakage |
+|---|---|---|---|
+| tt | 0.143 uA | 2.1 mV | 0.11 nA |
+| slow | 0.113 uA | 2.4 mV | 0.15 pA |
+| fast | 0.176 uA | 2.1 mV | 6.2 nA |
+
+MN11 is kept, because it now sets part of the reference. It takes about 0.2 uA of MP3's current from MN1, and without it ibias1 rose to 16.16 uA at tt (+8.0%), 9.87 uA at slow (+19.0%) and 24.30 uA at fast (+4.1%), against 14.96, 8.29 and 23.34 uA with it (same deck copy). RS at 63 and 65 um and MN2 at K = 2, 3, 6 and 8 were tried in its place (deck copy with an earlier sizing of the start-up) and none gave the present spread over the corners, since the slow to tt ratio of ibias1 came out between 0.578 and 0.625 against 0.554 with MN11.
+
+The table below gives the reference with the DC start-up against the kick, from bias_start on the schematic (the kick after a 1 us ramp). Every one of the 12 runs (tt, slow and fast at ramps of 1 us, 100 us, 1 ms and 10 ms) settled within 0.031 us of the ramp's end, and the currents do not depend on the ramp.
+
+| Corner | ibias1, kick | ibias1, DC | ibias2, kick | ibias2, DC | vbref, kick | vbref, DC |
+|---|---|---|---|---|---|---|
+| tt | 14.965 uA | 14.964 uA | 5.0048 uA | 5.0046 uA | 0.36147 V | 0.36146 V |
+| slow | 8.2928 uA | 8.2928 uA | 2.7739 uA | 2.7739 uA | 0.40083 V | 0.40083 V |
+| fast | 23.359 uA | 23.337 uA | 7.8119 uA | 7.8046 uA | 0.33402 V | 0.33392 V |
+
+At the four crossings of the ranges every ramp settled within 0.009 us (bias_start, crossings configuration, schematic).
+
+The planted slip gives MN13 the size of MP12, so it never sinks what MP12 supplies and MN14 holds pg low for good. ibias1 then reads 104.0, 82.8 and 124.6 uA at tt, slow and fast and the row reads the whole 50 us hold at every corner and ramp (bias_start on a patched copy).
