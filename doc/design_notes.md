@@ -255,4 +255,6 @@ The table below gives the reference with the DC start-up against the kick, from 
 
 At the four crossings of the ranges every ramp settled within 0.009 us (bias_start, crossings configuration, schematic).
 
+Over 8 frames at tt the whole circuit gave the same densities with the DC start-up as with the kick (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS in both, 8 frames being too short for the rows). The analog current rose from 0.3952 to 0.3953 mA, the devices from 396 to 397 and the time points went from 1366 to 1362 per simulated microsecond (modulator bench, tt, frames = 8, extracted core).
+
 The planted slip gives MN13 the size of MP12, so it never sinks what MP12 supplies and MN14 holds pg low for good. ibias1 then reads 104.0, 82.8 and 124.6 uA at tt, slow and fast and the row reads the whole 50 us hold at every corner and ramp (bias_start on a patched copy).
