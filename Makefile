@@ -21,7 +21,11 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
+<<<<<<< HEAD
 .PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor overload test signoff check crossings clean
+=======
+.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
+>>>>>>> main
 
 all: netlists rtl model extracted core
 
@@ -197,6 +201,38 @@ floor: rtl
 	     END { if (found != 2 || span <= 0) { print "floor: no statistics in the log"; exit 1 } \
 	           printf "points_per_us = %.0f\n", points / span }' $(FLOOR)/floor.log
 
+# OTA1's operating point in the loop deck from the merged and the per-finger
+# extraction at tt. Every state's output common mode and offset must agree
+# within 1 mV, so the merge and the deck's DC paths add no leakage of their own.
+FINGERS := $(BUILD)/fingers
+
+finger-op: extracted
+	@rm -rf $(FINGERS) && mkdir -p $(FINGERS)
+	sed 's|build/extracted/ota.merged.spice|build/extracted/ota.spice|' signoff/adaplex.toml > $(FINGERS)/fingers.toml
+	signoff sim signoff/adaplex.toml ota1_loop --corner tt --out $(FINGERS)/merged > $(FINGERS)/merged.log 2>&1 || true
+	signoff sim $(FINGERS)/fingers.toml ota1_loop --corner tt --out $(FINGERS)/fingers > $(FINGERS)/fingers.log 2>&1 || true
+	@awk '/^state [0-9] mode 0 / { key = $$2; \
+	         if (FILENAME ~ /merged/) { ocm[key] = $$8; offset[key] = $$10; seen[key]++ } \
+	         else { docm = $$8 - ocm[key]; doff = $$10 - offset[key]; seen[key]++; \
+	                worst = (docm < 0 ? -docm : docm) > worst ? (docm < 0 ? -docm : docm) : worst; \
+	                worst = (doff < 0 ? -doff : doff) > worst ? (doff < 0 ? -doff : doff) : worst } } \
+	     END { if (seen[0] != 2 || seen[1] != 2 || seen[2] != 2) { print "finger-op: a state is missing"; exit 1 } \
+	           printf "finger_op_mv = %.4f\n", 1000 * worst; if (worst > 1e-3) exit 1 }' \
+	     $(FINGERS)/merged/spec/ota1_loop/tt/run.log $(FINGERS)/fingers/spec/ota1_loop/tt/run.log
+
+# Each channel's input-referred offset, untrimmed, over 20 fixed-seed
+# mismatch samples at every corner (offset bench, six frames from reset with
+# every input at zero), outside CI. The last lines give the mean and the worst
+# sample of each corner.
+OFFSETS := $(BUILD)/offsets
+
+offsets: all
+	@rm -rf $(OFFSETS) && mkdir -p $(OFFSETS)
+	signoff sim signoff/adaplex.toml offset --corner tt,slow,fast --samples 20 -j 4 \
+	    --out $(OFFSETS)/runs > $(OFFSETS)/offsets.log 2>&1 || true
+	python3 scripts/offset_table.py $(OFFSETS)/runs/spec/offset --samples 20 > $(OFFSETS)/offsets.txt
+	@cat $(OFFSETS)/offsets.txt
+
 # ------------------------------------------------------------------------------
 # Stepped overload, outside CI
 # ------------------------------------------------------------------------------
@@ -225,13 +261,20 @@ signoff: all
 	signoff run signoff/adaplex.toml
 
 # Every check of a landing: netlists and RTL from source, the project's own
-# tests, then each sign-off configuration whole, then the open items.
+# tests, then the sign-off configurations side by side, each into its own log
+# that is printed whole once both have ended, then the open items.
 check: all
 	python3 -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)/check
+	status=0; pids=""; configs=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/check/$$name.log 2>&1 & \
+	    pids="$$pids $$!"; configs="$$configs $$name"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$configs; do echo "=== signoff run signoff/$$name.toml"; cat $(BUILD)/check/$$name.log; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -249,7 +292,7 @@ crossings: all
 	        --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/$$bench.log; \
 	done
-	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100 \
+	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100,1000,10000 \
 	    --out $(BUILD)/crossings/bias_start > $(BUILD)/crossings/bias_start.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/bias_start.log
 

@@ -229,7 +229,37 @@ The first planted fault for the SNDR row shortened RD2 of the bias leaf's vcmi a
 
 The CMFB's eight switches are drawn at minimum length (NMOS 0.5/0.13 um, PMOS 1/0.13 um), and because the halo implant gives a short device the higher threshold they read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow against the 2 kohm budget (switch_ron, slow, extracted cmfb). The refresh capacitor is 100 fF, so even at slow its time constant of 27 ns leaves some 7.7 time constants in a 7-tick phase, and both common-mode loops hold their margins. Two resizings were tried. NMOS 8/0.35 um with PMOS 16/0.18 um in the sense gates and NMOS 5/0.35 um at the refresh side read 1735 and 1609 ohm at slow, but with a low-resistance phi2 path the refresh capacitor loads OTA1's outputs during the transfer, and the core's step then settled in 200.44 ns at slow against the 200 ns row (int1_core sign-off on a branch). NMOS 7.5/0.35 um with PMOS 15/0.18 um, the smallest that meets 2 kohm, gave 200.27 ns. Both also raised the output common mode in phi1 by up to 77 mV at fast, from the refresh switches' channel charge. The switches were therefore kept at their first sizes and the miss stays listed. Moving the CMFB's refresh to phi1, so that the refresh capacitor never loads a transfer, would remove the conflict and needs a change of the phase table.
 
-## 50 Overload threshold from the model's run lengths
+## 50 Bias left off by a slow supply ramp
+
+The bias's first start-up was a capacitive kick. A 0.6 pF capacitor from vdda lifted the gate of an NMOS that pulled pg low, and its drive followed the ramp's slope, so a slow ramp left it too weak to start the core. MN11 (0.15/40 um, gate on vdda) holds the zero-current state, and the core stayed off after a 1 ms ramp at tt (ibias1 0.035 uA against 15 uA) and after a 2 ms ramp at slow (0.44 uA against 8.7 uA, bias_start, schematic). A power-management rail with a soft start ramps in milliseconds.
+
+The kick is replaced by a DC start-up of three devices. MP12 (0.15/40 um, gate on vss) pulls the start node towards vdda, MN13, a copy of MN1, pulls it down with the core's current, and MN14 (0.5/1 um) pulls pg low while the start node is high. The start-up therefore injects at any ramp rate for as long as the core carries less than MP12's current, and it is released once the core passes that threshold. With MN14's source tied to its drain the core stayed off at tt (ibias1 0.008 uA) and at slow after both a 1 us and a 10 ms ramp, and started at fast only (a copy of the bias_start deck, schematic), so the start-up is what starts the core at tt and slow.
+
+In operation MP12's current is all that the start-up draws, and MN14's leakage into pg is the only current it adds to the core. The table below gives both from the same deck copy with zero-volt sources in series with MP12 and MN14 (schematic, 1 ms ramp).
+
+| Corner | MP12 current | Start node | MN14 leakage |
+|---|---|---|---|
+| tt | 0.143 uA | 2.1 mV | 0.11 nA |
+| slow | 0.113 uA | 2.4 mV | 0.15 pA |
+| fast | 0.176 uA | 2.1 mV | 6.2 nA |
+
+MN11 is kept, because it now sets part of the reference. It takes about 0.2 uA of MP3's current from MN1, and without it ibias1 rose to 16.16 uA at tt (+8.0%), 9.87 uA at slow (+19.0%) and 24.30 uA at fast (+4.1%), against 14.96, 8.29 and 23.34 uA with it (same deck copy). RS at 63 and 65 um and MN2 at K = 2, 3, 6 and 8 were tried in its place (deck copy with an earlier sizing of the start-up) and none gave the present spread over the corners, since the slow to tt ratio of ibias1 came out between 0.578 and 0.625 against 0.554 with MN11.
+
+The table below gives the reference with the DC start-up against the kick, from bias_start on the schematic (the kick after a 1 us ramp). Every one of the 12 runs (tt, slow and fast at ramps of 1 us, 100 us, 1 ms and 10 ms) settled within 0.031 us of the ramp's end, and the currents do not depend on the ramp.
+
+| Corner | ibias1, kick | ibias1, DC | ibias2, kick | ibias2, DC | vbref, kick | vbref, DC |
+|---|---|---|---|---|---|---|
+| tt | 14.965 uA | 14.964 uA | 5.0048 uA | 5.0046 uA | 0.36147 V | 0.36146 V |
+| slow | 8.2928 uA | 8.2928 uA | 2.7739 uA | 2.7739 uA | 0.40083 V | 0.40083 V |
+| fast | 23.359 uA | 23.337 uA | 7.8119 uA | 7.8046 uA | 0.33402 V | 0.33392 V |
+
+At the four crossings of the ranges every ramp settled within 0.009 us (bias_start, crossings configuration, schematic).
+
+Over 8 frames at tt the whole circuit gave the same densities with the DC start-up as with the kick (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS in both, 8 frames being too short for the rows). The analog current rose from 0.3952 to 0.3953 mA, the devices from 396 to 397 and the time points went from 1366 to 1362 per simulated microsecond (modulator bench, tt, frames = 8, extracted core).
+
+The planted slip gives MN13 the size of MP12, so it never sinks what MP12 supplies and MN14 holds pg low for good. ibias1 then reads 104.0, 82.8 and 124.6 uA at tt, slow and fast and the row reads the whole 50 us hold at every corner and ramp (bias_start on a patched copy).
+
+## 51 Overload threshold from the model's run lengths
 
 A second-order loop driven beyond full scale winds its integrators up to the rails and does not come back on its own (design review R33). The sequencer therefore takes a run of equal decisions as the sign of overload. The model was run with all three channels at one DC level, noise on, seed 1 and 65536 frames a level (`run_model.py runs`, parameters of the test case at tt). The table below gives the longest run of each channel.
 
@@ -246,9 +276,9 @@ A second-order loop driven beyond full scale winds its integrators up to the rai
 
 Seeds 2 and 3 at plus and minus 0.8 FS gave 15 to 17 as well. Beyond the stable range the runs grow quickly: 18 to 24 at plus and minus 0.85 FS, 27 to 37 at 0.9 FS and 58 at 0.95 FS (32768 frames, seed 1). A run longer than 24 decisions marks a channel overloaded, which is 7 decisions beyond the longest run at 0.8 FS and as long as the longest run at -0.85 FS.
 
-## 51 Bank reset of an overloaded channel
+## 52 Bank reset of an overloaded channel
 
-A channel whose run of equal decisions grows past 24 (note 50) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
+A channel whose run of equal decisions grows past 24 (note 52) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
 
 The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 24 frames after use case 1, then 0.5 FS (make seq-sim, model with the test-case parameters and noise off).
 
