@@ -21,11 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-<<<<<<< HEAD
-.PHONY: all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor overload test signoff check crossings clean
-=======
-.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
->>>>>>> main
+.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings overload clean
 
 all: netlists rtl model extracted core
 
