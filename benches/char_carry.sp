@@ -306,12 +306,12 @@ xint1 inp1 inn1 inp2 inn2 inp3 inn3 op1 on1 vrefp vrefn vcmi vcmo vbref ibias1
 + sh shb she sheb ref1p ref1pb ref1n ref1nb ref2p ref2pb tie_lo tie_lob tie_lo tie_lob ref3n ref3nb
 + sel1 sel1b sel2 sel2b sel3 sel3b
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b bo1b bo1 bo2b bo2 bo3b bo3
-+ eq eqb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
++ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
 
 xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb refp refpb refn refnb
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b bo1b bo1 bo2b bo2 bo3b bo3
-+ eq eqb rst rstb vdda 0 int2
++ eq eqb rst rstb rst rstb rst rstb vdda 0 int2
 
 xcmp op2 on2 tie_lo q qb vdda 0 comparator
 

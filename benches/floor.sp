@@ -28,7 +28,7 @@ Adaplex time-step floor: sequencer, bridges and drivers with the analog core idl
 + sh shb she sheb ref1p ref1pb ref1n ref1nb ref2p ref2pb ref2n ref2nb ref3p ref3pb ref3n ref3nb
 + sel1 sel1b sel2 sel2b sel3 sel3b
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
-+ eq eqb rst rstb phi1 phi1b phi2 phi2b vdda vss
++ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b phi1 phi1b phi2 phi2b vdda vss
 csh     sh     vss 1112f
 cshb    shb    vss 1270f
 cshe    she    vss  122f
@@ -67,8 +67,12 @@ cpk3    pk3    vss  185f
 cpk3b   pk3b   vss  212f
 ceq     eq     vss  121f
 ceqb    eqb    vss  106f
-crst    rst    vss  617f
-crstb   rstb   vss  635f
+crst1   rst1   vss  206f
+crst1b  rst1b  vss  212f
+crst2   rst2   vss  206f
+crst2b  rst2b  vss  212f
+crst3   rst3   vss  206f
+crst3b  rst3b  vss  212f
 cphi1   phi1   vss    5f
 cphi1b  phi1b  vss    5f
 cphi2   phi2   vss    5f
@@ -80,7 +84,7 @@ ron     on     vcmo 1k
 .subckt int2 v1p v1n op on vrefp vrefn vcmi vcmo vbref ibias
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb refp refpb refn refnb
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
-+ eq eqb rst rstb vdda vss
++ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b vdda vss
 cphi1   phi1   vss  283f
 cphi1b  phi1b  vss  322f
 cphi1e  phi1e  vss   20f
@@ -108,8 +112,12 @@ cpk3    pk3    vss  185f
 cpk3b   pk3b   vss  212f
 ceq     eq     vss  121f
 ceqb    eqb    vss  106f
-crst    rst    vss  617f
-crstb   rstb   vss  635f
+crst1   rst1   vss  206f
+crst1b  rst1b  vss  212f
+crst2   rst2   vss  206f
+crst2b  rst2b  vss  212f
+crst3   rst3   vss  206f
+crst3b  rst3b  vss  212f
 rop     op     vcmo 1k
 ron     on     vcmo 1k
 .ends int2
@@ -141,11 +149,14 @@ cclk  clk     0   5f
 vrst  rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vddd})
 
 xdut vdda vddd 0 clk rst_n vrefp vrefn 0 0 0 0 0 0
-+    bit1 bit2 bit3 frame adaplex
++    bit1 bit2 bit3 frame ovl1 ovl2 ovl3 adaplex
 cbit1  bit1  0 20f
 cbit2  bit2  0 20f
 cbit3  bit3  0 20f
 cframe frame 0 20f
+covl1  ovl1  0 20f
+covl2  ovl2  0 20f
+covl3  ovl3  0 20f
 
 .csparam tstop = {tstop}
 

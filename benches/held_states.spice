@@ -115,7 +115,7 @@ xmux  a1p a1n a2p a2n a3p a3n sump1 sumn1 sel1 sel1b sel2 sel2b sel3 sel3b vdda 
 xota1  gp1 gn1 opx1 onx1 cmfb1 ibias1 vdda 0 ota
 xcmfb1 op1 on1 cmfb1 vcmo vbref phi1 phi1b phi2 phi2b vdda 0 cmfb
 xbank1 sumn1 sump1 op1 on1 bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
-+      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb vcmi vcmo vdda 0 int1_bank
++      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb rst rstb rst rstb vcmi vcmo vdda 0 int1_bank
 
 * Differential source in series with OTA1's inputs, zero unless a deck sets it
 vdin1p sumn1 gp1 dc 0 ac 0
@@ -126,7 +126,7 @@ vdin1n sump1 gn1 dc 0 ac 0
 * ------------------------------------------------------------------------------
 xbank2 op1 on1 sump2 sumn2 op2 on2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 +      refp refpb refn refnb bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
-+      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb vrefp vrefn vcmi vcmo vdda 0 int2_bank
++      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb rst rstb rst rstb vrefp vrefn vcmi vcmo vdda 0 int2_bank
 xota2  sump2 sumn2 opx2 onx2 cmfb2 ibias2 vdda 0 ota2
 xcmfb2 op2 on2 cmfb2 vcmo vbref phi1 phi1b phi2 phi2b vdda 0 cmfb
 

@@ -101,7 +101,7 @@ xdidle c_low  tie_lo tie_lob   vddd 0 adaplex_drive
 * value is known. Banks 2 and 3 stay parked.
 xcore sump sumn op1 on1 vcmi vcmo vbref ibias1 phi1 phi1b phi2 phi2b
 + bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
-+ eq eqb rst rstb vdda 0 int1_core
++ eq eqb rst rstb rst rstb rst rstb vdda 0 int1_core
 
 * ------------------------------------------------------------------------------
 * Next stage: Cs2 with integrator 2's sampling switches

@@ -118,12 +118,12 @@ xint1 inp1 inn1 inp2 inn2 inp3 inn3 op1 on1 vrefp vrefn vcmi vcmo vbref ibias1
 + sh shb she sheb tie_lo tie_lob trans transb tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob
 + trans transb tie_lo tie_lob tie_lo tie_lob
 + bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
-+ eq eqb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
++ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
 
 xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
 + phi1 phi1b phi1 phi1b phi2 phi2b trans transb tie_lo tie_lob trans transb
 + bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
-+ eq eqb rst rstb vdda 0 int2
++ eq eqb rst rstb rst rstb rst rstb vdda 0 int2
 
 .control
 set num_threads=1

@@ -86,29 +86,30 @@ gccmfb 0 c_cmfb sign 0 {itest}
 * ------------------------------------------------------------------------------
 * Reset instances close one bank's summing and output sides with rst, park
 * instances one bank's output side with its park switch, and the last one eq.
-* A bank's reset switches need their own instance because rst drives all
-* three banks, and the park switches lie in parallel with them.
-* ip in op on, bs1..3 bo1..3 pk1..3 eq rst with complements, vcmi vcmo
+* A bank's reset switches need their own instance because the three reset
+* lines are driven together here, and the park switches lie in parallel
+* with them.
+* ip in op on, bs1..3 bo1..3 pk1..3 eq rst1..3 with complements, vcmi vcmo
 xa1 a1_ip a1_in a1_op a1_on
-+   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo
++   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   lev lev vdda 0 int1_bank
 xa2 a2_ip a2_in a2_op a2_on
-+   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo
++   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   lev lev vdda 0 int1_bank
 xa3 a3_ip a3_in a3_op a3_on
-+   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi   lo hi  hi lo
++   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   lev lev vdda 0 int1_bank
 xa4 lev lev a4_op a4_on
-+   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi
++   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi  lo hi
 +   lev lev vdda 0 int1_bank
 xa5 lev lev a5_op a5_on
-+   lo hi  lo hi  lo hi   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi
++   lo hi  lo hi  lo hi   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi  lo hi
 +   lev lev vdda 0 int1_bank
 xa6 lev lev a6_op a6_on
-+   lo hi  lo hi  lo hi   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi
++   lo hi  lo hi  lo hi   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi  lo hi
 +   lev lev vdda 0 int1_bank
 xa7 a7_ip lev a7_op lev
-+   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   hi lo  lo hi
++   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi  lo hi
 +   lev lev vdda 0 int1_bank
 
 ga1ip 0 a1_ip sign 0 {itest}
@@ -139,34 +140,34 @@ ga7op 0 a7_op sign 0 {itest}
 * first two reset instances (refp, then refn, each with phi1) and the input
 * and top-plate paths on the first park instance.
 * v1p v1n ip in op on, phi1 phi1e phi2 phi2e refp refn, bs1..3 bo1..3 pk1..3
-* eq rst with complements, vrefp vrefn vcmi vcmo
+* eq rst1..3 with complements, vrefp vrefn vcmi vcmo
 xb1 lev lev b1_ip b1_in b1_op b1_on
 +   hi lo  lo hi  lo hi  lo hi  hi lo  lo hi
-+   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo
++   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   b1_vrefp lev lev lev vdda 0 int2_bank
 xb2 lev lev b2_ip b2_in b2_op b2_on
 +   hi lo  lo hi  lo hi  lo hi  lo hi  hi lo
-+   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo
++   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   b2_vrefp lev lev lev vdda 0 int2_bank
 xb3 lev lev b3_ip b3_in b3_op b3_on
 +   lo hi  lo hi  lo hi  lo hi  lo hi  lo hi
-+   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi   lo hi  hi lo
++   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi   lo hi  hi lo  hi lo  hi lo
 +   lev lev lev lev vdda 0 int2_bank
 xb4 b4_v1p lev b4_ip b4_in b4_op b4_on
 +   hi lo  hi lo  hi lo  hi lo  lo hi  lo hi
-+   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi
++   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi   hi lo  lo hi  lo hi   lo hi  lo hi  lo hi  lo hi
 +   lev lev lev lev vdda 0 int2_bank
 xb5 lev lev lev lev b5_op b5_on
 +   lo hi  lo hi  lo hi  lo hi  lo hi  lo hi
-+   lo hi  lo hi  lo hi   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi
++   lo hi  lo hi  lo hi   lo hi  hi lo  lo hi   lo hi  hi lo  lo hi   lo hi  lo hi  lo hi  lo hi
 +   lev lev lev lev vdda 0 int2_bank
 xb6 lev lev lev lev b6_op b6_on
 +   lo hi  lo hi  lo hi  lo hi  lo hi  lo hi
-+   lo hi  lo hi  lo hi   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi
++   lo hi  lo hi  lo hi   lo hi  lo hi  hi lo   lo hi  lo hi  hi lo   lo hi  lo hi  lo hi  lo hi
 +   lev lev lev lev vdda 0 int2_bank
 xb7 lev lev b7_ip lev b7_op lev
 +   lo hi  lo hi  lo hi  lo hi  lo hi  lo hi
-+   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   hi lo  lo hi
++   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   lo hi  lo hi  lo hi   hi lo  lo hi  lo hi  lo hi
 +   lev lev lev lev vdda 0 int2_bank
 
 gb1ip 0 b1_ip    sign 0 {itest}
