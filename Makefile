@@ -233,19 +233,29 @@ offsets: all
 # Stepped overload, outside CI
 # ------------------------------------------------------------------------------
 # Channel 1 at 1.2 FS for 24 frames, then 0.5 FS, beside the unmodified use
-# case 1 at the same corner. Each run takes about 25 minutes on one thread, so
-# the two run side by side and one corner is taken at a time.
-OVERLOAD_CORNER ?= slow
-OVERLOAD_RUNS   := $(BUILD)/overload/$(OVERLOAD_CORNER)
+# case 1 at the same corner, at slow and then at fast. Each run takes about
+# 25 minutes on one thread, so the two runs of a corner go side by side and
+# one corner is taken at a time. signoff sim's status is not used, because
+# the script fails on a missing or short table.
+OVERLOAD         := $(BUILD)/overload
+OVERLOAD_CORNERS := slow fast
 
 overload: all
-	@mkdir -p $(OVERLOAD_RUNS)
-	signoff sim overload/overload.toml overload --corner $(OVERLOAD_CORNER) \
-	    --out $(OVERLOAD_RUNS)/overload > $(OVERLOAD_RUNS)/overload.log 2>&1 & \
-	signoff sim overload/overload.toml reference --corner $(OVERLOAD_CORNER) \
-	    --out $(OVERLOAD_RUNS)/reference > $(OVERLOAD_RUNS)/reference.log 2>&1 & \
-	wait
-	tail -n 3 $(OVERLOAD_RUNS)/overload.log $(OVERLOAD_RUNS)/reference.log
+	status=0; \
+	for corner in $(OVERLOAD_CORNERS); do \
+	    case $$corner in slow) supply=1.08 ;; fast) supply=1.32 ;; *) supply=1.2 ;; esac; \
+	    runs=$(OVERLOAD)/$$corner; rm -rf $$runs; mkdir -p $$runs; \
+	    for bench in overload reference; do \
+	        signoff sim overload/overload.toml $$bench --corner $$corner \
+	            --out $$runs/$$bench > $$runs/$$bench.log 2>&1 & \
+	    done; \
+	    wait; \
+	    python3 scripts/overload.py --supply $$supply \
+	        --overload $$runs/overload/spec/overload/$$corner \
+	        --reference $$runs/reference/spec/reference/$$corner > $$runs/figures.txt || status=1; \
+	    echo "=== $$corner"; cat $$runs/figures.txt; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -96,7 +96,12 @@ set num_threads=1
 * no analog state, so the default is restored.
 set xtrtol=7
 
+* Summing and output plates of every bank in both integrators
+set plates1 = ( v(xdut.xint1.xcore.xbank.s1p) v(xdut.xint1.xcore.xbank.s1n) v(xdut.xint1.xcore.xbank.o1p) v(xdut.xint1.xcore.xbank.o1n) v(xdut.xint1.xcore.xbank.s2p) v(xdut.xint1.xcore.xbank.s2n) v(xdut.xint1.xcore.xbank.o2p) v(xdut.xint1.xcore.xbank.o2n) v(xdut.xint1.xcore.xbank.s3p) v(xdut.xint1.xcore.xbank.s3n) v(xdut.xint1.xcore.xbank.o3p) v(xdut.xint1.xcore.xbank.o3n) )
+set plates2 = ( v(xdut.xint2.xbank.s1p) v(xdut.xint2.xbank.s1n) v(xdut.xint2.xbank.o1p) v(xdut.xint2.xbank.o1n) v(xdut.xint2.xbank.s2p) v(xdut.xint2.xbank.s2n) v(xdut.xint2.xbank.o2p) v(xdut.xint2.xbank.o2n) v(xdut.xint2.xbank.s3p) v(xdut.xint2.xbank.s3n) v(xdut.xint2.xbank.o3p) v(xdut.xint2.xbank.o3n) )
+
 save v(frame) v(bit1) v(bit2) v(bit3) v(ovl1) v(ovl2) v(ovl3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
+save v(sp1) v(sn1) v(vdda) $plates1 $plates2
 * The run starts from zero with the supplies ramping, because the whole
 * circuit's operating point does not converge with the sequencer in the loop.
 tran 1n $&tstop 0 5n uic
@@ -105,5 +110,6 @@ inventory > inventory.txt
 set wr_singlescale
 set wr_vecnames
 wrdata overload.dat v(frame) v(bit1) v(bit2) v(bit3) v(ovl1) v(ovl2) v(ovl3) i(vdda) v(xdut.op1) v(xdut.on1) v(xdut.op2) v(xdut.on2)
++ v(sp1) v(sn1) v(vdda) $plates1 $plates2
 .endc
 .end

@@ -293,3 +293,31 @@ The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 2
 The reset gates of int1_bank and int2_bank are split into one pair a bank (rst1/rst1b to rst3/rst3b), and each pair is driven from its own sequencer output through a kit inverter pair, which brings the whole circuit to 416 MOS devices with the three overload pins buffered like the framed bits. The drawn int1_bank carries three reset trunks on each side in place of one, which widens it to 554.2 x 652.1 um and int1_core to 558.7 x 995.2 um, and int1_core passes DRC and LVS (signoff run of the int1_core configuration, DRC and LVS only). The sequencer's co-simulation wrapper carries the new outputs on a third port after the first two, because d_cosim drops the bits beyond a shorter node list, so a deck that lists only the first 33 outputs still runs.
 
 The overload watch adds run and clean counters for each channel, and the sequencer grows from 200 to 593 placed cells. Its worst setup slack is 4.97 ns at slow and its worst hold slack 0.134 ns at fast, with no detailed-route violation (make flow).
+
+## 53 Benches left on the common reset
+
+Splitting the reset into one pair a bank (note 52) changed the port lists of int1_bank, int2_bank, int1_core, int1 and int2, while seven decks still passed the single pair rst and rstb. ngspice then stops on the port count, so int1_step, int1_core_step, switch_ron, the characterisation decks built on held_states.spice and char_carry.sp could not run, and the floor deck's stubs and its adaplex instance no longer matched the top level. Every such instance now passes `rst rstb rst rstb rst rstb`, so all three banks reset together as before. The floor's stubs split each reset load into three equal parts (206 fF on rstN and 212 fF on rstNb, from the same gate-area rule as the other loads) and its adaplex instance carries the three overload pins.
+
+The table below gives the benches at tt after the change (extracted ota, cmfb and int1_bank, other leaves from their schematics).
+
+| Bench | Figure | Value |
+|---|---|---|
+| int1_step | settling to 0.05% | 87.7 ns |
+| int1_step | error when the select opens | 10.6 ppm |
+| ota1_loop | phase margin, lowest state | 59.34 deg |
+| ota1_loop | common-mode phase margin | 80.79 deg |
+| ota2_loop | phase margin, lowest state | 75.81 deg |
+| ota2_loop | common-mode phase margin | 83.11 deg |
+| ota1_psrr | lowest rejection, 2 mismatch samples | 71.81 dB |
+| switch_ron | Cs1 path, worst switch | 306 ohm |
+| switch_ron | CMFB, worst switch | 11.0 kohm |
+| int2_step | settling to 0.1% | 97.4 ns |
+| ota2_gain | DC gain, lowest level | 57.28 dB |
+| bias_start | settling after ramps of 1 us to 10 ms | 0 us |
+| floor | time points per simulated microsecond | 1425 |
+
+The int1_core configuration passed DRC, LVS and its layout fault, and the core alone settled in 86.4, 193.9 and 56.9 ns at tt, slow and fast, with 2.4, 502 and 5.6 ppm of error when the select opens (signoff run of the int1_core configuration).
+
+## 54 Summing plates left floating with bank 1 open
+
+The characterisation's capacitance step opens bank 1 in held_states.spice, which opens bank 1 of integrator 2 as well, because both integrators share the select nets. Both banks' summing plates (s1p and s1n) then have no DC path, since the explicit 10 Gohm paths of that deck cover banks 2 and 3 only. The operating point falls back to a transient and the characterisation stops on its witness, which read 0.521 at tt with the split reset and 0.475 with the int1_bank netlist from before the split (char_noise, tt), so the split does not cause it. At fast the same step converged. With 10 Gohm from xbank1.s1p, xbank1.s1n, xbank2.s1p and xbank2.s1n to ground in a copy of the deck, the witness read 1.000 and the summing node read 10.11 pF with Cs1 (char_noise copy, tt). The figures of the modulator bench at tt below come from a copy of the project with those four paths.
