@@ -24,8 +24,9 @@ QUIET_CHANNELS = (2, 3)
 # slot before, whose falling edge is at tick 14, 54 ticks ahead of the marker.
 SAMPLE_LEAD = 54 * offset.TICK
 
-# Both runs share the clock, so their markers must agree to this.
-ALIGNMENT = 1e-9
+# Both runs share the clock, but each marker edge is read from its own run's
+# time points, which lie up to a few nanoseconds apart.
+ALIGNMENT = offset.TICK / 4
 
 BANKS = 3
 PLATES = [f"v(xdut.xint{stage}{'.xcore' if stage == 1 else ''}.xbank.{side}{bank}{polarity})"
