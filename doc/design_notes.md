@@ -320,4 +320,35 @@ The int1_core configuration passed DRC, LVS and its layout fault, and the core a
 
 ## 54 Summing plates left floating with bank 1 open
 
-The characterisation's capacitance step opens bank 1 in held_states.spice, which opens bank 1 of integrator 2 as well, because both integrators share the select nets. Both banks' summing plates (s1p and s1n) then have no DC path, since the explicit 10 Gohm paths of that deck cover banks 2 and 3 only. The operating point falls back to a transient and the characterisation stops on its witness, which read 0.521 at tt with the split reset and 0.475 with the int1_bank netlist from before the split (char_noise, tt), so the split does not cause it. At fast the same step converged. With 10 Gohm from xbank1.s1p, xbank1.s1n, xbank2.s1p and xbank2.s1n to ground in a copy of the deck, the witness read 1.000 and the summing node read 10.11 pF with Cs1 (char_noise copy, tt). The figures of the modulator bench at tt below come from a copy of the project with those four paths.
+The characterisation's capacitance step opens bank 1 in held_states.spice, which opens bank 1 of integrator 2 as well, because both integrators share the select nets. Both banks' summing plates (s1p and s1n) then have no DC path, since the explicit 10 Gohm paths of that deck cover banks 2 and 3 only. The operating point falls back to a transient and the characterisation stops on its witness, which read 0.521 at tt with the split reset and 0.475 with the int1_bank netlist from before the split (char_noise, tt), so the split does not cause it. At fast the same step converged. With 10 Gohm from xbank1.s1p, xbank1.s1n, xbank2.s1p and xbank2.s1n to ground in a copy of the deck, the witness read 1.000 and the summing node read 10.11 pF with Cs1 (char_noise copy, tt). The whole-circuit figures of note 55 come from a copy of the project with those four paths, because the modulator bench characterises its blocks before it runs the deck.
+
+## 55 Whole circuit over 8 frames with one reset a bank
+
+The table below gives the modulator bench at tt over 8 frames with the split reset (frames = 8, extracted ota, cmfb and int1_bank, held-state deck with the paths of note 54). The densities equal those of note 50, and 8 frames are too short for the density rows.
+
+| Figure | Value |
+|---|---|
+| err_ch1, err_ch2, err_ch3 | 0.25, 0, 0.125 FS |
+| agree_ch1, agree_ch2, agree_ch3 | 0, 0, 0 FS |
+| Analog supply current | 0.3953 mA |
+| Integrator 1 and 2 peak swing | 0.315 and 0.142 V |
+| MOS devices | 417 |
+| Time points per simulated microsecond | 1368.6 |
+| Time points times devices | 5.71e5 |
+| Run time on one thread | 257 s |
+
+## 56 Overload reset too late for the held plates
+
+Channel 1 at 1.2 FS for 24 frames and then 0.5 FS was compared with use case 1 at slow (make overload, both decks, extracted core). Channel 1 is flagged after 25 equal decisions, its banks are reset in frame 26, and its 16-frame density is back within 0.125 FS of 0.5 two frames after the step, well inside the 16-frame goal. The other goals are missed. Channels 2 and 3 leave the unmodified run's integrator states by up to 289 mV, channel 2's 64-frame mean moves by one decision (from -0.219 to -0.25 FS), channel 3's mean is unchanged, and integrator 2's held bank 1 plate s1n reaches -0.300 V against the 0.1 V goal.
+
+The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 is wound up, its output plates carry the output's full swing, and parking o1n at vcmo pushes the floating summing plate to vcmo + vcmi - on2, which is -0.27 V with on2 at the rail. The NMOS summing switch of that bank, whose gate is at 0 V, then draws charge from OTA2's summing node in every other slot, so the connected bank of channel 2 or 3 loses it. The table below follows the run frame by frame, with frames counted from 0 at the first frame after reset and states read 0.2 tick before each channel's select opens.
+
+| Frame | Channel 1 op2 / on2 | Lowest s1n, integrator 2 | Lowest s1n, integrator 1 | Channel 2 integrator 2 change | Channel 3 integrator 2 change |
+|---|---|---|---|---|---|
+| 10 | 0.939 / 0.228 V | -0.066 V | 0.004 V | -0.38 mV | 0.12 mV |
+| 12 | 1.034 / 0.102 V | -0.179 V | -0.028 V | -0.23 mV | 0.47 mV |
+| 13 | 1.066 / 0.060 V | -0.224 V | -0.044 V | 1.27 mV | 2.32 mV |
+| 15 | 1.080 / 0.036 V | -0.285 V | -0.072 V | 15.9 mV | 20.2 mV |
+| 17 | 1.080 / 0.033 V | -0.292 V | -0.099 V | 39.3 mV | 48.1 mV |
+
+Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run until their decisions first differ, in frames 18 and 20, after which both integrators differ by a reference step. The drift therefore starts some 12 frames before the flag, once the held plate falls below about -0.2 V, and no run-length threshold can act in time, because the longest run within the stable range is 17 decisions (note 51) while the plate passes -0.1 V after 11. A fix must keep the held summing plates inside the rails while the run is still short, for instance by flagging on integrator 2's level or by parking the held output plate nearer the plate's own swing, and was not reached.
