@@ -341,7 +341,7 @@ The table below gives the modulator bench at tt over 8 frames with the split res
 
 Channel 1 at 1.2 FS for 24 frames and then 0.5 FS was compared with use case 1 at slow (make overload, both decks, extracted core). Channel 1 is flagged after 25 equal decisions, its banks are reset in frame 26, and its 16-frame density is back within 0.125 FS of 0.5 two frames after the step, well inside the 16-frame goal. The other goals are missed. Channels 2 and 3 leave the unmodified run's integrator states by up to 289 mV, channel 2's 64-frame mean moves by one decision (from -0.219 to -0.25 FS), channel 3's mean is unchanged, and integrator 2's held bank 1 plate s1n reaches -0.300 V against the 0.1 V goal.
 
-The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 is wound up, its output plates carry the output's full swing, and parking o1n at vcmo pushes the floating summing plate to vcmo + vcmi - on2, which is -0.27 V with on2 at the rail. The NMOS summing switch of that bank, whose gate is at 0 V, then draws charge from OTA2's summing node in every other slot, so the connected bank of channel 2 or 3 loses it. The table below follows the run frame by frame, with frames counted from 0 at the first frame after reset and states read 0.2 tick before each channel's select opens.
+The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 is wound up, its output plates carry the output's full swing, and parking o1n (the plate on op2's side) at vcmo pushes the floating summing plate s1n to vcmo + vcmi - op2, which is -0.27 V at slow with op2 at the upper rail. The NMOS summing switch of that bank, whose gate is at 0 V, then draws charge from OTA2's summing node in every other slot, so the connected bank of channel 2 or 3 loses it. The table below follows the run frame by frame, with frames counted from 0 at the first frame after reset and states read 0.2 tick before each channel's select opens.
 
 | Frame | Channel 1 op2 / on2 | Lowest s1n, integrator 2 | Lowest s1n, integrator 1 | Channel 2 integrator 2 change | Channel 3 integrator 2 change |
 |---|---|---|---|---|---|
