@@ -352,3 +352,7 @@ The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 i
 | 17 | 1.080 / 0.033 V | -0.292 V | -0.099 V | 39.3 mV | 48.1 mV |
 
 Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run until their decisions first differ, in frames 18 and 20, after which both integrators differ by a reference step. The drift therefore starts some 12 frames before the flag, once the held plate falls below about -0.2 V, and no run-length threshold can act in time, because the longest run within the stable range is 17 decisions (note 51) while the plate passes -0.1 V after 11. A fix must keep the held summing plates inside the rails while the run is still short, for instance by flagging on integrator 2's level or by parking the held output plate nearer the plate's own swing, and was not reached.
+
+## 57 Whole circuit at fast stopped at channel 2's first decision
+
+The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
