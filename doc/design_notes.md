@@ -341,6 +341,21 @@ The table below gives the modulator bench at tt over 8 frames with the split res
 
 Channel 1 at 1.2 FS for 24 frames and then 0.5 FS was compared with use case 1 at slow (make overload, both decks, extracted core). Channel 1 is flagged after 25 equal decisions, its banks are reset in frame 26, and its 16-frame density is back within 0.125 FS of 0.5 two frames after the step, well inside the 16-frame goal. The other goals are missed. Channels 2 and 3 leave the unmodified run's integrator states by up to 289 mV, channel 2's 64-frame mean moves by one decision (from -0.219 to -0.25 FS), channel 3's mean is unchanged, and integrator 2's held bank 1 plate s1n reaches -0.300 V against the 0.1 V goal.
 
+The table below gives both corners (overload deck and use-case reference, extracted core). At fast the reference run stopped at 3.682 us (note 57) and the overload run stopped at 123.37 us, at cmp_clk of slot 2 in its 63rd frame with 79 mV across OTA2's outputs, so the fast figures cover 63 frames of the overload run alone.
+
+| Figure | Goal | slow | fast |
+|---|---|---|---|
+| Channel 1 flagged, frames from reset | | 25 | 25 |
+| Channel 1 recovery after the step | 16 frames max | 2 frames | 2 frames |
+| Channels 2 and 3, largest change of integrator 1 state | 2 mV max | 250.4 mV | not measured |
+| Channels 2 and 3, largest change of integrator 2 state | 2 mV max | 288.9 mV | not measured |
+| Channel 2 mean, overload and reference | unchanged | -0.25 and -0.219 FS | -0.238 FS over 63 frames |
+| Channel 3 mean, overload and reference | unchanged | 0.125 and 0.125 FS | 0.143 FS over 63 frames |
+| Lowest held plate (integrator 2, bank 1, s1n) | -0.1 V min | -0.300 V | -0.169 V |
+| Highest plate against vdda | 0.1 V max | 0.002 V | -0.071 V |
+
+The overload run at fast took 1513 time points per simulated microsecond with 417 devices, a product of 6.31e5, and 1628 s on one thread for 123.37 us.
+
 The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 is wound up, its output plates carry the output's full swing, and parking o1n (the plate on op2's side) at vcmo pushes the floating summing plate s1n to vcmo + vcmi - op2, which is -0.27 V at slow with op2 at the upper rail. The NMOS summing switch of that bank, whose gate is at 0 V, then draws charge from OTA2's summing node in every other slot, so the connected bank of channel 2 or 3 loses it. The table below follows the run frame by frame, with frames counted from 0 at the first frame after reset and states read 0.2 tick before each channel's select opens.
 
 | Frame | Channel 1 op2 / on2 | Lowest s1n, integrator 2 | Lowest s1n, integrator 1 | Channel 2 integrator 2 change | Channel 3 integrator 2 change |
