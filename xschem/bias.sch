@@ -25,10 +25,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l13 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 420 30 0 0 {name=l14 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 420 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {K = 4 times MN1, sets gm = (1 - 1/sqrt K) 2/RS} 380 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RS w=1e-6 l=61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RS w=1e-6 l=64.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l16 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 800 30 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {15.8 k for 5 uA at tt, w 1 um for matching} 780 45 0 0 0 0.2 0.2 {}
+T {16.7 k for 5 uA at tt, w 1 um for matching} 780 45 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP3 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=pg}
@@ -41,12 +41,6 @@ C {lab_pin.sym} 1580 0 0 0 {name=l23 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1620 30 0 0 {name=l24 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1620 0 0 0 {name=l25 sig_type=std_logic lab=vdda}
 T {unit mirror diode, Vsg 0.55 V leaves 0.4 V at 1.08 V} 1580 45 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN11 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l26 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1980 0 0 0 {name=l27 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {about 1 M, 0.2 uA from ng, part of the reference} 1980 45 0 0 0 0.2 0.2 {}
 T {outputs} 0 180 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MP5 l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=vdda}
@@ -130,4 +124,4 @@ C {lab_pin.sym} 2000 810 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {10 pF against bank and CMFB kicks} 1980 825 0 0 0 0.2 0.2 {}
 T {The start-up acts on pg. MP12 holds start at vdda while the core is off, so MN14 pulls pg low at any supply ramp.} 0 960 0 0 0 0.3 0.3 {}
 T {Once MN13 carries more than MP12 supplies, start falls to a few mV and MN14 is off. MP12's current is all that remains.} 0 990 0 0 0 0.3 0.3 {}
-T {MN11 takes part of MP3's current from MN1 and so sets the reference. Without it ibias1 rises 8% at tt and 19% at slow.} 0 1020 0 0 0 0.3 0.3 {}
+T {RS alone sets the reference. ibias1 reads 15.0 uA at tt, 9.16 uA at slow and 22.5 uA at fast (bias_start, schematic).} 0 1020 0 0 0 0.3 0.3 {}
