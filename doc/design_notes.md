@@ -258,3 +258,47 @@ At the four crossings of the ranges every ramp settled within 0.009 us (bias_sta
 Over 8 frames at tt the whole circuit gave the same densities with the DC start-up as with the kick (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS in both, 8 frames being too short for the rows). The analog current rose from 0.3952 to 0.3953 mA, the devices from 396 to 397 and the time points went from 1366 to 1362 per simulated microsecond (modulator bench, tt, frames = 8, extracted core).
 
 The planted slip gives MN13 the size of MP12, so it never sinks what MP12 supplies and MN14 holds pg low for good. ibias1 then reads 104.0, 82.8 and 124.6 uA at tt, slow and fast and the row reads the whole 50 us hold at every corner and ramp (bias_start on a patched copy).
+
+## 51 Reference set by the shunt MN11
+
+MN11 (NMOS 0.15/40 um from ng to vss, gate on vdda) was added to hold the zero-current state for the capacitive kick, and the DC start-up of note 50 does not need it. It took some 0.2 uA of MP3's current from MN1, though, so it set part of the reference, and removing it alone raised ibias1 to 16.16, 9.87 and 24.30 uA at tt, slow and fast (bias_start, schematic). MN11 is now removed and RS is lengthened from 61 to 64.7 um, which brings ibias1 back to 15.0 uA at tt. Note that ibias1 fell by only 7.7% for 6.6% more length between 61 and 65 um (bias_start, tt, schematic), so the length needed is well above the square-law estimate of 63.4 um.
+
+The table below compares the reference with MN11 and RS at 61 um against the present core (bias_start, 1 us ramp, schematic). The supply current is that of the whole bias cell.
+
+| Corner | ibias1 before | ibias1 now | ibias2 before | ibias2 now | vbref before | vbref now | Supply before | Supply now |
+|---|---|---|---|---|---|---|---|---|
+| tt   | 14.964 uA | 15.001 uA | 5.0046 uA | 5.0168 uA | 0.36146 V | 0.36164 V | 55.20 uA | 55.28 uA |
+| slow |  8.293 uA |  9.158 uA | 2.7739 uA | 3.0637 uA | 0.40083 V | 0.40581 V | 36.11 uA | 38.14 uA |
+| fast | 23.337 uA | 22.532 uA | 7.8046 uA | 7.5349 uA | 0.33392 V | 0.33044 V | 78.96 uA | 77.05 uA |
+
+The spread over the corners is therefore narrower than with MN11. The slow corner gains 10.4% of current and the fast corner loses 3.4%. Every one of the 12 start-up runs (tt, slow and fast at ramps of 1 us, 100 us, 1 ms and 10 ms) settled within 0.024 us of the ramp's end (bias_start, schematic). With the planted start-up slip, ibias1 reads 102.7, 81.8 and 123.1 uA at tt, slow and fast, and every corner and ramp reads the whole 50 us hold (bias_start on a patched copy, schematic), so the slip is caught without MN11.
+
+RS at 64.8 um stopped the 1 us ramp at slow with "timestep too small" at 0.75 us, where the start-up hands over to the core, while the lengths tried around it (64.0 to 65.2 um in steps of 0.1 or 0.2 um) all ran (bias_start, slow, schematic). The stop is numerical and leaves the row unmeasured, so any change to the core must rerun the 1 us ramp at slow.
+
+The table below gives the rows that follow the bias, each from the same bench on the design with MN11 and on the present one. int1_step, ota1_loop, ota2_loop and ota1_psrr ran with the drawn leaves extracted and the other leaves from their schematics, and int1_core_step ran on the extracted int1_core, with the bias leaf from its schematic in both.
+
+| Figure | Corner | With MN11 | Without MN11 |
+|---|---|---|---|
+| int1_step settle_ns (200 max) | tt   | 87.69 ns | 87.51 ns |
+|                               | slow | 188.47 ns | 177.07 ns |
+|                               | fast | 55.58 ns | 57.24 ns |
+| int1_step err_window_ppm      | tt   | 10.6 | 10.1 |
+|                               | slow | 440.2 | 333.9 |
+|                               | fast | 16.2 | 14.6 |
+| int1_core_step settle_ns (200 max) | tt | 86.4 ns | 86.15 ns |
+|                                    | slow | 196.1 ns | 185.38 ns |
+| ota1_loop pm_deg / cm_pm_deg (55 / 45 min) | tt | 59.33 / 80.76 deg | 59.32 / 80.77 deg |
+|                                            | slow | 59.65 / 79.43 deg | 58.92 / 79.80 deg |
+|                                            | fast | 57.71 / 82.65 deg | 57.90 / 82.37 deg |
+| ota2_loop pm_deg / cm_pm_deg (55 / 45 min) | tt | 75.81 / 83.12 deg | 75.80 / 83.12 deg |
+|                                            | slow | 76.15 / 83.91 deg | 75.73 / 83.91 deg |
+|                                            | fast | 74.21 / 82.80 deg | 74.34 / 82.77 deg |
+| OTA1 output common mode, three states | tt | 0.6294 to 0.6296 V | 0.6292 to 0.6294 V |
+|                                       | slow | 0.5799 to 0.5802 V | 0.5748 to 0.5751 V |
+|                                       | fast | 0.6635 to 0.6643 V | 0.6683 to 0.6690 V |
+| OTA2 output common mode, three states | tt | 0.6376 to 0.6378 V | 0.6375 to 0.6377 V |
+|                                       | slow | 0.5770 to 0.5772 V | 0.5751 to 0.5754 V |
+|                                       | fast | 0.6916 V | 0.6933 to 0.6934 V |
+| ota1_psrr psrr_db, worst of 20 samples (50 min) | tt | 62.0 dB | 63.8 dB |
+
+The modulator bench stops at slow in its characterisation, with MN11 and without it, because char_noise's operating point with the bank open falls back to a transient (witness 0.0817). The bias does not cause this, since the kick-era bias stops the same way. The 8-frame run at slow was therefore made with a copy of the bench that leaves out the characterisation and the model. Both designs gave the same densities (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS, 8 frames being too short for the rows), and the analog current rose from 0.2196 to 0.2397 mA. Integrator 1's peak swing went from 0.324 to 0.320 V, integrator 2's from 0.146 to 0.145 V, and the run took 1271.5 points a microsecond with 396 devices against 1277 with 397 (modulator bench copy, slow, frames = 8, extracted core).
