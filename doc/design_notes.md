@@ -285,8 +285,12 @@ The table below gives the rows that follow the bias, each from the same bench on
 | int1_step err_window_ppm      | tt   | 10.6 | 10.1 |
 |                               | slow | 440.2 | 333.9 |
 |                               | fast | 16.2 | 14.6 |
-| int1_core_step settle_ns (200 max) | tt | 86.4 ns | 86.15 ns |
-|                                    | slow | 196.1 ns | 185.38 ns |
+| int1_core_step settle_ns (200 max) | tt | 86.37 ns | 86.15 ns |
+|                                    | slow | 193.81 ns | 185.38 ns |
+|                                    | fast | 56.85 ns | 58.37 ns |
+| int1_core_step err_window_ppm | tt | 2.0 | 2.0 |
+|                               | slow | 501.2 | 399.3 |
+|                               | fast | 6.0 | 6.0 |
 | ota1_loop pm_deg / cm_pm_deg (55 / 45 min) | tt | 59.33 / 80.76 deg | 59.32 / 80.77 deg |
 |                                            | slow | 59.65 / 79.43 deg | 58.92 / 79.80 deg |
 |                                            | fast | 57.71 / 82.65 deg | 57.90 / 82.37 deg |
