@@ -19,6 +19,7 @@ Adaplex OTA2 differential and common-mode loop gain in integrator 2
 set num_threads=1
 set pm_all = 180
 set cm_all = 180
+set cm_err = 0
 
 foreach st 0 1 2
   alterparam state = $st
@@ -43,6 +44,17 @@ foreach st 0 1 2
   set ocm = "$&ocm"
   set offset = "$&offset"
   set dc_op = "$&dc_op"
+
+  * Output common mode against vcmo, 1 V without a DC solution
+  let cm_mv = 1000 * (ocm - v(vcmo))
+  let cm_abs = abs(cm_mv)
+  if dc_op < 0.99
+    let cm_abs = 1000
+  end
+  if cm_abs > $cm_err
+    set cm_err = "$&cm_abs"
+  end
+  set cm_mv = "$&cm_mv"
 
   * Differential loop, voltage then current injection
   alter vpp2 acmag = 1
@@ -115,7 +127,7 @@ foreach st 0 1 2
     if $bias_ok = 0
       let pm = 0
     end
-    echo "state $st mode $mode dc_op $dc_op ocm $ocm offset $offset bias_ok $bias_ok loop_gain_1k $&tm0 crossover_hz $&fu margin_deg $&pm"
+    echo "state $st mode $mode dc_op $dc_op ocm $ocm cm_mv $cm_mv offset $offset bias_ok $bias_ok loop_gain_1k $&tm0 crossover_hz $&fu margin_deg $&pm"
     if $mode = 0
       if pm < $pm_all
         set pm_all = "$&pm"
@@ -130,6 +142,7 @@ end
 
 echo "pm_deg = $pm_all"
 echo "cm_pm_deg = $cm_all"
+echo "cm_error_mv = $cm_err"
 .endc
 
 .end
