@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings clean
+.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings switch-ron-mc clean
 
 all: netlists rtl model extracted core
 
@@ -273,6 +273,22 @@ crossings: all
 	signoff sim crossings/crossings.toml bias_start --corner $(CROSSINGS) -j 2 --at ramp_us=1,100,1000,10000 \
 	    --out $(BUILD)/crossings/bias_start > $(BUILD)/crossings/bias_start.log 2>&1; \
 	    tail -n 20 $(BUILD)/crossings/bias_start.log
+
+# ------------------------------------------------------------------------------
+# Switch on-resistance under mismatch, outside CI
+# ------------------------------------------------------------------------------
+# switch_ron at slow over 20 mismatch samples of signoff's fixed seed, then the
+# worst sample of each switch class in ohm
+switch-ron-mc: all
+	signoff sim signoff/adaplex.toml switch_ron --corner slow --samples 20 -j 2 \
+	    --out $(BUILD)/switch_ron_mc > $(BUILD)/switch_ron_mc.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/switch_ron_mc.log; exit 1; }
+	@sed -n 's/^switch_ron slow mismatch: //p' $(BUILD)/switch_ron_mc.log | tr ',' '\n' | \
+	    sed -n 's/^ *\([a-z0-9_]*\)=[0-9.e+-]*\.\.\([0-9.e+-]*\)(.*/\1 = \2/p' > $(BUILD)/switch_ron_mc.txt
+	@test -s $(BUILD)/switch_ron_mc.txt || { echo "switch-ron-mc: no mismatch summary in the log"; exit 1; }
+	@cat $(BUILD)/switch_ron_mc.txt
+
+clean:
 
 clean:
 	rm -rf $(BUILD)

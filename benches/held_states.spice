@@ -190,10 +190,14 @@ rfl_l2p   xs2.lpp      0 10g noisy=0
 rfl_l2n   xs2.lpn      0 10g noisy=0
 rfl_l3p   xs3.lpp      0 10g noisy=0
 rfl_l3n   xs3.lpn      0 10g noisy=0
+rfl_b11p  xbank1.s1p   0 10g noisy=0
+rfl_b11n  xbank1.s1n   0 10g noisy=0
 rfl_b12p  xbank1.s2p   0 10g noisy=0
 rfl_b12n  xbank1.s2n   0 10g noisy=0
 rfl_b13p  xbank1.s3p   0 10g noisy=0
 rfl_b13n  xbank1.s3n   0 10g noisy=0
+rfl_b21p  xbank2.s1p   0 10g noisy=0
+rfl_b21n  xbank2.s1n   0 10g noisy=0
 rfl_b22p  xbank2.s2p   0 10g noisy=0
 rfl_b22n  xbank2.s2n   0 10g noisy=0
 rfl_b23p  xbank2.s3p   0 10g noisy=0

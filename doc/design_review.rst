@@ -160,7 +160,7 @@ The first cut on transistors was read as netlists, benches and waveforms, and it
 4 Findings of the model work
 ============================
 
-The characterisation decks and the model were read against the budgets of the plan once they ran at every corner. Each finding below was shown with its figures, and no limit was eased.
+The characterisation decks and the model were read against the budgets of the plan once they ran at every corner. Each finding below was shown with its figures, and no limit was eased. These findings are numbered M1 to M4, apart from the review rows that follow.
 
 .. list-table::
    :header-rows: 1
@@ -171,22 +171,22 @@ The characterisation decks and the model were read against the budgets of the pl
      - Severity
      - Fix
      - Test or run
-   * - R25
+   * - M1
      - OTA1's summing-node parasitic is 6.11 pF per side at tt, not the 1 pF of the budget, so OTA1's flicker noise and offset reach the input multiplied by 2.53 and its in-band flicker is some 8e-11 V^2 against the 3e-11 of the budget.
      - major for sndr
      - None in the circuit, because the referred flicker is lowest where the pair's capacitance is near Cs1, and the pair sits close to that. The model refers OTA1's noise and offset by the measured factor, so the SNDR row carries the cost.
      - model bench at every corner, which prints cp_pf and the SNDR (80.7, 81.6 and 79.0 dB at tt, slow and fast).
-   * - R26
+   * - M2
      - OTA1's DC gain is 64.3 dB at tt and 63.4 dB at fast, below the budget's 66 dB, and at fast it falls to 55.7 dB at 0.4 V of differential output. A model that joined the gains at 0 and 0.4 V by a line read 78.00 dB at fast.
      - major for sndr
      - The gain deck prints the gain at 0, 0.1, 0.2, 0.3 and 0.4 V, and the model interpolates between them.
      - model bench at fast: 78.95 dB with the five levels (design notes, section 47).
-   * - R27
+   * - M3
      - The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, against the budget's 88 dB from the linear estimate, so the budget's margin of 3.9 dB on the 78 dB row is smaller and the 84 dB stretch row cannot be met by halving the white and flicker parts.
      - minor
      - None. The stretch row gates nothing and stays printed as missed.
      - model test that matches the ideal model with a direct iteration of the loop equations bit for bit (tests/test_model.py).
-   * - R28
+   * - M4
      - The CMFB's eight switches are the only minimum-length switches of the design and read 266.5 kohm (sense side) and 212 kohm (refresh side) at slow, against the 2 kohm of the switch budget.
      - major
      - None yet. Switches sized for 2 kohm (NMOS 8/0.35 and PMOS 16/0.18 um, then 7.5/0.35 and 15/0.18 um) let the refresh capacitor load OTA1 in the transfer, and the core then settled in 200.44 and 200.27 ns at slow against its 200 ns row, so the first sizes were kept (design notes, section 49). Refreshing in phi1 would remove the conflict.
