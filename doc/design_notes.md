@@ -306,3 +306,11 @@ The table below gives the rows that follow the bias, each from the same bench on
 | ota1_psrr psrr_db, worst of 20 samples (50 min) | tt | 62.0 dB | 63.8 dB |
 
 The modulator bench stops at slow in its characterisation, with MN11 and without it, because char_noise's operating point with the bank open falls back to a transient (witness 0.0817). The bias does not cause this, since the kick-era bias stops the same way. The 8-frame run at slow was therefore made with a copy of the bench that leaves out the characterisation and the model. Both designs gave the same densities (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS, 8 frames being too short for the rows), and the analog current rose from 0.2196 to 0.2397 mA. Integrator 1's peak swing went from 0.324 to 0.320 V, integrator 2's from 0.146 to 0.145 V, and the run took 1271.5 points a microsecond with 396 devices against 1277 with 397 (modulator bench copy, slow, frames = 8, extracted core).
+
+## 52 DC paths of the held-state decks
+
+The held-state decks (ota1_loop, ota2_loop, ota1_psrr, int2_step and the characterisation's noise deck) found their operating point with `.option rshunt = 1e10`, which also loads every device's internal nodes. OTA1's per-finger netlist then drew 1.5 nA more at its inputs than the merged one, and the summing node sat 13 mV apart between the two (ota1_loop, tt). Each floating capacitor plate now gets its own 10 Gohm to ground, and `make finger-op` reads 0.006 mV between the per-finger and merged OTA1 at tt. The first list left bank 1's summing plates out, and the characterisation's bank-open step then fell back to a transient at tt and slow, which stopped the model and modulator benches. Bank 1's plates in both integrators now have their paths too (model bench, tt, slow and fast, characterisation complete).
+
+## 53 CMFB switches for 2 kohm, third attempt
+
+The third resizing met 2 kohm at slow in every one of 20 mismatch samples (NMOS 8/0.35 um with PMOS 16/0.18 um in the transmission gates, NMOS 8/0.35 um at the bottom plates: 1608 to 1727 and 1029 to 1552 ohm, switch_ron, slow, extracted cmfb). With a 2.5/0.3 um vbref diode at 10 uA both output common modes sat within 5 mV of vcmo at tt and slow, but 15.8 mV at fast from the bottom switches' gate current through the averaged refresh resistance. The core's step then settled in 221.0 ns at slow with the refresh in phi1 and 210.0 ns with it back in phi2, against the 200 ns row (int1_core sign-off on a branch). Changing one cause at a time in that run showed that the step slows by nearly 1 ns for each millivolt that OTA1's output common mode sits low when the transfer begins, because Cs2 pulls it down in every phi1 and OTA1's CMFB sinks (2/1 um, some 5 uA of 110 uA a side) restore it slowly. Moving sink current into the CMFB sinks gave 173.5 ns in an edited copy of the same run, whose operating point and margins were not checked. That change lies in OTA1, which the chopper rework redraws, so the CMFB keeps its first sizes and the switch budget stays open with this third attempt recorded.
