@@ -124,3 +124,23 @@ C {lab_pin.sym} 2820 550 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 520 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {oin on the grounded NMOS, so its load does not follow qb} 2780 565 0 0 0 0.2 0.2 {}
 T {oip falls when v(ip) - v(in) exceeds vos, which sets q. Both outputs stay high while clk is low, so the latch holds q for the rest of the slot.} 0 720 0 0 0 0.3 0.3 {}
+T {estimated wire loads} 0 900 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CWOIP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l200 sig_type=std_logic lab=oip}
+C {lab_pin.sym} 0 1030 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CWOIN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 970 0 0 {name=l202 sig_type=std_logic lab=oin}
+C {lab_pin.sym} 200 1030 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CWDIP model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 970 0 0 {name=l204 sig_type=std_logic lab=dip}
+C {lab_pin.sym} 400 1030 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWDIN model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l206 sig_type=std_logic lab=din}
+C {lab_pin.sym} 600 1030 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CWQ model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 970 0 0 {name=l208 sig_type=std_logic lab=q}
+C {lab_pin.sym} 800 1030 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CWQB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=l210 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1000 1030 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {latch and StrongARM nodes, equal on both sides} 0 1050 0 0 0 0.2 0.2 {}
