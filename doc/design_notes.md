@@ -259,7 +259,63 @@ Over 8 frames at tt the whole circuit gave the same densities with the DC start-
 
 The planted slip gives MN13 the size of MP12, so it never sinks what MP12 supplies and MN14 holds pg low for good. ibias1 then reads 104.0, 82.8 and 124.6 uA at tt, slow and fast and the row reads the whole 50 us hold at every corner and ramp (bias_start on a patched copy).
 
-## 51 Overload threshold from the model's run lengths
+## 51 Reference set by the shunt MN11
+
+MN11 (NMOS 0.15/40 um from ng to vss, gate on vdda) was added to hold the zero-current state for the capacitive kick, and the DC start-up of note 50 does not need it. It took some 0.2 uA of MP3's current from MN1, though, so it set part of the reference, and removing it alone raised ibias1 to 16.16, 9.87 and 24.30 uA at tt, slow and fast (bias_start, schematic). MN11 is now removed and RS is lengthened from 61 to 64.7 um, which brings ibias1 back to 15.0 uA at tt. Note that ibias1 fell by only 7.7% for 6.6% more length between 61 and 65 um (bias_start, tt, schematic), so the length needed is well above the square-law estimate of 63.4 um.
+
+The table below compares the reference with MN11 and RS at 61 um against the present core (bias_start, 1 us ramp, schematic). The supply current is that of the whole bias cell.
+
+| Corner | ibias1 before | ibias1 now | ibias2 before | ibias2 now | vbref before | vbref now | Supply before | Supply now |
+|---|---|---|---|---|---|---|---|---|
+| tt   | 14.964 uA | 15.001 uA | 5.0046 uA | 5.0168 uA | 0.36146 V | 0.36164 V | 55.20 uA | 55.28 uA |
+| slow |  8.293 uA |  9.158 uA | 2.7739 uA | 3.0637 uA | 0.40083 V | 0.40581 V | 36.11 uA | 38.14 uA |
+| fast | 23.337 uA | 22.532 uA | 7.8046 uA | 7.5349 uA | 0.33392 V | 0.33044 V | 78.96 uA | 77.05 uA |
+
+The spread over the corners is therefore narrower than with MN11. The slow corner gains 10.4% of current and the fast corner loses 3.4%. Every one of the 12 start-up runs (tt, slow and fast at ramps of 1 us, 100 us, 1 ms and 10 ms) settled within 0.024 us of the ramp's end (bias_start, schematic). With the planted start-up slip, ibias1 reads 102.7, 81.8 and 123.1 uA at tt, slow and fast, and every corner and ramp reads the whole 50 us hold (bias_start on a patched copy, schematic), so the slip is caught without MN11.
+
+RS at 64.8 um stopped the 1 us ramp at slow with "timestep too small" at 0.75 us, where the start-up hands over to the core, while the lengths tried around it (64.0 to 65.2 um in steps of 0.1 or 0.2 um) all ran (bias_start, slow, schematic). The stop is numerical and leaves the row unmeasured, so any change to the core must rerun the 1 us ramp at slow.
+
+The table below gives the rows that follow the bias, each from the same bench on the design with MN11 and on the present one. int1_step, ota1_loop, ota2_loop and ota1_psrr ran with the drawn leaves extracted and the other leaves from their schematics, and int1_core_step ran on the extracted int1_core, with the bias leaf from its schematic in both.
+
+| Figure | Corner | With MN11 | Without MN11 |
+|---|---|---|---|
+| int1_step settle_ns (200 max) | tt   | 87.69 ns | 87.51 ns |
+|                               | slow | 188.47 ns | 177.07 ns |
+|                               | fast | 55.58 ns | 57.24 ns |
+| int1_step err_window_ppm      | tt   | 10.6 | 10.1 |
+|                               | slow | 440.2 | 333.9 |
+|                               | fast | 16.2 | 14.6 |
+| int1_core_step settle_ns (200 max) | tt | 86.37 ns | 86.15 ns |
+|                                    | slow | 193.81 ns | 185.38 ns |
+|                                    | fast | 56.85 ns | 58.37 ns |
+| int1_core_step err_window_ppm | tt | 2.0 | 2.0 |
+|                               | slow | 501.2 | 399.3 |
+|                               | fast | 6.0 | 6.0 |
+| ota1_loop pm_deg / cm_pm_deg (55 / 45 min) | tt | 59.33 / 80.76 deg | 59.32 / 80.77 deg |
+|                                            | slow | 59.65 / 79.43 deg | 58.92 / 79.80 deg |
+|                                            | fast | 57.71 / 82.65 deg | 57.90 / 82.37 deg |
+| ota2_loop pm_deg / cm_pm_deg (55 / 45 min) | tt | 75.81 / 83.12 deg | 75.80 / 83.12 deg |
+|                                            | slow | 76.15 / 83.91 deg | 75.73 / 83.91 deg |
+|                                            | fast | 74.21 / 82.80 deg | 74.34 / 82.77 deg |
+| OTA1 output common mode, three states | tt | 0.6294 to 0.6296 V | 0.6292 to 0.6294 V |
+|                                       | slow | 0.5799 to 0.5802 V | 0.5748 to 0.5751 V |
+|                                       | fast | 0.6635 to 0.6643 V | 0.6683 to 0.6690 V |
+| OTA2 output common mode, three states | tt | 0.6376 to 0.6378 V | 0.6375 to 0.6377 V |
+|                                       | slow | 0.5770 to 0.5772 V | 0.5751 to 0.5754 V |
+|                                       | fast | 0.6916 V | 0.6933 to 0.6934 V |
+| ota1_psrr psrr_db, worst of 20 samples (50 min) | tt | 62.0 dB | 63.8 dB |
+
+The modulator bench stops at slow in its characterisation, with MN11 and without it, because char_noise's operating point with the bank open falls back to a transient (witness 0.0817). The bias does not cause this, since the kick-era bias stops the same way. The 8-frame run at slow was therefore made with a copy of the bench that leaves out the characterisation and the model. Both designs gave the same densities (err_ch1 to err_ch3 of 0.25, 0 and 0.125 FS, 8 frames being too short for the rows), and the analog current rose from 0.2196 to 0.2397 mA. Integrator 1's peak swing went from 0.324 to 0.320 V, integrator 2's from 0.146 to 0.145 V, and the run took 1271.5 points a microsecond with 396 devices against 1277 with 397 (modulator bench copy, slow, frames = 8, extracted core).
+
+## 52 DC paths of the held-state decks
+
+The held-state decks (ota1_loop, ota2_loop, ota1_psrr, int2_step and the characterisation's noise deck) found their operating point with `.option rshunt = 1e10`, which also loads every device's internal nodes. OTA1's per-finger netlist then drew 1.5 nA more at its inputs than the merged one, and the summing node sat 13 mV apart between the two (ota1_loop, tt). Each floating capacitor plate now gets its own 10 Gohm to ground, and `make finger-op` reads 0.006 mV between the per-finger and merged OTA1 at tt. The first list left bank 1's summing plates out, and the characterisation's bank-open step then fell back to a transient at tt and slow, which stopped the model and modulator benches. Bank 1's plates in both integrators now have their paths too (model bench, tt, slow and fast, characterisation complete).
+
+## 53 CMFB switches for 2 kohm, third attempt
+
+The third resizing met 2 kohm at slow in every one of 20 mismatch samples (NMOS 8/0.35 um with PMOS 16/0.18 um in the transmission gates, NMOS 8/0.35 um at the bottom plates: 1608 to 1727 and 1029 to 1552 ohm, switch_ron, slow, extracted cmfb). With a 2.5/0.3 um vbref diode at 10 uA both output common modes sat within 5 mV of vcmo at tt and slow, but 15.8 mV at fast from the bottom switches' gate current through the averaged refresh resistance. The core's step then settled in 221.0 ns at slow with the refresh in phi1 and 210.0 ns with it back in phi2, against the 200 ns row (int1_core sign-off on a branch). Changing one cause at a time in that run showed that the step slows by nearly 1 ns for each millivolt that OTA1's output common mode sits low when the transfer begins, because Cs2 pulls it down in every phi1 and OTA1's CMFB sinks (2/1 um, some 5 uA of 110 uA a side) restore it slowly. Moving sink current into the CMFB sinks gave 173.5 ns in an edited copy of the same run, whose operating point and margins were not checked. That change lies in OTA1, which the chopper rework redraws, so the CMFB keeps its first sizes and the switch budget stays open with this third attempt recorded.
+
+## 54 Overload threshold from the model's run lengths
 
 A second-order loop driven beyond full scale winds its integrators up to the rails and does not come back on its own (design review R33). The sequencer therefore takes a run of equal decisions as the sign of overload. The model was run with all three channels at one DC level, noise on, seed 1 and 65536 frames a level (`run_model.py runs`, parameters of the test case at tt). The table below gives the longest run of each channel.
 
@@ -276,9 +332,9 @@ A second-order loop driven beyond full scale winds its integrators up to the rai
 
 Seeds 2 and 3 at plus and minus 0.8 FS gave 15 to 17 as well. Beyond the stable range the runs grow quickly: 18 to 24 at plus and minus 0.85 FS, 27 to 37 at 0.9 FS and 58 at 0.95 FS (32768 frames, seed 1). A run longer than 24 decisions marks a channel overloaded, which is 7 decisions beyond the longest run at 0.8 FS and as long as the longest run at -0.85 FS.
 
-## 52 Bank reset of an overloaded channel
+## 55 Bank reset of an overloaded channel
 
-A channel whose run of equal decisions grows past 24 (note 52) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
+A channel whose run of equal decisions grows past 24 (note 55) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
 
 The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 24 frames after use case 1, then 0.5 FS (make seq-sim, model with the test-case parameters and noise off).
 
@@ -294,9 +350,9 @@ The reset gates of int1_bank and int2_bank are split into one pair a bank (rst1/
 
 The overload watch adds run and clean counters for each channel, and the sequencer grows from 200 to 593 placed cells. Its worst setup slack is 4.97 ns at slow and its worst hold slack 0.134 ns at fast, with no detailed-route violation (make flow).
 
-## 53 Benches left on the common reset
+## 56 Benches left on the common reset
 
-Splitting the reset into one pair a bank (note 52) changed the port lists of int1_bank, int2_bank, int1_core, int1 and int2, while seven decks still passed the single pair rst and rstb. ngspice then stops on the port count, so int1_step, int1_core_step, switch_ron, the characterisation decks built on held_states.spice and char_carry.sp could not run, and the floor deck's stubs and its adaplex instance no longer matched the top level. Every such instance now passes `rst rstb rst rstb rst rstb`, so all three banks reset together as before. The floor's stubs split each reset load into three equal parts (206 fF on rstN and 212 fF on rstNb, from the same gate-area rule as the other loads) and its adaplex instance carries the three overload pins.
+Splitting the reset into one pair a bank (note 55) changed the port lists of int1_bank, int2_bank, int1_core, int1 and int2, while seven decks still passed the single pair rst and rstb. ngspice then stops on the port count, so int1_step, int1_core_step, switch_ron, the characterisation decks built on held_states.spice and char_carry.sp could not run, and the floor deck's stubs and its adaplex instance no longer matched the top level. Every such instance now passes `rst rstb rst rstb rst rstb`, so all three banks reset together as before. The floor's stubs split each reset load into three equal parts (206 fF on rstN and 212 fF on rstNb, from the same gate-area rule as the other loads) and its adaplex instance carries the three overload pins.
 
 The table below gives the benches at tt after the change (extracted ota, cmfb and int1_bank, other leaves from their schematics).
 
@@ -318,13 +374,13 @@ The table below gives the benches at tt after the change (extracted ota, cmfb an
 
 The int1_core configuration passed DRC, LVS and its layout fault, and the core alone settled in 86.4, 193.9 and 56.9 ns at tt, slow and fast, with 2.4, 502 and 5.6 ppm of error when the select opens (signoff run of the int1_core configuration).
 
-## 54 Summing plates left floating with bank 1 open
+## 57 Summing plates left floating with bank 1 open
 
-The characterisation's capacitance step opens bank 1 in held_states.spice, which opens bank 1 of integrator 2 as well, because both integrators share the select nets. Both banks' summing plates (s1p and s1n) then have no DC path, since the explicit 10 Gohm paths of that deck cover banks 2 and 3 only. The operating point falls back to a transient and the characterisation stops on its witness, which read 0.521 at tt with the split reset and 0.475 with the int1_bank netlist from before the split (char_noise, tt), so the split does not cause it. At fast the same step converged. With 10 Gohm from xbank1.s1p, xbank1.s1n, xbank2.s1p and xbank2.s1n to ground in a copy of the deck, the witness read 1.000 and the summing node read 10.11 pF with Cs1 (char_noise copy, tt). The whole-circuit figures of note 55 come from a copy of the project with those four paths, because the modulator bench characterises its blocks before it runs the deck.
+The characterisation's capacitance step opens bank 1 in held_states.spice, which opens bank 1 of integrator 2 as well, because both integrators share the select nets. Both banks' summing plates (s1p and s1n) then have no DC path, since the explicit 10 Gohm paths of that deck cover banks 2 and 3 only. The operating point falls back to a transient and the characterisation stops on its witness, which read 0.521 at tt with the split reset and 0.475 with the int1_bank netlist from before the split (char_noise, tt), so the split does not cause it. At fast the same step converged. With 10 Gohm from xbank1.s1p, xbank1.s1n, xbank2.s1p and xbank2.s1n to ground in a copy of the deck, the witness read 1.000 and the summing node read 10.11 pF with Cs1 (char_noise copy, tt). The whole-circuit figures of note 58 come from a copy of the project with those four paths, because the modulator bench characterises its blocks before it runs the deck.
 
-## 55 Whole circuit over 8 frames with one reset a bank
+## 58 Whole circuit over 8 frames with one reset a bank
 
-The table below gives the modulator bench at tt over 8 frames with the split reset (frames = 8, extracted ota, cmfb and int1_bank, held-state deck with the paths of note 54). The densities equal those of note 50, and 8 frames are too short for the density rows.
+The table below gives the modulator bench at tt over 8 frames with the split reset (frames = 8, extracted ota, cmfb and int1_bank, held-state deck with the paths of note 57). The densities equal those of note 50, and 8 frames are too short for the density rows.
 
 | Figure | Value |
 |---|---|
@@ -337,11 +393,11 @@ The table below gives the modulator bench at tt over 8 frames with the split res
 | Time points times devices | 5.71e5 |
 | Run time on one thread | 257 s |
 
-## 56 Overload reset too late for the held plates
+## 59 Overload reset too late for the held plates
 
 Channel 1 at 1.2 FS for 24 frames and then 0.5 FS was compared with use case 1 at slow (make overload, both decks, extracted core). Channel 1 is flagged after 25 equal decisions, its banks are reset in frame 26, and its 16-frame density is back within 0.125 FS of 0.5 two frames after the step, well inside the 16-frame goal. The other goals are missed. Channels 2 and 3 leave the unmodified run's integrator states by up to 289 mV, channel 2's 64-frame mean moves by one decision (from -0.219 to -0.25 FS), channel 3's mean is unchanged, and integrator 2's held bank 1 plate s1n reaches -0.300 V against the 0.1 V goal.
 
-The table below gives both corners (overload deck and use-case reference, extracted core). At fast the reference run stopped at 3.682 us (note 57) and the overload run stopped at 123.37 us, at cmp_clk of slot 2 in its 63rd frame with 79 mV across OTA2's outputs, so the fast figures cover 63 frames of the overload run alone.
+The table below gives both corners (overload deck and use-case reference, extracted core). At fast the reference run stopped at 3.682 us (note 60) and the overload run stopped at 123.37 us, at cmp_clk of slot 2 in its 63rd frame with 79 mV across OTA2's outputs, so the fast figures cover 63 frames of the overload run alone.
 
 | Figure | Goal | slow | fast |
 |---|---|---|---|
@@ -366,8 +422,8 @@ The coupling path is integrator 2's held bank 1. Once channel 1's integrator 2 i
 | 15 | 1.080 / 0.036 V | -0.285 V | -0.072 V | 15.9 mV | 20.2 mV |
 | 17 | 1.080 / 0.033 V | -0.292 V | -0.099 V | 39.3 mV | 48.1 mV |
 
-Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run until their decisions first differ, in frames 18 and 20, after which both integrators differ by a reference step. The drift therefore starts some 12 frames before the flag, once the held plate falls below about -0.2 V, and no run-length threshold can act in time, because the longest run within the stable range is 17 decisions (note 51) while the plate passes -0.1 V after 11. A fix must keep the held summing plates inside the rails while the run is still short, for instance by flagging on integrator 2's level or by parking the held output plate nearer the plate's own swing, and was not reached.
+Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run until their decisions first differ, in frames 18 and 20, after which both integrators differ by a reference step. The drift therefore starts some 12 frames before the flag, once the held plate falls below about -0.2 V, and no run-length threshold can act in time, because the longest run within the stable range is 17 decisions (note 54) while the plate passes -0.1 V after 11. A fix must keep the held summing plates inside the rails while the run is still short, for instance by flagging on integrator 2's level or by parking the held output plate nearer the plate's own swing, and was not reached.
 
-## 57 Whole circuit at fast stopped at channel 2's first decision
+## 60 Whole circuit at fast stopped at channel 2's first decision
 
 The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
