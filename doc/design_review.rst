@@ -191,3 +191,113 @@ The characterisation decks and the model were read against the budgets of the pl
      - major
      - None yet. Switches sized for 2 kohm (NMOS 8/0.35 and PMOS 16/0.18 um, then 7.5/0.35 and 15/0.18 um) let the refresh capacitor load OTA1 in the transfer, and the core then settled in 200.44 and 200.27 ns at slow against its 200 ns row, so the first sizes were kept (design notes, section 49). Refreshing in phi1 would remove the conflict.
      - switch_ron at tt, slow and fast, which prints every switch's worst resistance over its range; the miss stands in the open items.
+
+5 Review of the signed-off design
+=================================
+
+The design as signed off was read as netlists, layout and benches, and short benches were run at the corners named. Each finding is a fault that no row sees, with its failing case. The specification is unchanged and no limit was eased. R27, R30 and R32 name the rework of OTA1 with a chopper, which follows this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - The bias's only start-up was a capacitive kick, so after a 1 ms supply ramp at tt ibias1 ended at 0.035 uA against 15 uA, and after a 10 ms ramp at slow at 0.40 uA (bias_start, schematic). The shunt MN11 had been added so that the zero-current state held and the planted start-up fault was caught.
+     - blocker
+     - A DC start-up of three devices senses the core's current through a copy of MN1 and pulls pg low until that current passes a weak pull-up's current (Design notes, section 50). MN11 is removed and RS lengthened to 64.7 um for 15 uA at tt (section 51). The planted fault sizes the sense device like the pull-up, so the start-up never releases.
+     - bias_start at ramps of 1 us, 100 us, 1 ms and 10 ms at every corner (worst 0.024 us, schematic), and the planted fault no_bias_startup, which reads 50 us at every corner and ramp.
+   * - R26
+     - The step benches printed the last crossing of 0.05% from the step's start, not the error when the mux select opens 193.7 ns after phi2 rises, where the core alone left 535 ppm at slow.
+     - major
+     - Both step benches also print err_window_ppm, the error at the select's fall.
+     - int1_step and int1_core_step at every corner. Without MN11 int1_step reads 10.2, 333.9 and 14.6 ppm and the core alone 2.0, 399.3 and 6.0 ppm at tt, slow and fast (extracted leaves and core). The goal of 155 ns at slow is not reached (185.4 ns, core alone).
+   * - R27
+     - OTA1's current sits mostly in its pair, so a positive step slews with 17 uA at slow.
+     - major
+     - Moved to the rework of OTA1, which moves current into the output branches.
+     - ota1_loop's operating point and int1_step, after the rework.
+   * - R28
+     - The CMFB's refresh switches read 135 kohm to 2.8 Mohm over 5 mismatch samples at slow.
+     - major
+     - Three resizings met 2 kohm in every sample but slowed the core's step at slow past its row (200.44, 200.27 and 210.0 ns), because OTA1's CMFB sinks restore its output common mode slowly after Cs2 pulls it down (Design notes, sections 49 and 53). The first sizes stay until OTA1 is reworked, and the miss stands in the open items.
+     - make switch-ron-mc (switch_ron, slow, 20 samples): up to 400 kohm and 2.38 Mohm.
+   * - R29
+     - The vbref diode carries 5 uA where OTA1's CMFB sinks need 6.8 uA at tt, so the output common mode sits 30 mV above vcmo.
+     - moderate
+     - A 2.5/0.3 um diode at 10 uA held both OTAs within 5 mV at tt and slow (15.8 mV at fast), but the lower common mode cost the core's step 20 ns at slow (section 53), so the diode stays and the goal is open.
+     - ota1_loop and ota2_loop print cm_error_mv: 29.3, 35.0 and 8.8 mV for OTA1 and 37.6, 35.3 and 33.1 mV for OTA2 at tt, slow and fast.
+   * - R30
+     - OTA1's input quad is not common-centroid, because the upper tier is the lower tier mirrored and renamed.
+     - major
+     - Moved to the redraw of OTA1 with its centroid script.
+     - the centroid script on the built GDS, after the redraw.
+   * - R31
+     - No offset figure was given, and the model fixed OTA1's offset at 0.
+     - major
+     - The offset bench converts a zero input for six frames from reset on the whole circuit and fits each channel's state steps against its decisions, so each channel's input-referred offset is read without the integrator's gain. The model takes ota1_offset_mv as a parameter.
+     - offset bench (scripts/offset.py with tests/test_offset.py), and make offsets over 20 mismatch samples at every corner (datasheet, section 5).
+   * - R32
+     - The SNDR row has 1.0 dB of margin at fast, because OTA1's noise is referred by 2.53.
+     - major
+     - Moved to the chopper rework of OTA1.
+     - model bench at every corner.
+   * - R33
+     - An input beyond full scale wound both integrators up, and channel 1 returned to its density for good only 35 frames after the step at slow.
+     - major
+     - The sequencer flags a channel after a run of 25 equal decisions (the model's longest run at plus and minus 0.8 FS with noise is 17, Design notes, section 54), holds its banks open in its next slot while a reset pair a bank clears them, and drives ovlN until 64 clean decisions.
+     - make seq-sim (both testbenches check the flag and the reset) and make overload: channel 1 recovers 2 frames after the step at slow and at fast.
+   * - R34
+     - An overloaded channel's held bank plate in int2 left the rails and disturbed the other channels through its off switch.
+     - major
+     - Not mended. The run-length flag comes at frame 25, while the plate passes -0.1 V after 11 frames (Design notes, section 59). A flag on integrator 2's level or another parking of the held output plate is needed.
+     - make overload at slow: channels 2 and 3 move by up to 289 mV in integrator 2 and the lowest plate reads -0.300 V. The miss stands in the open items.
+   * - R35
+     - The 64-frame run at fast stopped with 'timestep too small' at a comparator strobe after a small change of a driver.
+     - major for CI
+     - The comparator had no wire loads on its latch and StrongARM nodes. With 1 to 2 fF estimated on each, the run that stopped at 3.682 us at fast (one reset a bank, a tie at the first strobe of channel 2) runs through.
+     - modulator bench at fast, 64 frames. The 8-frame run with every driver's delay raised by 1 ns through a deck parameter was not made, and stands in the open items.
+
+6 Reading of the plan for margin and modes
+==========================================
+
+Section 7 of the plan was read by one reviewer with the specification, the plan and the signed-off design. R36 and R39 belong to the rework of OTA1, R37 and R38 to the test source and the decimator, which follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R36
+     - A smaller Cp raises OTA1's crossover while the folding-node pole stays, which can take the margin below 55 deg.
+     - major for ota1_pm
+     - Moved to the rework of OTA1.
+     - ota1_loop in both chopper states, after the rework.
+   * - R37
+     - A test switch in series with each pin adds devices and series resistance to the sampling path.
+     - minor
+     - Moved to the test source, which enters through a second sampling gate.
+     - testsrc_step and switch_ron, with the test source.
+   * - R38
+     - A 19-bit CIC word wraps at full scale.
+     - major for the decimator
+     - Moved to the decimator, with a 20-bit word.
+     - the decimator's testbench.
+   * - R39
+     - The error that is not noise holds SNDR to about 81.7 dB at fast.
+     - minor
+     - Moved to the rework of OTA1, which keeps its gain at 0.4 V.
+     - model bench with noise off at fast, after the rework.
+   * - R40
+     - A budget of 1500 points per microsecond times 400 devices was already spent at fast, and side-by-side configurations gain nothing on 2 cores.
+     - major for CI time
+     - The budget is what CI carries: each whole-circuit corner within 30 minutes on one thread, a product of time points per microsecond and devices of 7.0e5 or less, and all bench times within 200 core-minutes. The modulator bench prints points_devices, and CI runs its two configurations side by side.
+     - modulator bench at every corner (README, section 5).

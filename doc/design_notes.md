@@ -427,3 +427,5 @@ Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run unti
 ## 60 Whole circuit at fast stopped at channel 2's first decision
 
 The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
+
+The comparator had no estimated wire loads on its StrongARM and latch nodes, so its regeneration from a tie was limited by device capacitance alone. With 2 fF on oip, oin, q and qb and 1 fF on dip and din the same 1-frame deck at fast ran through 3.682 us, and the 64-frame runs completed at every corner with the densities within one decision of their inputs (modulator bench, tt, slow and fast, extracted core, 416 devices, time-point products 5.87e5, 5.44e5 and 6.27e5).
