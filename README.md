@@ -12,35 +12,38 @@ Adaplex is a three-channel, time-multiplexed, second-order switched-capacitor de
 
 ## 1 Results
 
-The table below holds every figure of the current design with the run that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The sign-off figures come from `signoff run signoff/adaplex.toml` and `signoff run signoff/int1_core.toml` in a fresh-clone CI run of the design as it stands (later commits changed only documents and reasons in the open items), where ota, cmfb and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
+The table below holds every figure of the current design with the run that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The sign-off figures come from `signoff run signoff/adaplex.toml` and `signoff run signoff/int1_core.toml` in a fresh-clone run of .ci/run on commit 0aff8df, which ended in SIGNOFF PASS for both (later commits changed only documents), where ota, cmfb and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0.031 | 0 | modulator | extracted core |
+| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0 | 0 | modulator | extracted core |
 | Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | modulator | extracted core |
 | Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator | extracted core |
-| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.396 mA | 0.220 mA | 0.614 mA | modulator | extracted core |
-| Integrator 1 peak differential swing | | 0.365 V | 0.352 V | 0.360 V | modulator | extracted core |
-| Integrator 2 peak differential swing | | 0.207 V | 0.158 V | 0.210 V | modulator | extracted core |
-| Integrator 1 step settling to 0.05% | 200 ns max | 87.6 ns | 189.1 ns | 55.5 ns | int1_step | extracted core |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 59.7 deg | 57.7 deg | ota1_loop | extracted core |
-| OTA1 common-mode loop phase margin | 45 deg min | 80.7 deg | 79.4 deg | 82.6 deg | ota1_loop | extracted core |
-| OTA1 supply rejection, 10 Hz to 100 kHz, worst of 20 mismatch samples | 50 dB min | 66.8 dB (20 samples, 66.8 to 94.9 dB) | | | ota1_psrr | extracted core |
-| OTA2 loop phase margin, lowest of three states | 55 deg min | 75.8 deg | 76.2 deg | 74.2 deg | ota2_loop | OTA2 schematic, core extracted |
+| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | modulator | extracted core |
+| Integrator 1 peak differential swing | | 0.365 V | 0.368 V | 0.361 V | modulator | extracted core |
+| Integrator 2 peak differential swing | | 0.210 V | 0.208 V | 0.211 V | modulator | extracted core |
+| Integrator 1 step settling to 0.05% | 200 ns max | 87.5 ns | 177.1 ns | 57.2 ns | int1_step | extracted core |
+| Integrator 1 error when the mux select opens (err_window_ppm) | | 10.6 ppm | 334 ppm | 14.6 ppm | int1_step | extracted core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 58.9 deg | 57.9 deg | ota1_loop | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 80.8 deg | 79.8 deg | 82.4 deg | ota1_loop | extracted core |
+| OTA1 output common mode against vcmo, worst state (cm_error_mv) | | 29.3 mV | 35.0 mV | 8.8 mV | ota1_loop | extracted core |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst of 20 mismatch samples | 50 dB min | 63.8 dB (20 samples, 63.8 to 87.7 dB) | | | ota1_psrr | extracted core |
+| OTA2 loop phase margin, lowest of three states | 55 deg min | 75.8 deg | 75.7 deg | 74.3 deg | ota2_loop | OTA2 schematic, core extracted |
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | ota2_loop | OTA2 schematic, core extracted |
-| Bias settling to 1% after a 1 us ramp | 20 us max | 0 us | 0.03 us | 0 us | bias_start | schematic |
-| Bias settling to 1% after a 100 us ramp | 20 us max | 0 us | 0 us | 0 us | bias_start | schematic |
-| Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0.031 | 0.031 | modulator | model and extracted core |
+| OTA2 output common mode against vcmo, worst state (cm_error_mv) | | 37.6 mV | 35.3 mV | 33.1 mV | ota2_loop | OTA2 schematic, core extracted |
+| Bias settling to 1%, worst of ramps of 1 us, 100 us, 1 ms and 10 ms | 20 us max | 0 us | 0.024 us (1 us ramp) | 0 us | bias_start | schematic |
+| Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
 | Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | modulator | model and extracted core |
-| SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 80.7 dB | 81.6 dB | 79.0 dB | model | model, parameters from the extracted core |
-| SNDR, stretch | 84 dB, gates nothing | 80.7 dB | 81.6 dB | 79.0 dB | model | model |
-| Crosstalk, worst pair | -80 dB max | -100.4 dB | -98.0 dB | -86.6 dB | model | model |
+| SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 80.7 dB | 81.8 dB | 78.7 dB | model | model, parameters from the extracted core |
+| SNDR, stretch | 84 dB, gates nothing | 80.7 dB | 81.8 dB | 78.7 dB | model | model |
+| Crosstalk, worst pair | -80 dB max | -101.6 dB | -99.7 dB | -85.6 dB | model | model |
 | Sequencer testbench failures, alone and around the model | 0 max | 0 | | | sequencer_sim | Icarus |
 | Sequencer outputs unknown after reset | 0 max | 0 | | | sequencer_sim | Icarus |
-| Sequencer setup and hold slack at slow and fast, 5% derate | 0 ns min | 6.53 / 0.147 ns | | | sequencer_flow | OpenROAD |
+| Sequencer setup and hold slack at slow and fast, 5% derate | 0 ns min | 4.97 / 0.134 ns | | | sequencer_flow | OpenROAD |
 | Sequencer detailed-route violations | 0 max | 0 | | | sequencer_flow | OpenROAD |
-| Core step settling to 0.05%, core alone | 200 ns max | 86.4 ns | 196.1 ns | 56.8 ns | int1_core_step | extracted int1_core |
+| Core step settling to 0.05%, core alone | 200 ns max | 86.2 ns | 185.4 ns | 58.4 ns | int1_core_step | extracted int1_core |
+| Core error when the mux select opens (err_window_ppm) | | 2.0 ppm | 400 ppm | 6.0 ppm | int1_core_step | extracted int1_core |
 
 The figures below have no row of their own. Those marked as characterisation are printed by the model bench in the same CI run, and the others were made by `signoff sim` with the bench and corner given, outside the CI run.
 
@@ -48,11 +51,12 @@ The figures below have no row of their own. Those marked as characterisation are
 |---|---|---|---|---|---|
 | OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 57.3 dB | 58.6 dB | 56.5 dB | ota2_gain | schematic |
 | Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | 96.4 ns | 151.5 ns | 68.3 ns | int2_step | schematic |
-| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.36 uV/rtHz | 1.27 uV/rtHz | 1.46 uV/rtHz | model (characterisation) | extracted core |
-| OTA1 summing-node parasitic Cp per side | 6.11 pF | 5.57 pF | 6.60 pF | model (characterisation) | extracted core |
-| OTA1 DC gain at 0 and 0.4 V differential output | 64.3 / 63.3 dB | 65.6 / 65.0 dB | 63.4 / 55.7 dB | model (characterisation) | extracted core |
+| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.35 uV/rtHz | 1.24 uV/rtHz | 1.46 uV/rtHz | model (characterisation) | extracted core |
+| OTA1 summing-node parasitic Cp per side | 6.11 pF | 5.68 pF | 6.55 pF | model (characterisation) | extracted core |
+| OTA1 DC gain at 0 and 0.4 V differential output | 64.3 / 63.3 dB | 65.5 / 65.0 dB | 63.5 / 57.2 dB | model (characterisation) | extracted core |
 | Worst switch on-resistance, Cs1 path (budget 1 kohm) | 306 ohm | 394 ohm | 236 ohm | switch_ron | extracted core |
 | Worst switch on-resistance, CMFB (budget 2 kohm) | 11.0 kohm | 266.5 kohm | 3.7 kohm | switch_ron | extracted core |
+| Worst switch on-resistance, CMFB, 20 mismatch samples | | 2.38 Mohm | | make switch-ron-mc | extracted core |
 
 A loop deck prints 0 for a state whose operating point is not a DC solution or whose OTA misbiases, and every state's margin, common mode and offset stand in its log. The blocks' shortest benches were also run at four crossings of the ranges (section 4).
 
@@ -68,6 +72,10 @@ Three commands serve a new user. The first builds what the whole circuit needs a
 | `make plots` | the datasheet's curves at tt (doc/*.png) from the int1_step and ota1_loop benches and from the model, with the parameters that the model bench characterised |
 | `make seq-sim` | the sequencer's two Icarus testbenches, alone with a patterned comparator and in the loop with the model |
 | `make flow` | the sequencer's place and route (section 6) |
+| `make offsets` | each channel's input-referred offset over 20 fixed-seed mismatch samples at every corner (offset bench), with the mean and the worst sample of each corner |
+| `make overload` | the stepped-overload run and the unmodified run at slow and fast, and the figures of section 8 |
+| `make switch-ron-mc` | every switch's on-resistance at slow over 20 fixed-seed mismatch samples, worst sample of each class |
+| `make finger-op` | OTA1's operating point in the loop deck from the merged and the per-finger extraction at tt, which must agree within 1 mV |
 
 `make sim` characterises the blocks at tt, converts use case 1 on transistors, runs the model without noise on the same inputs, and prints the agreement of each channel's 64-frame mean beside the transistor figures.
 
@@ -85,8 +93,8 @@ The pictures below are made from the built GDS by `make pictures` (scripts/layou
 
 | Cell | Size | Picture |
 |---|---|---|
-| int1_core | 550.7 x 983.2 um | doc/int1_core_layout.png |
-| int1_bank | 546.2 x 640.1 um | doc/int1_bank_layout.png |
+| int1_core | 558.7 x 995.2 um | doc/int1_core_layout.png |
+| int1_bank | 554.2 x 652.1 um | doc/int1_bank_layout.png |
 | ota | 229.7 x 253.9 um | doc/ota_layout.png |
 | cmfb | 86.4 x 59.7 um | doc/cmfb_layout.png |
 
@@ -104,36 +112,36 @@ Each block's shortest bench was run once at four crossings of the specification'
 | ota1_loop pm_deg / cm_pm_deg | 58.5 / 70.0 | 57.7 / 77.1 | 57.6 / 70.6 | 58.2 / 71.1 |
 | ota2_loop pm_deg / cm_pm_deg | 75.1 / 83.2 | 74.9 / 83.6 | 74.1 / 82.9 | 75.6 / 82.7 |
 | comparator_char vos_mv / tdecide_ns | 3.57 / 0.79 | 5.29 / 0.28 | 3.57 / 0.79 | 5.68 / 0.22 |
-| bias_start settle_us, 1 and 100 us ramps | 0.015 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| bias_start settle_us, worst of ramps 1 us to 10 ms, DC start-up with MN11 | 0.0086 | 0 | 0 | 0 |
 
 The first run found integrator 1's step 2.6% short at ff_hot_low, because OTA1's NMOS cascodes left saturation there. Both of OTA1's cascode biases now come from replicas over devices in triode. The same run showed that bias_start took its expected current from the supply alone, and it now scales that current from a copy of the reference's resistor and the temperature. The ota2_loop and comparator_char rows come from the first run, before OTA1 changed.
 
 ## 5 Run time
 
-The whole-circuit run holds 396 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
+The whole-circuit run holds 416 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
 
 The table below gives the run at each corner on one thread in the same fresh-clone CI run (modulator bench, extracted core). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient. The bench also characterises the blocks first and runs the model on use case 1 afterwards, which adds the characterisation's time and about 2 s.
 
-| Corner | Run time | Characterisation | Time points per simulated us | MOS devices |
-|---|---|---|---|---|
-| tt | 1418 s | 55 s | 1406 | 396 |
-| slow | 1336 s | 56 s | 1311 | 396 |
-| fast | 1561 s | 57 s | 1512 | 396 |
+| Corner | Run time | Characterisation | Time points per simulated us | MOS devices | Product |
+|---|---|---|---|---|---|
+| tt | 1981 s | 132 s | 1410 | 416 | 5.87e5 |
+| slow | 1854 s | 137 s | 1309 | 416 | 5.44e5 |
+| fast | 2087 s | 138 s | 1508 | 416 | 6.27e5 |
 
-The fast corner is just over the plan's 1500 time points per microsecond, which stands in the list of open items with the levers tried (Design notes, section 38). The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt. `make floor` measures what the sequencer, its bridges and the drivers cost alone, with the analog core replaced by its gate loads and the comparator held low. Over 8 frames at tt it took 1426 points a microsecond, against 1356 for the whole circuit over the same 8 frames (modulator bench, tt, schematic leaves), so the logic edges and the clock pin set the cost and the analog blocks add little.
+The budget is what CI can carry: each corner within 30 minutes on one thread, which is a product of time points per simulated microsecond and devices of 7.0e5 or less, and all bench times within 200 minutes of one core. The modulator bench prints the product as points_devices, and every corner meets it. The run times above were taken with the other configuration and an offset sweep running beside them on the same 8 cores, and each corner took 31 to 35 minutes, so the 30-minute budget is missed under that load and stands in the open items. The split reset lines, their drivers and the overload pins added 20 devices to the 396 of the first signed-off design. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt.
 
-The whole CI run took 38 minutes on this 8-core machine, with other runs sharing it. The runs of both configurations, faults included, add up to some 122 minutes of one core by their folders' times, of which the three whole-circuit corners take some 82 minutes, so a 2-core machine, where signoff runs two benches at a time, is estimated at over an hour, and CI misses the specification's 30-minute aim on either machine.
+CI runs its two configurations side by side. The fresh-clone run of .ci/run on commit 0aff8df took 45 minutes on this 8-core machine with an empty HOME, beside the 4-core offset sweep of section 8, and used 141.5 minutes of CPU in all, within the 200-minute budget. A 2-core machine, where signoff runs two benches at a time, is estimated at some 75 minutes, and CI misses the specification's 30-minute aim on either machine.
 
 ## 6 Sequencer place and route
 
 `make flow` places and routes the sequencer (adaplex_seq) with the kit's stock OpenROAD flow on sg13g2_stdcell, in build/flow on two cores, with timing repaired at the slow and the fast Liberty corner. The final database is then timed again in OpenSTA with the committed constraints (flow/constraint.sdc) at both corners with 5% early and late derates. The constraints state a 29.802 ns clock whose falling edge sits at half the period, because registers load on both edges, and every output is budgeted against both edges so that it settles within half a tick. The comparator input cmp has an input delay of 8 ns, an allowance for the strobe's delay and the latch's regeneration that has not been taken from the comparator bench. Both corners read the flow's one extracted parasitics file (nominal RC). The flow's own `make lvs` fails as installed and is not run, and the routed sequencer is not checked by DRC or LVS here.
 
-The table below gives the figures of the sequencer_flow bench run through `signoff sim`, which took 45 s and placed 200 cells (37 flip-flops).
+The table below gives the figures of the sequencer_flow bench run through `signoff sim`, which took 97 s and placed 593 cells with the overload watch's run and clean counters (make flow).
 
 | Figure | Limit | Value | Corner |
 |---|---|---|---|
-| Worst setup slack | 0 ns min | 6.53 ns | slow |
-| Worst hold slack | 0 ns min | 0.147 ns | fast |
+| Worst setup slack | 0 ns min | 4.97 ns | slow |
+| Worst hold slack | 0 ns min | 0.134 ns | fast |
 | Detailed-route violations | 0 max | 0 | |
 
 ## 7 Model
@@ -150,7 +158,38 @@ The real-number model (model/) is SystemVerilog with real numbers and runs in Ic
 
 The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 55 s and the model some 75 s a corner on one thread (CI run). The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
 
-## 8 Tools
+## 8 Start-up, overload and offset
+
+The bias starts from a DC start-up of three devices. MP12 (0.15/40 um) pulls a start node towards vdda, MN13, a copy of the core's diode MN1, pulls it down with the core's current, and MN14 pulls pg low while the start node is high, so the start-up injects at any ramp rate until the core carries more than MP12's current. It then draws 0.14, 0.11 and 0.18 uA at tt, slow and fast, measured before MN11 was removed (Design notes, section 50). The shunt MN11, which had held the zero-current state, is removed and RS is 64.7 um for 15 uA at tt (Design notes, section 51). bias_start meets its row at ramps of 1 us, 100 us, 1 ms and 10 ms at every corner (table of section 1), and the planted fault no_bias_startup, a sense device drawn like the pull-up so that the start-up never releases, reads 50 us at every corner and ramp.
+
+The sequencer flags a channel whose decisions keep one value for more than 24 frames, because the model's longest run at plus and minus 0.8 FS with its noise is 17 (Design notes, section 54). In the channel's slot of the next frame its banks in both integrators are held open with eq on while their own reset line (rst1 to rst3) ties them to vcmi and vcmo, and ovl1 to ovl3 stay high until 64 clean decisions follow the reset. The table below gives `make overload` (channel 1 at +1.2 FS for 24 frames, then +0.5 FS, channels 2 and 3 as in use case 1, against the unmodified run, extracted core). Channel 1 recovers within its goal, but integrator 2's held bank 1 plate falls below vss some 12 frames before the flag and disturbs the other channels through its off switch, so the isolation goals are missed and stand in the open items (Design notes, section 59).
+
+| Figure | Goal | slow | fast |
+|---|---|---|---|
+| Channel 1 recovery after the step | 16 frames max | 2 frames | 2 frames |
+| Channels 2 and 3, largest change of integrator 1 and 2 states | 2 mV max | 250.4 and 288.9 mV | not measured |
+| Channel 2 and 3 means, overload and reference | unchanged | -0.250 and -0.219, 0.125 and 0.125 FS | |
+| Lowest held plate | -0.1 V min | -0.300 V | -0.169 V |
+
+The fast figures come from a run made before the comparator had its wire loads, when the unmodified run at fast stopped at its first strobe (Design notes, section 60), so only the overload run's own figures stand there.
+
+Each channel's input-referred offset is read by the offset bench, which converts a zero input for six frames from reset on the whole circuit and fits each channel's state steps against its decisions (scripts/offset.py). `make offsets` runs it over 20 fixed-seed mismatch samples at every corner, and the datasheet (section 5) gives the mean and the worst sample. The offset is untrimmed, and the model takes OTA1's offset as the parameter ota1_offset_mv.
+
+## 9 Margin goals
+
+The table below gives each goal of the margin work with its best figure, at its worst corner. None of them is a row of the specification, and every row stays met.
+
+| Goal | Best figure | Run | Status |
+|---|---|---|---|
+| Bias starts after 1 us to 10 ms ramps at every corner | 0.024 us worst | bias_start, CI run | met |
+| CMFB switches 2 kohm or less in every mismatch sample at slow | 2.38 Mohm as built; 1.73 kohm in a third resizing that slowed the core's step to 210.0 ns | make switch-ron-mc; int1_core sign-off on a branch | missed after three attempts (Design notes, sections 49 and 53) |
+| Output common mode within 10 mV of vcmo | 35.0 mV (OTA1, slow), 37.6 mV (OTA2, tt) as built; 4.9 and 15.8 mV with the third resizing | ota1_loop, ota2_loop | missed |
+| Integrator 1 step within 155 ns at slow, core alone | 185.4 ns, 400 ppm at the select's fall | int1_core_step, CI run | missed; moves with the rework of OTA1 |
+| Overload recovery within 16 frames | 2 frames | make overload, slow and fast | met |
+| Other channels within 2 mV during an overload | 288.9 mV | make overload, slow | missed |
+| Held plates within 0.1 V of the rails | -0.300 V | make overload, slow | missed |
+
+## 10 Tools
 
 The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 

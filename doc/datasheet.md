@@ -24,7 +24,7 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, the 
 | int1_bank | three banks of Cf1 = 16 pF per side with bank, park, reset and eq switches |
 | int2_bank | Cs2 = 1 pF, Cr2 = 0.5 pF and three banks of Cf2 = 2 pF with their switches |
 | comparator | StrongARM with SR latch and a deliberate offset of about 5 mV |
-| bias | constant-gm reference on rppd with start-up, vcmi = vdda/4 and vcmo = vdda/2 |
+| bias | constant-gm reference on rppd with a DC start-up, vcmi = vdda/4 and vcmo = vdda/2 |
 | sequencer | phases, selects, reference selects and the three framed bitstreams |
 
 ## 2 Changes from the published modulator
@@ -33,7 +33,7 @@ Adaplex carries the multiplexed modulator of the three-phase energy meter descri
 
 - The supply is 1.2 V, so the swing budget is 0.25 to 0.83 V per side. The first integrator's coefficient is a1 = 0.25, with a separate input and reference capacitor in integrator 2, so integrator 1 stays within 0.34 V and integrator 2 within 0.27 V differential at -6 dBFS (model, every corner).
 - The capacitors were rescaled for the fourfold rate and the noise budget. Cs1 = 4 pF sets the sampled kT/C, and Cf1 = 16 pF, Cs2 = 1 pF, Cr2 = 0.5 pF and Cf2 = 2 pF set the coefficients. Each transfer has 194 ns.
-- The OTA is new. OTA1 crosses over at 22.1 MHz in the transfer state with 73 deg of margin (ota1_loop, tt, extracted), integrator 1 slews at 16.7 V/us with a 4.1 ns time constant (characterisation, tt), and its full-scale step settles to 0.05% in 87.6 ns (int1_step, tt, extracted).
+- The OTA is new. OTA1 crosses over at 22.1 MHz in the transfer state with 73 deg of margin (ota1_loop, tt, extracted), integrator 1 slews at 16.7 V/us with a 4.1 ns time constant (characterisation, tt), and its full-scale step settles to 0.05% in 87.5 ns (int1_step, tt, extracted).
 
 ## 3 Pins
 
@@ -50,6 +50,7 @@ The pins are listed in the table below. Full scale is a differential input of pl
 | inp1..inp3, inn1..inn3 | input | rails from their dividers, 25 kohm per pin, common mode 0.6 V |
 | bit1..bit3 | output | framed bitstreams, one bit a frame for each channel |
 | frame | output | frame marker, high for 8 ticks of the idle slot |
+| ovl1..ovl3 | output | overload flag of each channel, from its detection until 64 clean decisions after the channel's reset |
 
 ## 4 Timing
 
@@ -68,34 +69,45 @@ The sequencer runs at 16 ticks per slot (29.8 ns a tick) and every phase edge fa
 
 The framed bits change at 0.0 of the idle slot and hold the three decisions of the frame just converted. After rst_n rises the sequencer holds every bank in reset for one frame, and the first frame marker follows the first converted frame.
 
+A channel whose decisions keep one value for more than 24 frames is overloaded, since the model's longest run at plus and minus 0.8 FS with its noise is 17. In the channel's slot of the next frame its banks in both integrators stay open on both sides, no transfer is made, eq stays on from 0.5 of that slot to 1.5 of the next, and the bank's reset line (rst1 to rst3) ties its plates to vcmi and vcmo from 0.0 of the slot to 0.0 of the next. The other channels keep their slots. The overload output changes with the framed bits and falls after 64 decisions without a new overload.
+
 ## 5 Performance
 
 The table below gives every row of the specification at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). OTA1, its CMFB and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. Transistor figures come from the modulator, int1_step, ota1_loop, ota2_loop, ota1_psrr and bias_start benches of `signoff run signoff/adaplex.toml`, model figures from its model bench, and the core's figure from `signoff run signoff/int1_core.toml`, in the CI run named in the README.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Channel 1 density error, +0.5 FS, 64 frames | 0.05 FS max | 0 | 0.031 | 0 | transistors |
+| Channel 1 density error, +0.5 FS, 64 frames | 0.05 FS max | 0 | 0 | 0 | transistors |
 | Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | transistors |
 | Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | transistors |
-| Model against transistors, channel 1 | 0.05 FS max | 0 | 0.031 | 0.031 | model and transistors |
+| Model against transistors, channel 1 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
 | Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | model and transistors |
-| Analog supply current | 1.0 mA max at tt | 0.396 mA | 0.220 mA | 0.614 mA | transistors |
-| Integrator 1 step settling to 0.05% | 200 ns max | 87.6 ns | 189.1 ns | 55.5 ns | extracted core |
-| Core step settling, core alone | 200 ns max | 86.4 ns | 196.1 ns | 56.8 ns | extracted int1_core |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 59.7 deg | 57.7 deg | extracted core |
-| OTA1 common-mode loop phase margin | 45 deg min | 80.7 deg | 79.4 deg | 82.6 deg | extracted core |
-| OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 66.8 dB | | | extracted core |
-| OTA2 loop phase margin | 55 deg min | 75.8 deg | 76.2 deg | 74.2 deg | schematic |
+| Analog supply current | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | transistors |
+| Integrator 1 step settling to 0.05% | 200 ns max | 87.5 ns | 177.1 ns | 57.2 ns | extracted core |
+| Core step settling, core alone | 200 ns max | 86.2 ns | 185.4 ns | 58.4 ns | extracted int1_core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 58.9 deg | 57.9 deg | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 80.8 deg | 79.8 deg | 82.4 deg | extracted core |
+| OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 63.8 dB | | | extracted core |
+| OTA2 loop phase margin | 55 deg min | 75.8 deg | 75.7 deg | 74.3 deg | schematic |
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | schematic |
-| Bias settling after 1 and 100 us ramps | 20 us max | 0 / 0 us | 0.03 / 0 us | 0 / 0 us | schematic |
-| SNDR at -6 dBFS, worst channel | 78 dB min | 80.7 dB | 81.6 dB | 79.0 dB | model |
-| SNDR stretch | 84 dB, gates nothing | 80.7 dB | 81.6 dB | 79.0 dB | model |
-| Crosstalk, worst pair | -80 dB max | -100.4 dB | -98.0 dB | -86.6 dB | model |
+| Bias settling, worst of 1 us, 100 us, 1 ms and 10 ms ramps | 20 us max | 0 us | 0.024 us | 0 us | schematic |
+| SNDR at -6 dBFS, worst channel | 78 dB min | 80.7 dB | 81.8 dB | 78.7 dB | model |
+| SNDR stretch | 84 dB, gates nothing | 80.7 dB | 81.8 dB | 78.7 dB | model |
+| Crosstalk, worst pair | -80 dB max | -101.6 dB | -99.7 dB | -85.6 dB | model |
 
-The sequencer's rows are judged once, since no transistor corner bears on them. Its testbenches report no failure and no unknown output after reset, and the placed and routed sequencer has 6.53 ns of setup slack (slow), 0.147 ns of hold slack (fast) with a 5% derate, and no routing violation (sequencer_sim and sequencer_flow benches).
+The sequencer's rows are judged once, since no transistor corner bears on them. Its testbenches report no failure and no unknown output after reset, and the placed and routed sequencer has 4.97 ns of setup slack (slow), 0.134 ns of hold slack (fast) with a 5% derate, and no routing violation (sequencer_sim and sequencer_flow benches).
 
 Offset is untrimmed. The 0.031 FS density errors are two bits of 64, which the comparator's deliberate offset and the exact ties that dyadic inputs return to after reset leave in the first frames.
+
+The table below gives the stepped overload, channel 1 at +1.2 FS for 24 frames and then +0.5 FS with channels 2 and 3 as in use case 1, against the unmodified run at the same corner (make overload, extracted core). Channel 1 recovers well within its goal, but the overload reaches the other channels through integrator 2's held bank, whose summing plate is pushed below vss before the flag comes, so the isolation goals are not met (open item overload_isolation).
+
+| Figure | Goal | slow | fast |
+|---|---|---|---|
+| Channel 1 recovery after the step | 16 frames max | 2 frames | 2 frames |
+| Channels 2 and 3, largest change of integrator 1 and 2 states | 2 mV max | 250.4 and 288.9 mV | not measured |
+| Channel 2 mean, overload and reference | unchanged | -0.250 and -0.219 FS | |
+| Lowest held plate against vss | -0.1 V min | -0.300 V | -0.169 V |
 
 ## 6 Noise
 
@@ -104,10 +116,10 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Part | tt | slow | fast |
 |---|---|---|---|
 | Sampling kT/C per sample, differential input | 2.21e-9 V^2 | 1.59e-9 V^2 | 2.90e-9 V^2 |
-| Transfer white noise per sample, differential input | 9.89e-9 V^2 | 6.19e-9 V^2 | 1.49e-8 V^2 |
-| OTA1 flicker at 1 Hz, at its input | 1.36 uV/rtHz | 1.27 uV/rtHz | 1.46 uV/rtHz |
-| Summing-node parasitic Cp per side | 6.11 pF | 5.57 pF | 6.60 pF |
-| Factor (Cs1 + Cp)/Cs1 | 2.53 | 2.27 | 2.83 |
+| Transfer white noise per sample, differential input | 9.89e-9 V^2 | 6.27e-9 V^2 | 1.48e-8 V^2 |
+| OTA1 flicker at 1 Hz, at its input | 1.35 uV/rtHz | 1.24 uV/rtHz | 1.46 uV/rtHz |
+| Summing-node parasitic Cp per side | 6.11 pF | 5.68 pF | 6.55 pF |
+| Factor (Cs1 + Cp)/Cs1 | 2.53 | 2.29 | 2.82 |
 
 The parasitic Cp is mostly the gate capacitance of OTA1's input pair, whose area the flicker budget set, and it is six times the 1 pF that the noise budget assumed. OTA1's in-band flicker referred to the input is therefore some 8e-11 V^2 at tt against the budget's 3e-11. The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, below the linear estimate of 88 dB, so the stretch row of 84 dB is out of reach of this design.
 
@@ -119,13 +131,13 @@ SNDR is measured by scripts/spectrum.py from 2^18 samples a channel with a Hann 
 
 ## 8 Layout
 
-Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assembly int1_core of 550.7 by 983.2 um. OTA1's input pair is a common-centroid quad inside a ring of dummies, its mirrors are interdigitated with end dummies, and the 24 units of Cf1 form a 4 by 6 common-centroid array inside a ring of dummy strips. Summing-side and output-side wires run on different metals and cross only at right angles. The assembly has no DRC violation, matches its schematic in LVS, and settles its full-scale step within the row at every corner on its extracted netlist (int1_core sign-off).
+Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assembly int1_core of 558.7 by 995.2 um. OTA1's input pair is a common-centroid quad inside a ring of dummies, its mirrors are interdigitated with end dummies, and the 24 units of Cf1 form a 4 by 6 common-centroid array inside a ring of dummy strips. Summing-side and output-side wires run on different metals and cross only at right angles. The assembly has no DRC violation, matches its schematic in LVS, and settles its full-scale step within the row at every corner on its extracted netlist (int1_core sign-off).
 
 ![int1_core layout](int1_core_layout.png)
 
 ## 9 Curves
 
-The curves below are drawn by `make plots` (scripts/plot_curves.py and scripts/model_curves.py) at tt, from the int1_step and ota1_loop benches on the extracted core and from the model with the parameters of the model bench.
+The curves below were drawn by `make plots` before the DC start-up, the per-bank reset and the comparator's wire loads, and have not been redrawn since. They are drawn by scripts/plot_curves.py and scripts/model_curves.py at tt, from the int1_step and ota1_loop benches on the extracted core and from the model with the parameters of the model bench.
 
 The model's SNDR rises with the input level up to 83.6 dB at -1 dBFS with no overload, and reads 80.7 dB at -6 dBFS, 77.0 dB at -10 dBFS and 7.3 dB at -80 dBFS (make plots, tt, worst channel). The spectrum shows the second-order shaping above the band and OTA1's flicker noise below some 20 Hz.
 

@@ -334,7 +334,7 @@ Seeds 2 and 3 at plus and minus 0.8 FS gave 15 to 17 as well. Beyond the stable 
 
 ## 55 Bank reset of an overloaded channel
 
-A channel whose run of equal decisions grows past 24 (note 55) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
+A channel whose run of equal decisions grows past 24 (note 54) is flagged in its own decision, and its banks are reset in its slot of the next frame. For that slot, and for bank 3 through the idle slot as well, the bank's summing and output sides stay open, no transfer is made and eq stays on from 0.5 of the slot to 1.5 of the next one, so both OTAs keep their inputs and outputs shorted while no bank closes their loop. The bank's reset line (rst1, rst2 or rst3) is high from 0.0 of the held slot to 0.0 of the next slot and ties its plates to vcmi and vcmo as at power-up. Each line is also high through the power-on reset frame. The other channels keep their own slots unchanged. The overload outputs ovl1 to ovl3 change with the framed bits at 0.0 of the idle slot and fall once the channel has made 64 decisions without a new overload after its reset.
 
 The table below gives the loop testbench's figures for channel 1 at 1.2 FS for 24 frames after use case 1, then 0.5 FS (make seq-sim, model with the test-case parameters and noise off).
 
