@@ -109,6 +109,14 @@ The table below gives the stepped overload, channel 1 at +1.2 FS for 24 frames a
 | Channel 2 mean, overload and reference | unchanged | -0.250 and -0.219 FS | |
 | Lowest held plate against vss | -0.1 V min | -0.300 V | -0.169 V |
 
+Offset is untrimmed. The table below gives each channel's input-referred offset over 20 fixed-seed mismatch samples at each corner (make offsets: offset bench, six frames from reset with every input at zero, extracted core). Sample 12 at fast stopped with 'timestep too small' at 8.93 us and is left out, so fast holds 19 samples.
+
+| Corner | Channel 1 mean / worst | Channel 2 mean / worst | Channel 3 mean / worst | Worst sample |
+|---|---|---|---|---|
+| tt | -0.026 / -0.849 mV | -0.009 / -0.835 mV | -0.003 / -0.805 mV | 17 |
+| slow | -0.044 / -0.942 mV | -0.030 / -0.894 mV | -0.015 / -0.911 mV | 17 |
+| fast | -0.015 / -0.794 mV | 0.002 / -0.781 mV | 0.007 / -0.716 mV | 17 |
+
 ## 6 Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure below is an estimate from .noise runs of the blocks, which the model bench makes at its own corner and the model adds from a seeded generator. The kT/C of the sampling phase comes from a .noise run of the sampler with sh closed, the white noise of integrator 1 from a .noise run of its transfer phase read across Cf1's own plates above 100 kHz, and OTA1's flicker noise from the OTA's own device contributions in the same run. OTA1's flicker noise and offset reach the input multiplied by (Cs1 + Cp)/Cs1, because eq empties the summing node's parasitic Cp every frame. The table below gives each part at each corner (model bench).
