@@ -21,6 +21,9 @@ Adaplex use case 1: three rails from reset on transistors
 .param trst     = 1u
 .param tramp    = 200n
 .param frames   = 64
+* Extra delay of every switch driver, 0 for the rows; raised only to show that
+* the run does not hang on one strobe's timing (design review R35).
+.param drive_delay = 0
 .param count    = {frames}
 * The run covers the reset, its extra frame, the frames and a little more.
 .param tstop    = {trst + (count + 2.5)*tframe}
@@ -64,7 +67,7 @@ rinn3 sn3 inn3 {rsource}
 * Device under test
 * ------------------------------------------------------------------------------
 xdut vdda vddd 0 clk rst_n vrefp vrefn inp1 inn1 inp2 inn2 inp3 inn3
-+    bit1 bit2 bit3 frame ovl1 ovl2 ovl3 adaplex
++    bit1 bit2 bit3 frame ovl1 ovl2 ovl3 adaplex drive_delay={drive_delay}
 cbit1  bit1  0 20f
 cbit2  bit2  0 20f
 cbit3  bit3  0 20f

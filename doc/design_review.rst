@@ -260,7 +260,7 @@ The design as signed off was read as netlists, layout and benches, and short ben
      - The 64-frame run at fast stopped with 'timestep too small' at a comparator strobe after a small change of a driver.
      - major for CI
      - The comparator had no wire loads on its latch and StrongARM nodes. With 1 to 2 fF estimated on each, the run that stopped at 3.682 us at fast (one reset a bank, a tie at the first strobe of channel 2) runs through.
-     - modulator bench at fast, 64 frames. The 8-frame run with every driver's delay raised by 1 ns through a deck parameter was not made, and stands in the open items.
+     - modulator bench at fast, 64 frames; and the modulator bench at fast for 8 frames with every driver's delay raised by 1 ns through the deck parameter drive_delay, which ran through in 361 s with the model's densities (agree 0 on each channel).
 
 6 Reading of the plan for margin and modes
 ==========================================

@@ -46,7 +46,8 @@ module adaplex_seq (
   output logic rst3,
   output logic ovl1,
   output logic ovl2,
-  output logic ovl3
+  output logic ovl3,
+  output logic chop
 );
 
   // ---------------------------------------------------------------------------
@@ -262,6 +263,14 @@ module adaplex_seq (
         bits <= captured;
       frame <= !rst && (slot_next == IDLE) && (tick_next >= 4'd4) && (tick_next <= 4'd11);
     end
+
+  // OTA1's chopper turns at 1.0 of slot 1, inside eq, while every bank's
+  // summing side is open. It rests low through the reset frame.
+  always_ff @(posedge clk or posedge reset)
+    if (reset)
+      chop <= 1'b0;
+    else if (!rst && (slot_next == SLOT1) && (tick_next == 4'd1))
+      chop <= ~chop;
 
   // Overload flags move with the framed bits
   always_ff @(posedge clk or posedge reset)

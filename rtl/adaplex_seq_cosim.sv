@@ -13,14 +13,14 @@ module adaplex_seq_cosim (
   input  logic [2:0]   din,
   output logic [32:16] dout_high,
   output logic [15:0]  dout_low,
-  output logic [38:33] dout_bank
+  output logic [39:33] dout_bank
 );
 
-  logic [38:0] dout;
+  logic [39:0] dout;
 
   assign dout_high = dout[32:16];
   assign dout_low  = dout[15:0];
-  assign dout_bank = dout[38:33];
+  assign dout_bank = dout[39:33];
 
   // ---------------------------------------------------------------------------
   // Input levels
@@ -83,7 +83,8 @@ module adaplex_seq_cosim (
     .rst3    (dout[36]),
     .ovl1    (dout[35]),
     .ovl2    (dout[34]),
-    .ovl3    (dout[33])
+    .ovl3    (dout[33]),
+    .chop    (dout[39])
   );
 
 endmodule

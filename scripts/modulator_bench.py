@@ -21,6 +21,9 @@ def main(argv=None):
     parser.add_argument("--frames", type=int,
                         default=int(float(os.environ.get("SIGNOFF_FRAMES", 64))),
                         help="frames from reset")
+    parser.add_argument("--drive-delay", type=float,
+                        default=float(os.environ.get("SIGNOFF_DRIVE_DELAY", 0)),
+                        help="extra delay of every switch driver in seconds")
     args = parser.parse_args(argv)
 
     root = os.getcwd()
@@ -35,7 +38,8 @@ def main(argv=None):
 
         # Transistors
         deck = decks.write(os.path.join(root, "benches", "modulator.sp"), folder, root,
-                           run["header"], run["netlist"], {"frames": args.frames})
+                           run["header"], run["netlist"], {"frames": args.frames,
+                            "drive_delay": f"{args.drive_delay:.6g}"})
         decks.run(deck)
         names = [f"err_ch{k}" for k in CHANNELS] + [f"density_ch{k}" for k in CHANNELS]
         transistors = decks.script([sys.executable, os.path.join(scripts, "density.py"),

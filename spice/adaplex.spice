@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt adaplex vdda vddd vss clk rst_n vrefp vrefn inp1 inn1 inp2 inn2 inp3 inn3
-+ bit1 bit2 bit3 frame ovl1 ovl2 ovl3
++ bit1 bit2 bit3 frame ovl1 ovl2 ovl3 params: drive_delay=0
 
 * ------------------------------------------------------------------------------
 * Sequencer through d_cosim
@@ -13,7 +13,7 @@ asequencer [d_clk d_rst_n d_cmp]
 + [d_sh d_she d_ref1p d_ref1n d_ref2p d_ref2n d_ref3p d_ref3n d_sel1 d_sel2 d_sel3
 +  d_bs1 d_bs2 d_bs3 d_bo1 d_bo2 d_bo3 d_pk1 d_pk2 d_pk3 d_eq d_rst
 +  d_phi1 d_phi1e d_phi2 d_phi2e d_refp d_refn d_cmp_clk d_bit1 d_bit2 d_bit3 d_frame
-+  d_rst1 d_rst2 d_rst3 d_ovl1 d_ovl2 d_ovl3] seq
++  d_chop d_rst1 d_rst2 d_rst3 d_ovl1 d_ovl2 d_ovl3] seq
 * The park outputs (d_pk1..3) are the complements of d_bo1..3 and are left
 * unbridged, because each bank's bo driver already gives both polarities. The
 * common reset d_rst is left unbridged too, because each bank has its own.
@@ -27,8 +27,12 @@ aoutputs [d_sh d_she d_ref1p d_ref1n d_ref2p d_ref2n d_ref3p d_ref3n d_sel1 d_se
 +  s_ovl1 s_ovl2 s_ovl3] seq_out
 
 .model seq_in  adc_bridge (in_low = {0.3*vddd} in_high = {0.7*vddd} rise_delay = 10p fall_delay = 10p)
+* drive_delay is a robustness knob for benches, 0 in the product: the bridge's
+* edge lasts 200 ps plus twice the delay, so every driver's input crosses
+* mid-supply drive_delay later and each switch line moves by that much.
 .model seq_out dac_bridge (out_low = 0 out_high = {vddd} out_undef = {vddd/2}
-+                          input_load = 1f t_rise = 200p t_fall = 200p)
++                          input_load = 1f t_rise = {200p + 2*drive_delay}
++                          t_fall = {200p + 2*drive_delay})
 .model seq d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq.vvp"]
 
 * ------------------------------------------------------------------------------

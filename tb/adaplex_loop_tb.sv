@@ -34,13 +34,13 @@ module adaplex_loop_tb;
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
   logic        cmp;
-  wire  [38:0] dout;
+  wire  [39:0] dout;
 
   adaplex_seq_cosim sequencer (
     .din       ({clk, rst_n, cmp}),
     .dout_high (dout[32:16]),
     .dout_low  (dout[15:0]),
-    .dout_bank (dout[38:33])
+    .dout_bank (dout[39:33])
   );
 
   `include "adaplex_tb.svh"

@@ -23,13 +23,13 @@ module adaplex_seq_tb;
   logic        clk   = 1'b0;
   logic        rst_n;
   logic        cmp   = 1'b0;
-  wire  [38:0] dout;
+  wire  [39:0] dout;
 
   adaplex_seq_cosim dut (
     .din       ({clk, rst_n, cmp}),
     .dout_high (dout[32:16]),
     .dout_low  (dout[15:0]),
-    .dout_bank (dout[38:33])
+    .dout_bank (dout[39:33])
   );
 
   `include "adaplex_tb.svh"
@@ -39,16 +39,16 @@ module adaplex_seq_tb;
                              "pk3", "pk2", "pk1", "bo3", "bo2", "bo1", "bs3", "bs2", "bs1",
                              "sel3", "sel2", "sel1", "ref3n", "ref3p", "ref2n", "ref2p",
                              "ref1n", "ref1p", "she", "sh",
-                             "ovl3", "ovl2", "ovl1", "rst3", "rst2", "rst1"};
+                             "ovl3", "ovl2", "ovl1", "rst3", "rst2", "rst1", "chop"};
 
-  localparam logic [38:0] RESET_STATE = (39'b1 << RST)  | (39'b1 << EQ)   |
-                                        (39'b1 << PK1)  | (39'b1 << PK2)  |
-                                        (39'b1 << PK3)  | (39'b1 << BS1)  |
-                                        (39'b1 << BS2)  | (39'b1 << BS3)  |
-                                        (39'b1 << RST1) | (39'b1 << RST2) |
-                                        (39'b1 << RST3);
+  localparam logic [39:0] RESET_STATE = (40'b1 << RST)  | (40'b1 << EQ)   |
+                                        (40'b1 << PK1)  | (40'b1 << PK2)  |
+                                        (40'b1 << PK3)  | (40'b1 << BS1)  |
+                                        (40'b1 << BS2)  | (40'b1 << BS3)  |
+                                        (40'b1 << RST1) | (40'b1 << RST2) |
+                                        (40'b1 << RST3);
 
-  function automatic string differences(input logic [38:0] seen, input logic [38:0] wanted);
+  function automatic string differences(input logic [39:0] seen, input logic [39:0] wanted);
     string text = "";
     for (int i = OUTPUTS - 1; i >= 0; i--)
       if (seen[i] !== wanted[i])
@@ -124,8 +124,8 @@ module adaplex_seq_tb;
     return frame_index >= 0 && frame_index < PLANNED && held[channel][frame_index];
   endfunction
 
-  function automatic logic [38:0] expected(input int position);
-    logic [38:0] level = '0;
+  function automatic logic [39:0] expected(input int position);
+    logic [39:0] level = '0;
     int  frame_index = position / FRAME_HALVES;
     int  slot        = (position / SLOT_HALVES) % 4 + 1;
     int  half        = position % SLOT_HALVES;
@@ -204,6 +204,10 @@ module adaplex_seq_tb;
     end
     level[FRAME] = (slot == 4) && (frame_index >= 1) && (half >= 8) && (half < 24);
 
+    // The chopper turns at 1.0 of slot 1 in every frame after the reset frame
+    if (frame_index >= 1)
+      level[CHOP] = (frame_index - 1 + ((slot > 1 || half >= 2) ? 1 : 0)) % 2;
+
     return level;
   endfunction
 
@@ -268,7 +272,7 @@ module adaplex_seq_tb;
   // Level checks a quarter tick after every edge
   // ---------------------------------------------------------------------------
   bit          checking = 0;
-  logic [38:0] schedule;
+  logic [39:0] schedule;
 
   task automatic check_exclusions(input int slot);
     check(dout[RST] || !(dout[EQ] && (dout[BS1] || dout[BS2] || dout[BS3])),
@@ -323,7 +327,7 @@ module adaplex_seq_tb;
   // ---------------------------------------------------------------------------
   // Every output edge must fall on a clk edge or on the fall of rst_n, and
   // no output may change twice in one time step.
-  logic [38:0] previous = 'x;
+  logic [39:0] previous = 'x;
   realtime     changed [OUTPUTS];
 
   initial for (int i = 0; i < OUTPUTS; i++) changed[i] = -1.0;
@@ -338,6 +342,15 @@ module adaplex_seq_tb;
           changed[i] = $realtime;
         end
       end
+      // The chopper may turn only while the summing nodes are shorted by eq
+      // and no bank's summing side is closed
+      if (dout[CHOP] !== previous[CHOP] && rst_n)
+        fork
+          begin
+            #0;
+            check(dout[EQ] && !(dout[BS1] || dout[BS2] || dout[BS3]), "chop turns outside eq");
+          end
+        join_none
       // Outputs that move on one edge update in any order within the instant,
       // so the exclusions are judged once the instant has settled
       if (running && rst_n)

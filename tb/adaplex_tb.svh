@@ -12,7 +12,8 @@
   localparam int SEL3  = 22, SEL2 = 23,  SEL1 = 24,  REF3N = 25, REF3P = 26;
   localparam int REF2N = 27, REF2P = 28, REF1N = 29, REF1P = 30, SHE = 31, SH = 32;
   localparam int OVL3  = 33, OVL2 = 34,  OVL1 = 35,  RST3 = 36, RST2 = 37, RST1 = 38;
-  localparam int OUTPUTS = 39;
+  localparam int CHOP  = 39;
+  localparam int OUTPUTS = 40;
 
   // Overload threshold and clean frames of the sequencer
   localparam int RUN_LIMIT    = 24;

@@ -130,6 +130,8 @@ The table below gives the run at each corner on one thread in the same fresh-clo
 
 The budget is what CI can carry: each corner within 30 minutes on one thread, which is a product of time points per simulated microsecond and devices of 7.0e5 or less, and all bench times within 200 minutes of one core. The modulator bench prints the product as points_devices, and every corner meets it. The run times above were taken with the other configuration and an offset sweep running beside them on the same 8 cores, and each corner took 31 to 35 minutes, so the 30-minute budget is missed under that load and stands in the open items. The split reset lines, their drivers and the overload pins added 20 devices to the 396 of the first signed-off design. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt.
 
+The deck parameter drive_delay (0 in the rows) delays every switch driver by stretching the bridge's edges, so a run can be shown not to hang on one strobe's timing. `SIGNOFF_FRAMES=8 signoff sim signoff/adaplex.toml modulator --corner fast --at drive_delay=1e-9` ran through in 361 s at 1522 points a microsecond, and each channel's density matched the model's over the 8 frames.
+
 CI runs its two configurations side by side. The fresh-clone run of .ci/run on commit 0aff8df took 45 minutes on this 8-core machine with an empty HOME, beside the 4-core offset sweep of section 8, and used 141.5 minutes of CPU in all, within the 200-minute budget. A 2-core machine, where signoff runs two benches at a time, is estimated at some 75 minutes, and CI misses the specification's 30-minute aim on either machine.
 
 ## 6 Sequencer place and route
