@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings switch-ron-mc overload clean
+.PHONY: offsets finger-op all netlists layout extracted core centroids pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings switch-ron-mc overload clean
 
 all: netlists rtl model extracted core
 
@@ -75,6 +75,11 @@ $(BUILD)/gds/int1_core.gds: layout/int1_core.py layout/kit.py $(MERGED)
 	@rm -f $@
 	klayout -b -r $<
 	@test -s $@ || { echo "layout/int1_core.py wrote no $@"; exit 1; }
+
+# Centroid offset of every matched group in the leaves' GDS, 0.1 um at most.
+# The leaves' scripts tag each finger with its device's name on layer 250/0.
+centroids: layout
+	python3 scripts/centroid.py
 
 # Layout pictures for the documents, remade from the built GDS
 pictures: layout core

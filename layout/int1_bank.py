@@ -195,7 +195,8 @@ TWINS.update({second: first for first, second in list(TWINS.items())})
 BUS_PITCH = 2.00
 
 draw = Layout("int1_bank")
-block = Block("int1_bank_switches", [], {}, layout=draw.layout, twins=TWINS, pitch=BUS_PITCH)
+block = Block("int1_bank_switches", [], {}, layout=draw.layout, twins=TWINS, pitch=BUS_PITCH,
+              devices=SWITCHES)
 
 # Rows are spread to the array's width, so the trunks stand clear of it: the
 # summing trunks on the left rise beside the array, the output trunks on the
@@ -288,10 +289,15 @@ for row in range(ROWS):
     unit_y.append(y)
     y += UNIT
 
-# units
+# units, each tagged with a schematic unit of its group
+spare = {}
+for name, nets in sorted(UNITS.items()):
+    spare.setdefault(nets, []).append(name)
 for row in range(ROWS):
     for col in range(COLS):
         draw.capacitor(UNIT, UNIT, unit_x[col], unit_y[row])
+        group = GRID[row][col]
+        draw.tag(unit_x[col] + UNIT / 2, unit_y[row] + UNIT / 2, spare[("s" + group, "o" + group)].pop(0))
 
 # ------------------------------------------------------------------------------
 # Summing plates: TopMetal1 straps into row channel 1 or 3, TopMetal2 tracks

@@ -9,6 +9,7 @@
 # Islands whose nets are all one rail are tied locally on Metal1 instead.
 
 import os
+import re
 import sys
 
 _python = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
@@ -42,7 +43,10 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
+    "Tag":       (250, 0),
 }
+# Tag holds each finger's schematic device name as a text at its gate, for
+# scripts/centroid.py. No mask, DRC deck or Magic's GDS input reads 250/0.
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -72,6 +76,22 @@ MIM_PLATE   = 0.60      # Metal5 bottom plate beyond the MIM
 
 def dbu(value):
     return int(round(value * 1000))
+
+
+def read_devices(path):
+    """MOS devices of a schematic netlist: kind, nets, w and l in um, ng."""
+    devices = {}
+    text = open(path).read().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        values = dict(re.findall(r"(\w+)=([\w.]+)", line))
+        drain, gate, source = fields[1:4]
+        devices[fields[0][1:].upper()] = dict(
+            kind="nmos" if "nmos" in line else "pmos", drain=drain, gate=gate, source=source,
+            w=float(values["w"].rstrip("u")), l=float(values["l"].rstrip("u")), ng=int(values["ng"]))
+    return devices
 
 
 class Layout:
@@ -178,6 +198,10 @@ class Layout:
         self.top.shapes(pin).insert(pya.Box(dbu(x - half), dbu(y - half), dbu(x + half), dbu(y + half)))
         self.top.shapes(note).insert(pya.Text(text, pya.Trans(dbu(x), dbu(y))))
 
+    def tag(self, x, y, name):
+        """The schematic name of the device drawn at (x, y)."""
+        self.target.shapes(self.index["Tag"]).insert(pya.Text(name, pya.Trans(dbu(x), dbu(y))))
+
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
@@ -257,8 +281,10 @@ class Row:
 class Block:
     """Rows stacked from the bottom, buses in channels, trunks at both edges."""
 
-    def __init__(self, name, ports, swap, layout=None, twins=None, balanced=False, pitch=BUS_PITCH):
+    def __init__(self, name, ports, swap, layout=None, twins=None, balanced=False, pitch=BUS_PITCH,
+                 devices=None):
         self.draw = Layout(name, layout)
+        self.devices = devices or {}
         self.ports = ports
         self.swap = dict(swap)
         self.swap.update({b: a for a, b in swap.items()})
@@ -467,6 +493,7 @@ class Block:
         draw = self.draw
         params = {"w": "%.3fu" % (island.wf * island.fingers), "l": "%.3fu" % island.l, "ng": island.fingers}
         draw.place(island.kind, params, x0, y0)
+        self._tag(island, x0, y0)
         top = y0 + island.wf
 
         if island.rail is not None:
@@ -491,6 +518,24 @@ class Block:
             draw.box("Metal1", x - 0.145, y - 0.20, x + 0.145, y + 0.20)
             draw.via_stack("Metal1", "Metal3", x, y)
             stubs[direction].append((net, x, y))
+
+    def device_of(self, kind, gate, one, other):
+        """The schematic device that a finger's nets belong to, or None for a dummy."""
+        found = [name for name, spec in self.devices.items()
+                 if spec["kind"] == kind and spec["gate"] == gate
+                 and sorted((spec["drain"], spec["source"])) == sorted((one, other))]
+        if len(found) > 1:
+            raise RuntimeError("finger on %s, %s and %s fits %s" % (gate, one, other, " ".join(found)))
+        return found[0] if found else None
+
+    def _tag(self, island, x0, y0):
+        """Names each finger after the device its nets belong to, so a finger
+        whose nets were swapped is named after the device it joins."""
+        for index, gate in enumerate(island.gates):
+            name = self.device_of(island.kind, gate, island.stripes[index], island.stripes[index + 1])
+            if name:
+                start, end = island.gate_span(x0, index)
+                self.draw.tag((start + end) / 2, y0 + island.wf / 2, name)
 
     def _compact(self, island, x0, y0, direction, stubs):
         """Gates on one poly bar with its stub in the middle; sources and

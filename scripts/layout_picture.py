@@ -12,6 +12,15 @@ HEIGHT = 600
 view = pya.LayoutView()
 view.load_layout(gds, 0)            # noqa: F821  set by -rd
 view.max_hier()
+
+# device tags hidden, they would cover the fingers
+layers = view.begin_layers()
+while not layers.at_end():
+    node = layers.current()
+    if node.source_layer == 250 and node.source_datatype == 0:
+        node.visible = False
+        view.set_layer_properties(layers, node)
+    layers.next()
 view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
