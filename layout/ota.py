@@ -5,11 +5,10 @@
 # Run from the project's root: klayout -b -r layout/ota.py (PDK_ROOT set).
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Block, Island, Row, Tier, device, dummy  # noqa: E402
+from kit import Block, Island, Row, Tier, device, dummy, read_devices  # noqa: E402
 
 NETLIST = "build/spice/ota.spice"
 GDS     = "build/gds/ota.gds"
@@ -22,32 +21,19 @@ SWAP = {"op": "on", "sp": "sn", "fp": "fn", "in": "ip"}
 # ------------------------------------------------------------------------------
 # Device sizes from the schematic netlist
 # ------------------------------------------------------------------------------
-def read_sizes(path):
-    sizes = {}
-    for line in open(path):
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("XM"):
-            continue
-        values = dict(re.findall(r"(\w+)=([\w.]+)", line))
-        micron = lambda text: float(text.rstrip("u"))
-        kind = "nmos" if "nmos" in line else "pmos"
-        sizes[fields[0][1:].upper()] = (kind, micron(values["w"]), micron(values["l"]), int(values["ng"]))
-    return sizes
-
-
-SIZES = read_sizes(NETLIST)
+SIZES = read_devices(NETLIST)
 drawn = {name: 0 for name in SIZES}
 
 
 def finger(name):
     """Kind, length and finger width of a schematic device."""
-    kind, width, length, fingers = SIZES[name]
-    return kind, length, round(width / fingers, 3)
+    spec = SIZES[name]
+    return spec["kind"], spec["l"], round(spec["w"] / spec["ng"], 3)
 
 
 def plain(name, gate, source, drain, fingers=None):
     kind, length, wf = finger(name)
-    fingers = fingers or SIZES[name][3]
+    fingers = fingers or SIZES[name]["ng"]
     drawn[name] += fingers
     return device(kind, length, wf, fingers, gate, source, drain)
 
@@ -60,33 +46,39 @@ def end_dummy(name, rail):
 # ------------------------------------------------------------------------------
 # Interdigitated pairs
 # ------------------------------------------------------------------------------
-def pair_drain_ended(a, b, gate, source, drain_a, drain_b, fingers):
-    """fingers of each of a and b on one diffusion, drains alternating, drain
-    stripes at both ends. An odd count keeps the row its own mirror image."""
+def pair_drain_ended(a, b, gate, source, drain_a, drain_b, fingers, rail, flip=False):
+    """fingers of each of a and b on one diffusion, drain stripes at both ends.
+    The left half runs drains a, b, a, ... out to a source stripe, a dummy
+    finger stands in the middle, and the right half is the left one reversed
+    with a and b exchanged, so the row is its own mirror image. Both centroids
+    lie at the row's centre when fingers is 3 modulo 4, and one pitch apart
+    otherwise, in a direction that flip reverses."""
     assert fingers % 2 == 1
     kind, length, wf = finger(a)
-    stripes = []
-    for index in range(2 * fingers + 1):
-        if index % 2:
-            stripes.append(source)
-        else:
-            stripes.append(drain_a if (index // 2) % 2 == 0 else drain_b)
+    first, second = (drain_b, drain_a) if flip else (drain_a, drain_b)
+    left = [source if index % 2 else (first if (index // 2) % 2 == 0 else second)
+            for index in range(fingers + 1)]
+    exchange = {drain_a: drain_b, drain_b: drain_a}
+    stripes = left + [exchange.get(net, net) for net in reversed(left)]
+    gates = [gate] * fingers + [rail] + [gate] * fingers
     drawn[a] += fingers
     drawn[b] += fingers
-    return Island(kind, length, wf, [gate] * (2 * fingers), stripes)
+    return Island(kind, length, wf, gates, stripes)
 
 
 def pair_source_ended(a, b, gate, source, drain_a, drain_b, fingers, rail):
     """As above with sources at both ends and a shared-diffusion dummy finger
-    at each end; fingers must be even."""
-    assert fingers % 2 == 0
+    at each end. The drains run a, b, b, a, a, b, b, a, ..., which reads the
+    same from either end, so both centroids lie at the row's centre; fingers
+    must be a multiple of 4."""
+    assert fingers % 4 == 0
     kind, length, wf = finger(a)
     stripes = [rail]
     for index in range(2 * fingers + 1):
         if index % 2 == 0:
             stripes.append(source)
         else:
-            stripes.append(drain_a if (index // 2) % 2 == 0 else drain_b)
+            stripes.append(drain_a if (index // 2) % 4 in (0, 3) else drain_b)
     stripes.append(rail)
     drawn[a] += fingers
     drawn[b] += fingers
@@ -96,7 +88,7 @@ def pair_source_ended(a, b, gate, source, drain_a, drain_b, fingers, rail):
 def quad_half(left, right, gate_left, gate_right, drain_left, drain_right, rail):
     """Half of each input device side by side, sources out, dummy at each end."""
     kind, length, wf = finger(left)
-    half = SIZES[left][3] // 2
+    half = SIZES[left]["ng"] // 2
     stripes = [rail]
     for drain in (drain_left, drain_right):
         for index in range(half):
@@ -111,7 +103,7 @@ def quad_half(left, right, gate_left, gate_right, drain_left, drain_right, rail)
 # ==============================================================================
 # Floorplan, bottom to top
 # ==============================================================================
-block = Block("ota", PORTS, SWAP, balanced=True)
+block = Block("ota", PORTS, SWAP, balanced=True, devices=SIZES)
 
 # bias and CMFB sinks
 block.add(Row([
@@ -130,24 +122,25 @@ block.add(Row([
 
 # Sinks in five rows of odd finger counts (9, 9, 9, 9, 7 per device), so each
 # row is its own mirror image and stays about as wide as the PMOS sources.
-for count in (9, 9, 9, 9, 7):
+# The rows of 9 alternate in direction, so their one-pitch offsets cancel.
+for index, count in enumerate((9, 9, 9, 9, 7)):
     block.add(Row([
         "tie",
         Tier([
             end_dummy("MNSP", "vss"),
-            pair_drain_ended("MNSP", "MNSN", "ibias", "vss", "fp", "fn", count),
+            pair_drain_ended("MNSP", "MNSN", "ibias", "vss", "fp", "fn", count, "vss", flip=index % 2 == 1),
             end_dummy("MNSN", "vss"),
         ]),
     ], "ptap1", "vss"))
 
 # NMOS cascodes
 cascode_n = plain("MNCP", "nc", "fp", "op")
-drawn["MNCN"] += SIZES["MNCN"][3]
+drawn["MNCN"] += SIZES["MNCN"]["ng"]
 block.add(Row(["tie", Tier([cascode_n, cascode_n.mirrored(block.swap)], gap=4.0)], "ptap1", "vss"))
 
 # PMOS cascodes
 cascode_p = plain("MPCP", "pc", "sp", "op")
-drawn["MPCN"] += SIZES["MPCN"][3]
+drawn["MPCN"] += SIZES["MPCN"]["ng"]
 block.add(Row(["tie", Tier([cascode_p, cascode_p.mirrored(block.swap)], gap=4.0)], "ntap1", "vdda", well=True))
 
 # PMOS sources
@@ -158,7 +151,7 @@ block.add(Row([
 
 # tail source
 kind, length, wf = finger("MPT")
-fingers = SIZES["MPT"][3]
+fingers = SIZES["MPT"]["ng"]
 tail = Island(kind, length, wf, ["vdda"] + ["pt"] * fingers + ["vdda"],
               ["vdda"] + ["vdda" if i % 2 == 0 else "tail" for i in range(fingers + 1)] + ["vdda"])
 drawn["MPT"] += fingers
@@ -178,13 +171,15 @@ block.add(Row([
 
 # Input pair: ABBA over two tiers in its own well at tail, with a dummy finger
 # at each end of a tier and a dummy tier above and below. The dummy tiers use
-# 1 um fingers, enough to keep the poly and diffusion edges alike.
+# 1 um fingers, enough to keep the poly and diffusion edges alike. The upper
+# tier is the lower one reversed with its nets kept. Renaming in and ip as
+# well would restore the lower tier's order and leave no common centroid.
 kind, length, wf = finger("MPIP")
-edge = dummy(kind, length, 1.0, SIZES["MPIP"][3] + 2, "tail")
+edge = dummy(kind, length, 1.0, SIZES["MPIP"]["ng"] + 2, "tail")
 lower = quad_half("MPIN", "MPIP", "in", "ip", "fp", "fn", "tail")
-upper = lower.mirrored(block.swap)
-drawn["MPIN"] += SIZES["MPIN"][3] // 2
-drawn["MPIP"] += SIZES["MPIP"][3] // 2
+upper = lower.mirrored({})
+drawn["MPIN"] += SIZES["MPIN"]["ng"] // 2
+drawn["MPIP"] += SIZES["MPIP"]["ng"] // 2
 block.add(Row([
     "tie",
     Tier([edge]),
@@ -198,8 +193,8 @@ block.add(Row([
 # KLayout in batch mode exits 0 on SystemExit and prints nothing, so a
 # mismatch raises an ordinary error.
 for name, count in drawn.items():
-    if count != SIZES[name][3]:
-        raise RuntimeError("%s: %d fingers drawn, %d in the schematic" % (name, count, SIZES[name][3]))
+    if count != SIZES[name]["ng"]:
+        raise RuntimeError("%s: %d fingers drawn, %d in the schematic" % (name, count, SIZES[name]["ng"]))
 
 block.build(left_nets=["op", "sp", "fp", "in"],
             shared_nets=["vss", "vdda", "ibias", "cmfb", "pb", "pc", "pt", "nc", "tail"])
