@@ -75,6 +75,7 @@ Three commands serve a new user. The first builds what the whole circuit needs a
 | `make offsets` | each channel's input-referred offset over 20 fixed-seed mismatch samples at every corner (offset bench), with the mean and the worst sample of each corner |
 | `make overload` | the stepped-overload run and the unmodified run at slow and fast, and the figures of section 8 |
 | `make switch-ron-mc` | every switch's on-resistance at slow over 20 fixed-seed mismatch samples, worst sample of each class |
+| `make centroids` | the centroid offset of every matched group in OTA1 and the array from the built GDS, 0.1 um at most |
 | `make finger-op` | OTA1's operating point in the loop deck from the merged and the per-finger extraction at tt, which must agree within 1 mV |
 
 `make sim` characterises the blocks at tt, converts use case 1 on transistors, runs the model without noise on the same inputs, and prints the agreement of each channel's 64-frame mean beside the transistor figures.
@@ -85,9 +86,9 @@ Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulato
 
 Integrator 1's core is drawn: OTA1 (ota), its switched-capacitor CMFB (cmfb) and the three channel banks with their common-centroid array (int1_bank), placed in the assembly int1_core. Each leaf is drawn by its own KLayout script in layout/ from the kit's PCells, with shared helpers in layout/kit.py, and layout/int1_core.py places the three leaves and joins them on fixed tracks. `make layout` writes the leaves' GDS and `make core` the assembly's, both under build/gds/, which is never committed.
 
-The matching is drawn as follows. OTA1's input pair is a common-centroid quad in its own well inside a ring of dummies, its sinks and top sources are interdigitated with end dummies, and its cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
+The matching is drawn as follows. OTA1's input pair is an ABBA quad in its own well inside a ring of dummies, whose upper tier is the lower one reversed. The NMOS sinks are interdigitated in five rows with end dummies and a dummy finger in the middle of each row, the PMOS top sources in one row whose drains run in ABBA order, and the cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
 
-Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 435 extracted fingers, 118 of them shorted dummies, become 24 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
+Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 440 extracted fingers, 123 of them shorted dummies, become 24 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
 
 The pictures below are made from the built GDS by `make pictures` (scripts/layout_picture.py).
 
@@ -95,12 +96,23 @@ The pictures below are made from the built GDS by `make pictures` (scripts/layou
 |---|---|---|
 | int1_core | 558.7 x 995.2 um | doc/int1_core_layout.png |
 | int1_bank | 554.2 x 652.1 um | doc/int1_bank_layout.png |
-| ota | 229.7 x 253.9 um | doc/ota_layout.png |
+| ota | 238.1 x 253.9 um | doc/ota_layout.png |
 | cmfb | 86.4 x 59.7 um | doc/cmfb_layout.png |
 
 ![int1_core](doc/int1_core_layout.png)
 
-Each p and n pair of the bank's wiring lies within 2.5 fF and OTA1's folding nodes within 3 fF of each other (signoff extract of each leaf). The assembly's op and on carry 304.6 and 296.1 fF, whose 8.5 fF difference is mostly coupling to vss in the assembly's own wiring. The shields cost some 4.5 ns of settling at slow (Design notes, section 37).
+The leaves' scripts tag every finger and every capacitor unit with the name of its schematic device, as a text on layer 250/0, which no mask, DRC deck or extraction reads. A finger is named after the device whose gate, source and drain nets it joins, so a slip in the nets renames the finger rather than hiding behind the script's intent. `make centroids` runs scripts/centroid.py on the leaves' GDS. It finds the gate (poly over active) or MIM under each tag, checks each device's finger count against the schematic, and prints each matched group's offset: the distance between the two devices' area-weighted centroids for OTA1's pairs, and between a bank group's centroid and the centre of all 24 units for the array. It fails above 0.1 um or where a group, tag or finger is missing. The table below gives its output on the current layouts (make centroids).
+
+| Cell | Group | Devices | Offset |
+|---|---|---|---|
+| ota | input pair | MPIP, MPIN | 0.000 um |
+| ota | NMOS sinks | MNSP, MNSN | 0.000 um |
+| ota | PMOS top sources | MPSP, MPSN | 0.000 um |
+| int1_bank | each of the six bank groups | CF1P1 to CF3N4, four units each | 0.000 um |
+
+Before the repair the input pair's centroids lay 33.120 um apart, the sinks' 0.974 um and the sources' 8.760 um (Design notes, section 61). tests/test_centroid.py runs the script on the built GDS, on a synthetic GDS of known centroids, and on a copy of layout/ota.py with the old mirrored quad planted (tests/cases/ota_quad_mirrored.patch), which it must fail. The figures of section 1 were measured before this repair. On the redrawn OTA only int1_core's DRC and LVS, its settling at slow (185.4 ns) and OTA1's phase margin at fast (57.6 deg) were rerun.
+
+Each p and n pair of the bank's wiring lies within 2.5 fF and OTA1's folding nodes within 3 fF of each other (signoff extract of each leaf). After the repair of Design notes section 61, fp and fn carry 329.3 and 331.5 fF, counting every extracted capacitor on each node. The assembly's op and on carry 304.6 and 296.1 fF, whose 8.5 fF difference is mostly coupling to vss in the assembly's own wiring. The shields cost some 4.5 ns of settling at slow (Design notes, section 37).
 
 ## 4 Crossings
 

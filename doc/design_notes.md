@@ -429,3 +429,18 @@ Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run unti
 The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
 
 The comparator had no estimated wire loads on its StrongARM and latch nodes, so its regeneration from a tie was limited by device capacitance alone. With 2 fF on oip, oin, q and qb and 1 fF on dip and din the same 1-frame deck at fast ran through 3.682 us, and the 64-frame runs completed at every corner with the densities within one decision of their inputs (modulator bench, tt, slow and fast, extracted core, 416 devices, time-point products 5.87e5, 5.44e5 and 6.27e5).
+
+## 61 OTA1's matched groups were not common-centroid
+
+OTA1's input quad was drawn with its upper tier as the lower tier reversed and with in and ip exchanged. The exchange restores the lower tier's order, so MPIN lay on the left and MPIP on the right in both tiers, while the documents called the quad ABBA. LVS cannot see this, because every finger still joins the right nets. The upper tier is now the lower one reversed with its nets kept.
+
+The centroid check that came with the repair (scripts/centroid.py, make centroids) also failed the sinks and the top sources. Each sink row ran drains a, b, a, ... from end to end, which puts MNSP's centroid one finger pitch over the row's finger count to the left of MNSN's, and all five rows ran the same way. With 43 fingers a device and drain stripes at both row ends, no order of the rows cancels that, because the odd count always leaves one row whose offset has no partner. Each sink row now has a dummy finger in the middle, with its right half the left half reversed and the two drains exchanged, and the rows of 9 alternate in direction. The sources' drains ran a, b, a, b, and now run a, b, b, a, which reads the same from either end. The table below gives the offsets before and after (make centroids).
+
+| Group | Before | After |
+|---|---|---|
+| Input pair, MPIP and MPIN | 33.120 um | 0.000 um |
+| NMOS sinks, MNSP and MNSN | 0.974 um | 0.000 um |
+| PMOS top sources, MPSP and MPSN | 8.760 um | 0.000 um |
+| Array, each bank and side | 0.000 um | 0.000 um |
+
+The middle dummies widen OTA1 from 229.7 to 238.1 um. The extraction of the repaired OTA carries 329.3 and 331.5 fF on fp and fn (308.1 and 311.1 fF before), 286.1 and 285.1 fF on ip and in (273.2 and 273.2 fF), and 72.7 and 69.7 fF on sp and sn (69.9 and 68.2 fF), counting every extracted capacitor on each node. The sources' palindromic drain order leaves the sp and sn buses of unequal length, which accounts for their 3.0 fF difference. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs), the core alone settles in 185.4 ns at slow (int1_core_step, extracted int1_core), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop, extracted core). The other corners and benches were not rerun on the repaired OTA.
