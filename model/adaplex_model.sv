@@ -50,9 +50,13 @@ module adaplex_model (
   real cmp_offset_mv, cmp_hyst_mv;
   real ktc_v2, white_v2, flicker_v2_1hz;
   real carry1, retain1, retain2;
-  real ota1_offset_mv = 0.0;
+  real ota1_offset_mv   = 0.0;
+  real ota1_residual_mv = 0.0;
   int  noise = 1;
   int  seed  = 1;
+
+  // OTA1's chopper is off until the chopped OTA replaces today's circuit
+  int  chop = 0;
 
   task automatic required(input string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value))
@@ -84,6 +88,8 @@ module adaplex_model (
     required("retain1",        retain1);
     required("retain2",        retain2);
     void'($value$plusargs("ota1_offset_mv=%f", ota1_offset_mv));
+    void'($value$plusargs("ota1_residual_mv=%f", ota1_residual_mv));
+    void'($value$plusargs("chop=%d", chop));
     void'($value$plusargs("noise=%d", noise));
     void'($value$plusargs("seed=%d", seed));
     if (a1 <= 0.0 || cs1_pf <= 0.0 || cp_pf < 0.0)
@@ -91,7 +97,7 @@ module adaplex_model (
   end
 
   // OTA1's offset and flicker noise reach the channel's input multiplied by
-  // (Cs1 + Cp)/Cs1, because eq empties Cp every frame and nothing cancels them.
+  // (Cs1 + Cp)/Cs1, because eq empties Cp every frame.
   real refer, load1;
   real ktc_sigma, white_sigma, flicker_density;
 
@@ -171,11 +177,44 @@ module adaplex_model (
       $fatal(1, "adaplex_model: reference selects %b%b at the end of a transfer", up, down);
 
   // ---------------------------------------------------------------------------
+  // OTA1 chopper
+  // ---------------------------------------------------------------------------
+  // The phase is low after reset and toggles once a frame, in slot 1's eq
+  // tick. eq can be high already when the idle slot's sample ends (the reset
+  // frame, a held bank 3), so the toggle is taken at the fall of the first eq
+  // after the sample, which still comes before the frame's first transfer.
+  logic chop_phase, frame_sampled;
+  real  chop_sign;
+
+  initial begin
+    chop_phase    = 1'b0;
+    frame_sampled = 1'b0;
+  end
+
+  always @(posedge rst) begin
+    chop_phase    = 1'b0;
+    frame_sampled = 1'b0;
+  end
+
+  always @(negedge sh) frame_sampled = 1'b1;
+
+  always @(negedge eq)
+    if (frame_sampled) begin
+      chop_phase    = ~chop_phase;
+      frame_sampled = 1'b0;
+    end
+
+  assign chop_sign = (chop != 0 && chop_phase) ? -1.0 : 1.0;
+
+  // ---------------------------------------------------------------------------
   // Integrator 1
   // ---------------------------------------------------------------------------
-  real v1, v1_peak, step1;
+  // The pair's and the sinks' offset and flicker change sign with the chopper.
+  // The switches' own charge injection does not.
+  real v1, v1_peak, ota1_error, step1;
 
-  assign step1 = a1 * (selected + white + refer * (ota1_offset_mv * 1.0e-3 + flicker) - y * VFS);
+  assign ota1_error = chop_sign * (ota1_offset_mv * 1.0e-3 + flicker) + ota1_residual_mv * 1.0e-3;
+  assign step1      = a1 * (selected + white + refer * ota1_error - y * VFS);
 
   adaplex_integrator integrator1 (
     .rst           (rst),

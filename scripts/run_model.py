@@ -27,7 +27,7 @@ PARAMETERS = ("a1", "cs1_pf", "cp_pf",
               "tau1_ns", "slew1_v_per_us",
               "cmp_offset_mv", "cmp_hyst_mv", "ktc_v2", "white_v2",
               "flicker_v2_1hz", "carry1", "retain1", "retain2")
-OPTIONAL = ("ota1_offset_mv",)
+OPTIONAL = ("ota1_offset_mv", "ota1_residual_mv")
 
 USE_CASE_1 = (0.5, -0.25, 0.125)
 USE_CASE_FRAMES = 64
@@ -86,8 +86,10 @@ def build():
 
 
 def simulate(parameters, folder, frames, offsets=(0.0, 0.0, 0.0), amplitudes=(0.0, 0.0, 0.0),
-             bins=(0, 0, 0), points=spectrum.POINTS, settle=0, noise=False, seed=SEED):
-    """Bits of every channel after the settling frames, as a 3 x frames array."""
+             bins=(0, 0, 0), points=spectrum.POINTS, settle=0, noise=False, seed=SEED,
+             chop=None):
+    """Bits of every channel after the settling frames, as a 3 x frames array.
+    chop of None leaves OTA1's chopper at the model's own default."""
     os.makedirs(folder, exist_ok=True)
     bits_path = os.path.join(folder, "bits.txt")
     if os.path.exists(bits_path):
@@ -98,6 +100,8 @@ def simulate(parameters, folder, frames, offsets=(0.0, 0.0, 0.0), amplitudes=(0.
                   if name in parameters]
     arguments += [f"+noise={int(bool(noise))}", f"+seed={seed}", f"+frames={frames}",
                   f"+settle={settle}", f"+points={points}", f"+bits={bits_path}"]
+    if chop is not None:
+        arguments.append(f"+chop={int(bool(chop))}")
     for channel in range(3):
         arguments += [f"+offset{channel + 1}={offsets[channel]:.12g}",
                       f"+amplitude{channel + 1}={amplitudes[channel]:.12g}",
@@ -125,15 +129,15 @@ def simulate(parameters, folder, frames, offsets=(0.0, 0.0, 0.0), amplitudes=(0.
 # ------------------------------------------------------------------------------
 # Modes
 # ------------------------------------------------------------------------------
-def use_case_1(parameters, folder, frames=USE_CASE_FRAMES):
-    bits, _, _ = simulate(parameters, folder, frames, offsets=USE_CASE_1)
+def use_case_1(parameters, folder, frames=USE_CASE_FRAMES, chop=None):
+    bits, _, _ = simulate(parameters, folder, frames, offsets=USE_CASE_1, chop=chop)
     return {f"density_ch{channel + 1}": float(np.mean(row)) for channel, row in enumerate(bits)}
 
 
-def tones(parameters, folder, seed=SEED):
+def tones(parameters, folder, seed=SEED, noise=True, chop=None):
     bits, peaks, elapsed = simulate(parameters, folder, spectrum.POINTS,
                                     amplitudes=(TONE_AMPLITUDE,) * 3, bins=spectrum.BINS,
-                                    settle=SETTLE_FRAMES, noise=True, seed=seed)
+                                    settle=SETTLE_FRAMES, noise=noise, seed=seed, chop=chop)
     try:
         result = spectrum.figures(bits, spectrum.BINS, spectrum.POINTS)
     except spectrum.MeasurementError as error:
@@ -155,12 +159,12 @@ def longest_run(row):
     return int(np.max(np.diff(bounds)))
 
 
-def run_lengths(parameters, folder, levels=RUN_LEVELS, frames=RUN_FRAMES, seed=SEED):
+def run_lengths(parameters, folder, levels=RUN_LEVELS, frames=RUN_FRAMES, seed=SEED, chop=None):
     """Longest run of each channel at each DC level, all three channels at the level."""
     result = {}
     for level in levels:
         bits, _, _ = simulate(parameters, os.path.join(folder, f"level_{level:+.3f}"), frames,
-                              offsets=(level,) * 3, noise=True, seed=seed)
+                              offsets=(level,) * 3, noise=True, seed=seed, chop=chop)
         result[level] = [longest_run(row) for row in bits]
     return result
 
@@ -173,20 +177,25 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--frames", type=int, default=USE_CASE_FRAMES,
                         help="frames from reset in use case 1")
+    parser.add_argument("--chop", type=int, choices=(0, 1),
+                        help="OTA1's chopper off or on; the model's default when left out")
+    parser.add_argument("--noise", type=int, choices=(0, 1), default=1,
+                        help="noise parts on or off in the sndr mode")
     args = parser.parse_args(argv)
 
     try:
         parameters = read_parameters(args.params)
         build()
         if args.mode == "runs":
-            for level, lengths in run_lengths(parameters, args.out, seed=args.seed).items():
+            for level, lengths in run_lengths(parameters, args.out, seed=args.seed,
+                                              chop=args.chop).items():
                 print(f"longest_run {level:+.3f} = {' '.join(str(length) for length in lengths)}")
             return 0
         if args.mode == "uc1":
-            result = use_case_1(parameters, args.out, args.frames)
+            result = use_case_1(parameters, args.out, args.frames, args.chop)
             names = ("density_ch1", "density_ch2", "density_ch3")
         else:
-            result = tones(parameters, args.out, args.seed)
+            result = tones(parameters, args.out, args.seed, bool(args.noise), args.chop)
             names = ("sndr_db", "crosstalk_db", "sndr_ch1", "sndr_ch2", "sndr_ch3",
                      "int1_peak_v", "int2_peak_v", "run_s")
     except ModelError as error:

@@ -96,7 +96,7 @@ def test_ota1_offset_is_referred_by_cp(parameters, tmp_path, cp_pf, referred_mv)
     for offset_mv in (0.0, 1.0):
         values = quiet(parameters, cp_pf=cp_pf, ota1_offset_mv=offset_mv)
         bits, _, _ = run_model.simulate(values, str(tmp_path / f"{offset_mv}"), frames,
-                                        offsets=inputs)
+                                        offsets=inputs, chop=0)
         shifts.append(np.mean(bits, axis=1))
     measured_mv = (shifts[1] - shifts[0]) * VFS * 1e3
     assert measured_mv == pytest.approx([referred_mv] * 3, abs=0.08)
@@ -121,9 +121,9 @@ def test_retention_lowers_sndr(parameters, tmp_path):
 # ------------------------------------------------------------------------------
 # Noise parts
 # ------------------------------------------------------------------------------
-def noise_run(values, folder, seed=3):
-    bits, _, _ = run_model.simulate(values, folder, SHORT, offsets=(0.05, -0.05, 0.1),
-                                    points=SHORT, settle=256, noise=True, seed=seed)
+def noise_run(values, folder, seed=3, frames=SHORT, chop=0):
+    bits, _, _ = run_model.simulate(values, folder, frames, offsets=(0.05, -0.05, 0.1),
+                                    points=frames, settle=256, noise=True, seed=seed, chop=chop)
     return bits
 
 
@@ -165,12 +165,15 @@ def test_flicker_follows_one_over_f(parameters, tmp_path):
 # ------------------------------------------------------------------------------
 # Loop equations
 # ------------------------------------------------------------------------------
-def reference_bits(inputs, offset_v):
-    """Each channel's bits from the loop equations, one sample of delay."""
+def reference_bits(inputs, offset_v, ota1_v=None):
+    """Each channel's bits from the loop equations, one sample of delay.
+    ota1_v adds OTA1's error at each sample, referred to the input."""
     bits = []
     for row in inputs:
         v1 = v2 = 0.0
         channel = []
+        if ota1_v is not None:
+            row = np.asarray(row) + ota1_v
         for u in row:
             y = 1.0 if v2 - offset_v > 0.0 else -1.0
             v1, v2 = v1 + 0.25 * (u - y * VFS), v2 + 0.5 * v1 - 0.25 * y * VFS
@@ -188,6 +191,76 @@ def test_ideal_model_follows_loop_equations(parameters, tmp_path):
     inputs = [VFS * 0.5 * np.sin(2 * np.pi * bin_index * samples / points) for bin_index in bins]
     expected = reference_bits(inputs, values["cmp_offset_mv"] * 1e-3)
     assert np.array_equal(bits, expected)
+
+
+# ------------------------------------------------------------------------------
+# OTA1 chopper
+# ------------------------------------------------------------------------------
+def refer(values):
+    return (values["cs1_pf"] + values["cp_pf"]) / values["cs1_pf"]
+
+
+def density_shift(values, folder, frames, **changes):
+    """Change of each channel's density when the given values are applied."""
+    inputs = (0.1, -0.3, 0.2)
+    before, _, _ = run_model.simulate(values, os.path.join(folder, "before"), frames,
+                                      offsets=inputs, chop=changes.get("chop"))
+    after, _, _ = run_model.simulate(dict(values, **changes), os.path.join(folder, "after"),
+                                     frames, offsets=inputs, chop=changes.get("chop"))
+    return np.mean(after, axis=1) - np.mean(before, axis=1)
+
+
+# Over an even number of frames the chopped offset sums to zero at every
+# channel's input, so only the loop's end state can move the density, by a
+# few decisions of 4096.
+@pytest.mark.parametrize("chop", [0, 1])
+def test_chopped_offset_leaves_density(parameters, tmp_path, chop):
+    values = quiet(parameters)
+    shift = density_shift(values, str(tmp_path), 4096, ota1_offset_mv=10.0, chop=chop)
+    expected = 0.0 if chop else refer(values) * 10e-3 / VFS
+    assert shift == pytest.approx([expected] * 3, abs=0.002)
+
+
+def test_residual_offset_is_not_chopped(parameters, tmp_path):
+    values = quiet(parameters)
+    shift = density_shift(values, str(tmp_path), 4096, ota1_residual_mv=10.0, chop=1)
+    assert shift == pytest.approx([refer(values) * 10e-3 / VFS] * 3, abs=0.002)
+
+
+# The phase is low after reset and toggles in slot 1's eq tick of every frame,
+# the first frame included, so frame 1 sees the offset with a minus sign.
+@pytest.mark.parametrize("first_sign, follows", [(-1.0, True), (1.0, False)])
+def test_chopper_phase_follows_frames(parameters, tmp_path, first_sign, follows):
+    frames, points, bins = 4096, 4096, (5, 7, 9)
+    values = ideal(parameters, ota1_offset_mv=20.0)
+    bits, _, _ = run_model.simulate(values, str(tmp_path), frames, amplitudes=(0.5,) * 3,
+                                    bins=bins, points=points, chop=1)
+    samples = np.arange(frames)
+    inputs = [VFS * 0.5 * np.sin(2 * np.pi * bin_index * samples / points) for bin_index in bins]
+    signs = first_sign * (-1.0) ** samples
+    expected = reference_bits(inputs, values["cmp_offset_mv"] * 1e-3,
+                              refer(values) * 20e-3 * signs)
+    assert np.array_equal(bits, expected) == follows
+
+
+# A large flicker density (31.6 uV/rtHz at 1 Hz) lifts the moved flicker
+# above the quantization noise next to half the sample rate. Seed 3 gives a
+# fall of 19.4 dB in band and a rise of 12.5 dB in the two top bins. The fall
+# stops there because the chopper also brings the flicker near half the rate
+# down into the band, and the rise is smaller because the loop passes an
+# input at half the rate with some 14 dB of loss.
+def test_chopper_moves_flicker_to_half_rate(parameters, tmp_path):
+    frames = 2 ** 14
+    values = quiet(parameters, flicker_v2_1hz=1e-3)
+    edge = spectrum.band_edge(frames)
+    in_band, near_half = [], []
+    for chop in (0, 1):
+        bits = noise_run(values, str(tmp_path / f"chop{chop}"), frames=frames, chop=chop)
+        power = np.mean([spectrum.power_spectrum(row) for row in bits], axis=0) * VFS ** 2
+        in_band.append(np.sum(power[spectrum.LOWEST_BIN:edge + 1]))
+        near_half.append(np.sum(power[-2:]))
+    assert 10 * np.log10(in_band[0] / in_band[1]) > 10.0
+    assert 10 * np.log10(near_half[1] / near_half[0]) > 6.0
 
 
 # ------------------------------------------------------------------------------
