@@ -182,7 +182,8 @@ module adaplex_model (
   // The phase is low after reset and toggles once a frame, in slot 1's eq
   // tick. eq can be high already when the idle slot's sample ends (the reset
   // frame, a held bank 3), so the toggle is taken at the fall of the first eq
-  // after the sample, which still comes before the frame's first transfer.
+  // after the sample. A held bank 1 moves that fall to slot 2's eq, which
+  // still comes before the frame's first transfer.
   logic chop_phase, frame_sampled;
   real  chop_sign;
 

@@ -134,6 +134,22 @@ module adaplex_loop_tb;
     if (!dout[RST]) check(!dout[FRAME], "framed bit moves under the frame marker");
 
   // ---------------------------------------------------------------------------
+  // OTA1 chopper phase
+  // ---------------------------------------------------------------------------
+  // The model's phase must change exactly once a frame, before the frame's
+  // first transfer, whatever its chop setting.
+  int chop_changes = 0;
+
+  always @(model.chop_phase) if (rst_n && !dout[RST]) chop_changes++;
+
+  always @(posedge dout[SEL1] or posedge dout[SEL2] or posedge dout[SEL3])
+    if (rst_n && !dout[RST])
+      check(chop_changes == 1, $sformatf("chopper phase changed %0d times before a transfer of frame %0d",
+                                         chop_changes, frames_seen));
+
+  always @(posedge dout[FRAME]) if (!dout[RST]) chop_changes = 0;
+
+  // ---------------------------------------------------------------------------
   // Exclusions
   // ---------------------------------------------------------------------------
   // Outputs that move on one edge update in any order within the instant, so
