@@ -21,7 +21,7 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings switch-ron-mc overload clean
+.PHONY: offsets finger-op all netlists layout extracted core pictures rtl seq-bench seq-sim flow model plots sim floor test signoff check crossings switch-ron-mc overload model-budget clean
 
 all: netlists rtl model extracted core
 
@@ -256,6 +256,25 @@ overload: all
 	    echo "=== $$corner"; cat $$runs/figures.txt; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Model noise budget, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at every corner for its parameters, two corners at a time,
+# then the model on the same tones with its noise on and off and OTA1's
+# chopper off and on. signoff sim exits non-zero while a row it prints is
+# open, so each corner is judged by the parameter file it wrote. A corner
+# takes some 2.5 minutes in signoff sim and each model run some 75 s.
+BUDGET         := $(BUILD)/model_budget
+BUDGET_CORNERS := tt slow fast
+
+model-budget: all
+	@rm -rf $(BUDGET) && mkdir -p $(BUDGET)
+	signoff sim signoff/adaplex.toml model --corner $$(echo $(BUDGET_CORNERS) | tr ' ' ',') -j 2 \
+	    --out $(BUDGET)/bench > $(BUDGET)/bench.log 2>&1 || true
+	python3 scripts/model_budget.py --out $(BUDGET)/model --workers 2 \
+	    $(foreach corner,$(BUDGET_CORNERS),--params $(corner)=$(BUDGET)/bench/spec/model/$(corner)/model_params.txt) \
+	    > $(BUDGET)/budget.txt; status=$$?; cat $(BUDGET)/budget.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
