@@ -75,6 +75,7 @@ Three commands serve a new user. The first builds what the whole circuit needs a
 | `make offsets` | each channel's input-referred offset over 20 fixed-seed mismatch samples at every corner (offset bench), with the mean and the worst sample of each corner |
 | `make overload` | the stepped-overload run and the unmodified run at slow and fast, and the figures of section 8 |
 | `make switch-ron-mc` | every switch's on-resistance at slow over 20 fixed-seed mismatch samples, worst sample of each class |
+| `make model-budget` | the model bench at every corner for its parameters, then the model on the same tones with its noise on and off and OTA1's chopper off and on, beside the ideal loop (section 7) |
 | `make finger-op` | OTA1's operating point in the loop deck from the merged and the per-finger extraction at tt, which must agree within 1 mV |
 
 `make sim` characterises the blocks at tt, converts use case 1 on transistors, runs the model without noise on the same inputs, and prints the agreement of each channel's 64-frame mean beside the transistor figures.
@@ -157,6 +158,18 @@ The real-number model (model/) is SystemVerilog with real numbers and runs in Ic
 | white_v2, flicker_v2_1hz, cp_pf | char_noise | integrator 1's transfer white noise, OTA1's flicker noise from its own devices and the summing-node parasitic |
 
 The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 55 s and the model some 75 s a corner on one thread (CI run). The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
+
+OTA1's chopper is in the model and off by default, because today's OTA1 is not chopped. One line of model/adaplex_model.sv (`int  chop = 0;`) sets the default, and the plusarg +chop=1 (`run_model.py --chop 1`) turns it on. The chopper's phase is low after reset and toggles in slot 1's eq tick of every frame, the first frame included. OTA1's offset and flicker are multiplied by its sign (+1 or -1) at every transfer, while the switches' residual offset (ota1_residual_mv, default 0 mV) keeps its sign, and both are referred to the input by (Cs1 + Cp)/Cs1. The loop testbench checks that the phase changes exactly once a frame before the frame's first transfer when the sequencer drives the model.
+
+The error that is not noise is read from the model with its noise off. The table below gives the worst channel's SNDR on the model bench's three tones (`make model-budget`, parameters from the model bench at each corner on the extracted core, seed 1). The ideal loop keeps the corner's comparator offset and sets every other non-ideal term and the noise to zero, so it gives the loop's quantization limit. With the noise off the chopper changes nothing, because the characterisation gives no OTA1 offset.
+
+| Corner | Ideal loop | Noise off | Noise on, chop 0 | Noise on, chop 1 |
+|---|---|---|---|---|
+| tt | 84.72 dB | 84.61 dB | 80.68 dB | 81.96 dB |
+| slow | 84.82 dB | 84.61 dB | 81.85 dB | 82.49 dB |
+| fast | 84.38 dB | 82.19 dB | 78.66 dB | 79.73 dB |
+
+At fast the gain curve, leak, carry-over and settling add 2.2e-9 to 2.8e-9 of the signal power to a channel (ideal loop against noise off, channel by channel), which alone would allow 85.5 to 86.6 dB. With the chopper on, the in-band parts at fast are the transfer white noise (1.16e-10 V^2), quantization (1.14e-10 V^2), the error that is not noise (8.1e-11 V^2) and kT/C (2.3e-11 V^2), which add up to the 79.7 dB that the model prints, so the flicker is gone and the white noise referred by today's Cp is the largest part (Design notes, section 61).
 
 ## 8 Start-up, overload and offset
 

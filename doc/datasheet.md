@@ -133,7 +133,7 @@ The parasitic Cp is mostly the gate capacitance of OTA1's input pair, whose area
 
 ## 7 Model
 
-The real-number model (model/) is SystemVerilog and runs in Icarus Verilog. It holds one state for each channel in each integrator and applies, at the events of the sequencer's own outputs, the loop equations with OTA1's and OTA2's DC gain over the output swing, integrator 1's settling and slew within the transfer, the comparator's offset and hysteresis, each integrator's retention over a frame as a leak, the carry-over of integrator 1's state into the next channel, and the three noise parts. Its parameters come from five characterisation decks that the model bench and the modulator bench run at their own corner, so a change of a leaf reaches the model. The modulator bench runs the model without noise on use case 1 beside the transistors and prints the agreement of each channel's 64-frame mean.
+The real-number model (model/) is SystemVerilog and runs in Icarus Verilog. It holds one state for each channel in each integrator and applies, at the events of the sequencer's own outputs, the loop equations with OTA1's and OTA2's DC gain over the output swing, integrator 1's settling and slew within the transfer, the comparator's offset and hysteresis, each integrator's retention over a frame as a leak, the carry-over of integrator 1's state into the next channel, and the three noise parts. OTA1's chopper is modelled as a sign on OTA1's offset and flicker that changes once a frame, and it is off by default until the chopped OTA is built. Its parameters come from five characterisation decks that the model bench and the modulator bench run at their own corner, so a change of a leaf reaches the model. The modulator bench runs the model without noise on use case 1 beside the transistors and prints the agreement of each channel's 64-frame mean.
 
 SNDR is measured by scripts/spectrum.py from 2^18 samples a channel with a Hann window, tones at bins 25, 35 and 45 of 2^18 (50, 70 and 90 Hz) at -6 dBFS on the three channels at once, and the band from bin 3 to 2048 Hz. Crosstalk is the power at one channel's tone bins in another channel over that tone's power.
 

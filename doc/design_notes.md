@@ -429,3 +429,10 @@ Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run unti
 The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
 
 The comparator had no estimated wire loads on its StrongARM and latch nodes, so its regeneration from a tie was limited by device capacitance alone. With 2 fF on oip, oin, q and qb and 1 fF on dip and din the same 1-frame deck at fast ran through 3.682 us, and the 64-frame runs completed at every corner with the densities within one decision of their inputs (modulator bench, tt, slow and fast, extracted core, 416 devices, time-point products 5.87e5, 5.44e5 and 6.27e5).
+
+## 61 Chopped model at fast below 82 dB
+
+With OTA1's chopper turned on in the model, today's parameters give 79.73 dB at fast against 78.66 dB unchopped, while the chopper rework aims at 82 dB or more at every corner (make model-budget, model bench parameters of the extracted core, seed 1). The chopper removes the flicker, but the transfer white noise, referred to the input by (Cs1 + Cp)/Cs1 = 2.82 at fast, is 1.16e-10 V^2 in band, and the noise-off model reads 82.19 dB against 84.38 dB for the ideal loop, so the error that is not noise and quantization together leave no room for any noise part.
+
+The fix lies in the rework of OTA1 and was not simulated here. A referral factor of 1.5 would lower the white noise by some 3.5 times if it scales with the factor squared, which gives an estimated 81 dB at fast with today's gain curve. The 82 dB goal therefore also needs OTA1's gain of 66 dB or more out to 0.4 V at fast, which shrinks the error that is not noise, and each step is judged by rerunning make model-budget with the new characterisation.
+
