@@ -263,8 +263,9 @@ overload: all
 # The model bench at every corner for its parameters, two corners at a time,
 # then the model on the same tones with its noise on and off and OTA1's
 # chopper off and on. signoff sim exits non-zero while a row it prints is
-# open, so each corner is judged by the parameter file it wrote. A corner
-# takes some 2.5 minutes in signoff sim and each model run some 75 s.
+# open, so each corner is judged by the parameter file it wrote. The three
+# corners took about 3 minutes in signoff sim and the 15 model runs about
+# 9 minutes on two workers.
 BUDGET         := $(BUILD)/model_budget
 BUDGET_CORNERS := tt slow fast
 
