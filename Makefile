@@ -264,7 +264,7 @@ overload: all
 # then the model on the same tones with its noise on and off and OTA1's
 # chopper off and on. signoff sim exits non-zero while a row it prints is
 # open, so each corner is judged by the parameter file it wrote. The three
-# corners took about 3 minutes in signoff sim and the 15 model runs about
+# corners took about 5 minutes in signoff sim and the 15 model runs about
 # 9 minutes on two workers.
 BUDGET         := $(BUILD)/model_budget
 BUDGET_CORNERS := tt slow fast
