@@ -444,3 +444,10 @@ The centroid check that came with the repair (scripts/centroid.py, make centroid
 | Array, each bank and side | 0.000 um | 0.000 um |
 
 The middle dummies widen OTA1 from 229.7 to 238.1 um. The extraction of the repaired OTA carries 329.3 and 331.5 fF on fp and fn (308.1 and 311.1 fF before), 286.1 and 285.1 fF on ip and in (273.2 and 273.2 fF), and 72.7 and 69.7 fF on sp and sn (69.9 and 68.2 fF), counting every extracted capacitor on each node. The sources' palindromic drain order leaves the sp and sn buses of unequal length, which accounts for their 3.0 fF difference. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs), the core alone settles in 185.4 ns at slow (int1_core_step, extracted int1_core), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop, extracted core). The other corners and benches were not rerun on the repaired OTA.
+
+## 62 Chopped model at fast below 82 dB
+
+With OTA1's chopper turned on in the model, today's parameters give 79.73 dB at fast against 78.66 dB unchopped, while the chopper rework aims at 82 dB or more at every corner (make model-budget, model bench parameters of the extracted core, seed 1). The chopper removes the flicker, but the transfer white noise, referred to the input by (Cs1 + Cp)/Cs1 = 2.82 at fast, is 1.16e-10 V^2 in band, and the noise-off model reads 82.19 dB against 84.38 dB for the ideal loop, so the error that is not noise and quantization together leave no room for any noise part.
+
+The fix lies in the rework of OTA1 and was not simulated here. A referral factor of 1.5 would lower the white noise by some 3.5 times if it scales with the factor squared, which gives an estimated 81 dB at fast with today's gain curve. The 82 dB goal therefore also needs OTA1's gain of 66 dB or more out to 0.4 V at fast, which shrinks the error that is not noise, and each step is judged by rerunning make model-budget with the new characterisation.
+
