@@ -21,6 +21,7 @@ Adaplex integrator step, carry-over and retention over one frame
 .param rsource  = 25k
 .param rref     = 100
 .param vbref_ic = 0.4
+.param chop     = 0
 .csparam t_stop = {88.95*tk}
 
 * The SC CMFB has no DC path. Its capacitors start at their steady charge
@@ -270,6 +271,7 @@ vcrefn c_refn 0 pwl(
 + {64*tk} {vddd}
 + {64*tk+edge} 0)
 vlow  c_low 0 0
+vchop c_chop 0 {chop * vddd}
 
 * Lines with no edge in the run share tie_lo.
 xdrst  c_rst  rst  rstb  vddd 0 adaplex_drive
@@ -296,6 +298,7 @@ xdr3n  c_ref3n ref3n ref3nb vddd 0 adaplex_drive
 xdrefp c_refp refp refpb vddd 0 adaplex_drive
 xdrefn c_refn refn refnb vddd 0 adaplex_drive
 xdlow  c_low  tie_lo tie_lob vddd 0 adaplex_drive
+xdchop c_chop chop   chopb   vddd 0 adaplex_drive
 
 * ------------------------------------------------------------------------------
 * Both integrators and the comparator as OTA2's load
@@ -306,7 +309,7 @@ xint1 inp1 inn1 inp2 inn2 inp3 inn3 op1 on1 vrefp vrefn vcmi vcmo vbref ibias1
 + sh shb she sheb ref1p ref1pb ref1n ref1nb ref2p ref2pb tie_lo tie_lob tie_lo tie_lob ref3n ref3nb
 + sel1 sel1b sel2 sel2b sel3 sel3b
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b bo1b bo1 bo2b bo2 bo3b bo3
-+ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
++ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b chop chopb vdda 0 int1
 
 xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb refp refpb refn refnb

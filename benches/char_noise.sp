@@ -4,6 +4,7 @@ Adaplex integrator 1 transfer-phase noise and summing-node parasitic
 * ==============================================================================
 
 .param state = 0
+.param chop  = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
 .param rsum2 = 10meg

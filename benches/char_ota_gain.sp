@@ -7,6 +7,7 @@ Adaplex OTA1 and OTA2 DC gain over the output swing
 * the other. Gain is the slope of the output over that of the error between
 * the OTA's inputs.
 .param req = {1 / (2.097152e6 * 0.75 * 100f)}
+.param chop = 0
 .option rshunt = 1e10
 
 * ------------------------------------------------------------------------------
@@ -28,7 +29,9 @@ bsn  srcn 0 v = (11 * v(vcmi) - v(vcmo)) / 10 - v(vid) / 2
 * OTA1
 * ------------------------------------------------------------------------------
 vota1 vota1 0 {vdd}
-xota1 sump1 sumn1 op1 on1 cmfb1 ibias1 vota1 0 ota
+vchop chop  0 {chop * vdd}
+vchopb chopb 0 {(1 - chop) * vdd}
+xota1 sump1 sumn1 op1 on1 cmfb1 ibias1 chop chopb vota1 0 ota
 cop1  op1 0 5p
 con1  on1 0 5p
 rip1  srcp sump1 100meg

@@ -28,7 +28,7 @@ Adaplex time-step floor: sequencer, bridges and drivers with the analog core idl
 + sh shb she sheb ref1p ref1pb ref1n ref1nb ref2p ref2pb ref2n ref2nb ref3p ref3pb ref3n ref3nb
 + sel1 sel1b sel2 sel2b sel3 sel3b
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
-+ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b phi1 phi1b phi2 phi2b vdda vss
++ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b phi1 phi1b phi2 phi2b chop chopb vdda vss
 csh     sh     vss 1112f
 cshb    shb    vss 1270f
 cshe    she    vss  122f
@@ -77,6 +77,8 @@ cphi1   phi1   vss    5f
 cphi1b  phi1b  vss    5f
 cphi2   phi2   vss    5f
 cphi2b  phi2b  vss    5f
+cchop   chop   vss  293f
+cchopb  chopb  vss  293f
 rop     op     vcmo 1k
 ron     on     vcmo 1k
 .ends int1

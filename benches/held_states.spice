@@ -3,8 +3,9 @@
 * ==============================================================================
 
 * The including deck sets state (0 phi2 transfer of channel 1, 1 phi1 with int2
-* sampling OTA1, 2 tick 8 with only the banks connected) and the DC paths of
-* the summing nodes (rsum1, rcf1, rsum2, rcf2) before this file.
+* sampling OTA1, 2 tick 8 with only the banks connected), OTA1's chopper state
+* chop (0 or 1) and the DC paths of the summing nodes (rsum1, rcf1, rsum2, rcf2)
+* before this file.
 .param ph2 = {state == 0 ? 1 : 0}
 .param ph1 = {state == 1 ? 1 : 0}
 
@@ -103,6 +104,8 @@ vcrefp  refp   0 {ph2 * vddd}
 vcrefpb refpb  0 {(1 - ph2) * vddd}
 vcrefn  refn   0 0
 vcrefnb refnb  vddd 0
+vchop   chop   0 {chop * vddd}
+vchopb  chopb  0 {(1 - chop) * vddd}
 
 * ------------------------------------------------------------------------------
 * Integrator 1
@@ -112,7 +115,7 @@ xs2   inp2 inn2 a2p a2n vrefp vrefn vcmi sh shb she sheb ref2p ref2pb ref2n ref2
 xs3   inp3 inn3 a3p a3n vrefp vrefn vcmi sh shb she sheb ref3p ref3pb ref3n ref3nb vdda 0 sampler
 xmux  a1p a1n a2p a2n a3p a3n sump1 sumn1 sel1 sel1b sel2 sel2b sel3 sel3b vdda 0 mux
 
-xota1  gp1 gn1 opx1 onx1 cmfb1 ibias1 vdda 0 ota
+xota1  gp1 gn1 opx1 onx1 cmfb1 ibias1 chop chopb vdda 0 ota
 xcmfb1 op1 on1 cmfb1 vcmo vbref phi1 phi1b phi2 phi2b vdda 0 cmfb
 xbank1 sumn1 sump1 op1 on1 bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b
 +      pk1 pk1b pk2 pk2b pk3 pk3b eq eqb rst rstb rst rstb rst rstb vcmi vcmo vdda 0 int1_bank

@@ -12,6 +12,7 @@ Adaplex integrator 1 core full-scale step settling
 .param tick    = {1/33.554432meg}
 .param t_step  = {201*tick}
 .param t_hold  = 3000n
+.param chop    = 0
 * The Cs1 plates move from +1 FS to -1 FS, so the step is Cs1/Cf1 x 1.0 V =
 * 0.25 V differential, as in the full integrator.
 
@@ -82,6 +83,7 @@ vphi2  c_phi2  0 pwl(0 0
 + {201*tick} 0 {201*tick+edge} {vddd})
 vhigh c_high 0 {vddd}
 vlow  c_low  0 0
+vchop c_chop 0 {chop * vddd}
 
 xdrst  c_rst  rst  rstb  vddd 0 adaplex_drive
 xdeq   c_eq   eq   eqb   vddd 0 adaplex_drive
@@ -92,6 +94,7 @@ xdphi1 c_phi1 phi1 phi1b vddd 0 adaplex_drive
 xdphi2 c_phi2 phi2 phi2b vddd 0 adaplex_drive
 xdon   c_high tie_hi  tie_hib  vddd 0 adaplex_drive
 xdidle c_low  tie_lo tie_lob   vddd 0 adaplex_drive
+xdchop c_chop chop   chopb     vddd 0 adaplex_drive
 
 * ------------------------------------------------------------------------------
 * Core in channel 1's transfer
@@ -101,7 +104,7 @@ xdidle c_low  tie_lo tie_lob   vddd 0 adaplex_drive
 * value is known. Banks 2 and 3 stay parked.
 xcore sump sumn op1 on1 vcmi vcmo vbref ibias1 phi1 phi1b phi2 phi2b
 + bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
-+ eq eqb rst rstb rst rstb rst rstb vdda 0 int1_core
++ eq eqb rst rstb rst rstb rst rstb chop chopb vdda 0 int1_core
 
 * ------------------------------------------------------------------------------
 * Next stage: Cs2 with integrator 2's sampling switches

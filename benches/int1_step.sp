@@ -14,6 +14,7 @@ Adaplex integrator 1 full-scale step settling
 .param tick    = {1/33.554432meg}
 .param t_step  = {201*tick}
 .param t_hold  = 3000n
+.param chop    = 0
 * Full scale from reset: +1 FS sampled, the bit selects -FS, so the step is
 * Cs1/Cf1 x (0.5 V + 0.5 V) = 0.25 V differential.
 
@@ -89,6 +90,7 @@ vphi2  c_phi2  0 pwl(0 0
 vtrans c_trans 0 pwl(0 0 {201*tick} 0 {201*tick+edge} {vddd})
 vhigh c_high 0 {vddd}
 vlow  c_low  0 0
+vchop c_chop 0 {chop * vddd}
 
 xdrst  c_rst  rst  rstb  vddd 0 adaplex_drive
 xdeq   c_eq   eq   eqb   vddd 0 adaplex_drive
@@ -102,6 +104,7 @@ xdphi2 c_phi2 phi2 phi2b vddd 0 adaplex_drive
 xdtran c_trans trans transb vddd 0 adaplex_drive
 xdon   c_high tie_hi  tie_hib  vddd 0 adaplex_drive
 xdidle c_low  tie_lo tie_lob   vddd 0 adaplex_drive
+xdchop c_chop chop   chopb     vddd 0 adaplex_drive
 
 * ------------------------------------------------------------------------------
 * Integrator 1 in channel 1's transfer, integrator 2 as its load
@@ -118,7 +121,7 @@ xint1 inp1 inn1 inp2 inn2 inp3 inn3 op1 on1 vrefp vrefn vcmi vcmo vbref ibias1
 + sh shb she sheb tie_lo tie_lob trans transb tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob tie_lo tie_lob
 + trans transb tie_lo tie_lob tie_lo tie_lob
 + bs1 bs1b bsr bsrb bsr bsrb bo1 pk1 tie_lo tie_lob tie_lo tie_lob pk1 bo1 tie_hi tie_hib tie_hi tie_hib
-+ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b vdda 0 int1
++ eq eqb rst rstb rst rstb rst rstb phi1 phi1b phi2 phi2b chop chopb vdda 0 int1
 
 xint2 op1 on1 op2 on2 vrefp vrefn vcmi vcmo vbref ibias2
 + phi1 phi1b phi1 phi1b phi2 phi2b trans transb tie_lo tie_lob trans transb

@@ -8,6 +8,7 @@ Adaplex integrator 2 settling in the phi2 transfer
 * paths are made 1000 times weaker than in the loop decks, because 100 Mohm
 * across Cf2 would drift the output by about 1 mV/us.
 .param state = 0
+.param chop  = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
 .param rsum2 = 10g

@@ -8,6 +8,7 @@ Adaplex OTA1 differential and common-mode loop gain in integrator 1
 * 70 mV at fast, and give a DC gain of 10 for offsets. Their corners lie below
 * 1 kHz, four decades under the crossovers.
 .param state = 0
+.param chop  = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
 .param rsum2 = 10meg
@@ -44,6 +45,28 @@ foreach st 0 1 2
   set ocm = "$&ocm"
   set offset = "$&offset"
   set dc_op = "$&dc_op"
+
+  * OTA1 operating point in the transfer state
+  if $st = 0
+    foreach dev mnb mnm mnt mncm mncb mncx mncp mncn mnsp mnsn mnfp mnfn mcip mcin mcxp mcxn mcfp mcfn mcgp mcgn
+      let id_ua = 1e6 * abs(@n.xota1.x{$dev}.nsg13_lv_nmos[ids])
+      let gm_id = @n.xota1.x{$dev}.nsg13_lv_nmos[gm] / (1e-6 * id_ua + 1e-15)
+      let vds = abs(@n.xota1.x{$dev}.nsg13_lv_nmos[vds])
+      let vdsat = @n.xota1.x{$dev}.nsg13_lv_nmos[vdss]
+      let gds_us = 1e6 * @n.xota1.x{$dev}.nsg13_lv_nmos[gds]
+      let margin = vds - vdsat
+      echo "device $dev id_ua $&id_ua gm_id $&gm_id vds $&vds vdsat $&vdsat margin $&margin gds_us $&gds_us"
+    end
+    foreach dev mpb mptb mpcb mpnc mpcx mpt mpip mpin mpsp mpsn mpcp mpcn
+      let id_ua = 1e6 * abs(@n.xota1.x{$dev}.nsg13_lv_pmos[ids])
+      let gm_id = @n.xota1.x{$dev}.nsg13_lv_pmos[gm] / (1e-6 * id_ua + 1e-15)
+      let vds = abs(@n.xota1.x{$dev}.nsg13_lv_pmos[vds])
+      let vdsat = @n.xota1.x{$dev}.nsg13_lv_pmos[vdss]
+      let gds_us = 1e6 * @n.xota1.x{$dev}.nsg13_lv_pmos[gds]
+      let margin = vds - vdsat
+      echo "device $dev id_ua $&id_ua gm_id $&gm_id vds $&vds vdsat $&vdsat margin $&margin gds_us $&gds_us"
+    end
+  end
 
   * Output common mode against vcmo, 1 V without a DC solution
   let cm_mv = 1000 * (ocm - v(vcmo))

@@ -4,6 +4,7 @@ Adaplex OTA1 input-referred noise in integrator 1
 * ==============================================================================
 
 .param state = 0
+.param chop  = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
 .param rsum2 = 10meg

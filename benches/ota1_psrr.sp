@@ -11,6 +11,7 @@ Adaplex OTA1 supply rejection in integrator 1
 * held phase, and a current into a summing node sees 470 k in place of the
 * impedance of Cf. The two outputs scale alike, so their ratio stays OTA1's own.
 .param state = 0
+.param chop  = 0
 .param rsum1 = 470k
 .param rcf1  = 4.7meg
 .param rsum2 = 10meg

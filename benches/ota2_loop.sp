@@ -8,6 +8,7 @@ Adaplex OTA2 differential and common-mode loop gain in integrator 2
 * 70 mV at fast, and give a DC gain of 10 for offsets. Their corners lie below
 * 1 kHz, four decades under the crossovers.
 .param state = 0
+.param chop  = 0
 .param rsum1 = 10meg
 .param rcf1  = 100meg
 .param rsum2 = 10meg

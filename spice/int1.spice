@@ -8,7 +8,7 @@
 + sh shb she sheb ref1p ref1pb ref1n ref1nb ref2p ref2pb ref2n ref2nb ref3p ref3pb ref3n ref3nb
 + sel1 sel1b sel2 sel2b sel3 sel3b
 + bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
-+ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b phi1 phi1b phi2 phi2b vdda vss
++ eq eqb rst1 rst1b rst2 rst2b rst3 rst3b phi1 phi1b phi2 phi2b chop chopb vdda vss
 
 * ------------------------------------------------------------------------------
 * Samplers and mux
@@ -23,7 +23,7 @@ xmux      a1p a1n a2p a2n a3p a3n sump sumn sel1 sel1b sel2 sel2b sel3 sel3b vdd
 * ------------------------------------------------------------------------------
 xcore sump sumn op on vcmi vcmo vbref ibias phi1 phi1b phi2 phi2b
 +     bs1 bs1b bs2 bs2b bs3 bs3b bo1 bo1b bo2 bo2b bo3 bo3b pk1 pk1b pk2 pk2b pk3 pk3b
-+     eq eqb rst1 rst1b rst2 rst2b rst3 rst3b vdda vss int1_core
++     eq eqb rst1 rst1b rst2 rst2b rst3 rst3b chop chopb vdda vss int1_core
 
 * ------------------------------------------------------------------------------
 * Wires between the core's leaves
