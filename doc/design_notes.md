@@ -429,3 +429,7 @@ Integrator 1 of channels 2 and 3 stays within 0.35 mV of the unmodified run unti
 The 64-frame run of use case 1 at fast stopped with 'timestep too small' at 3.682 us, both as the modulator bench and as the reference deck of the overload configuration (extracted core, 417 devices). That instant is the rising edge of cmp_clk in slot 2 of the first frame after reset, where channel 2's integrator 2 still holds its reset state, and op2 and on2 stood 17 uV apart at 0.608 V just before the strobe (modulator.dat of the same run). The comparator therefore regenerates from a tie, as in design review R35, and the density rows, the agreement and the time-point product at fast could not be measured on this netlist. The stepped-overload deck at fast passed this instant, because channel 1's overloaded transfer leaves different charge on the shared nodes.
 
 The comparator had no estimated wire loads on its StrongARM and latch nodes, so its regeneration from a tie was limited by device capacitance alone. With 2 fF on oip, oin, q and qb and 1 fF on dip and din the same 1-frame deck at fast ran through 3.682 us, and the 64-frame runs completed at every corner with the densities within one decision of their inputs (modulator bench, tt, slow and fast, extracted core, 416 devices, time-point products 5.87e5, 5.44e5 and 6.27e5).
+
+## 61 OTA1 gain lost when its current moved into the output branches
+
+The chopped OTA1 carries half its tail current in each output branch, so a full-scale transfer slews with equal current on both edges, and its 180/1 um pair holds Cp at 1.82 pF a side (model bench characterisation, fast, schematic). Each sink then carries twice a pair device's current, and at fast the folding node's conductance is dominated by the L 8 sinks (29 uS at 124 uA, 0.14 V above Vdsat) and the CMFB sinks (10.5 uS), while the NMOS cascodes give an intrinsic gain of about 21. OTA1's DC gain at fast therefore reads 54.6 dB at 0 V and 47.5 dB at 0.4 V of differential output, against 66 dB as the goal and some 64 and 55.7 dB for the unchopped OTA1 (char_ota_gain through the characterisation, fast, schematic). Cascodes of 96/2 um raised the gain by under 2 dB and took the lowest loop margin at fast from 68.3 to 56.0 deg (ota1_loop, fast, schematic), so they were not kept. The sinks' Vdsat was lowered by doubling the ibias diode, which left the folding node some 0.1 V of room for both margins at fast. The gain goal is missed and the model's SNDR with this gain curve has not been run. A higher output resistance at the folding node, for instance longer sinks that load the node less or a gain-boosted NMOS cascode, would be the next lever.
