@@ -444,3 +444,6 @@ The centroid check that came with the repair (scripts/centroid.py, make centroid
 | Array, each bank and side | 0.000 um | 0.000 um |
 
 The middle dummies widen OTA1 from 229.7 to 238.1 um. The extraction of the repaired OTA carries 329.3 and 331.5 fF on fp and fn (308.1 and 311.1 fF before), 286.1 and 285.1 fF on ip and in (273.2 and 273.2 fF), and 72.7 and 69.7 fF on sp and sn (69.9 and 68.2 fF), counting every extracted capacitor on each node. The sources' palindromic drain order leaves the sp and sn buses of unequal length, which accounts for their 3.0 fF difference. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs), the core alone settles in 185.4 ns at slow (int1_core_step, extracted int1_core), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop, extracted core). The other corners and benches were not rerun on the repaired OTA.
+## 62 OTA1 gain lost when its current moved into the output branches
+
+The chopped OTA1 carries half its tail current in each output branch, so a full-scale transfer slews with equal current on both edges, and its 180/1 um pair holds Cp at 1.82 pF a side (model bench characterisation, fast, schematic). Each sink then carries twice a pair device's current, and at fast the folding node's conductance is dominated by the L 8 sinks (29 uS at 124 uA, 0.14 V above Vdsat) and the CMFB sinks (10.5 uS), while the NMOS cascodes give an intrinsic gain of about 21. OTA1's DC gain at fast therefore reads 54.6 dB at 0 V and 47.5 dB at 0.4 V of differential output, against 66 dB as the goal and some 64 and 55.7 dB for the unchopped OTA1 (char_ota_gain through the characterisation, fast, schematic). Cascodes of 96/2 um raised the gain by under 2 dB and took the lowest loop margin at fast from 68.3 to 56.0 deg (ota1_loop, fast, schematic), so they were not kept. The sinks' Vdsat was lowered by doubling the ibias diode, which left the folding node some 0.1 V of room for both margins at fast. The gain goal is missed and the model's SNDR with this gain curve has not been run. A higher output resistance at the folding node, for instance longer sinks that load the node less or a gain-boosted NMOS cascode, would be the next lever.
