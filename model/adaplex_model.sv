@@ -55,8 +55,8 @@ module adaplex_model (
   int  noise = 1;
   int  seed  = 1;
 
-  // OTA1's chopper is off until the chopped OTA replaces today's circuit
-  int  chop = 0;
+  // OTA1 is chopped once a frame
+  int  chop = 1;
 
   task automatic required(input string name, output real value);
     if (!$value$plusargs({name, "=%f"}, value))
