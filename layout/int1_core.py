@@ -16,7 +16,7 @@ GDS   = "build/gds/int1_core.gds"
 PORTS = ["sump", "sumn", "op", "on", "vcmi", "vcmo", "vbref", "ibias", "phi1", "phi1b", "phi2", "phi2b",
          "bs1", "bs1b", "bs2", "bs2b", "bs3", "bs3b", "bo1", "bo1b", "bo2", "bo2b", "bo3", "bo3b",
          "pk1", "pk1b", "pk2", "pk2b", "pk3", "pk3b", "eq", "eqb", "rst1", "rst1b", "rst2", "rst2b",
-         "rst3", "rst3b", "vdda", "vss"]
+         "rst3", "rst3b", "chop", "chopb", "vdda", "vss"]
 
 WIRE  = 1.00    # Metal5 risers and Metal4 tracks
 PITCH = 2.50    # track pitch in a channel

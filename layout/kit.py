@@ -213,10 +213,10 @@ class Layout:
 class Island:
     """One multi-finger MOS PCell: a net for each gate and each stripe."""
 
-    def __init__(self, kind, l, wf, gates, stripes, compact=False):
+    def __init__(self, kind, l, wf, gates, stripes, compact=False, flipped=False):
         assert len(stripes) == len(gates) + 1
         self.kind, self.l, self.wf = kind, l, wf
-        self.compact = compact
+        self.compact, self.flipped = compact, flipped
         self.gates, self.stripes = list(gates), list(stripes)
         self.fingers = len(gates)
         self.pitch = l + STRIPE + 2 * GATE_GAP
@@ -228,11 +228,13 @@ class Island:
         return nets.pop() if len(nets) == 1 else None
 
     def mirrored(self, swap):
-        """The same island reversed left to right, with nets renamed by swap."""
+        """The same island reversed left to right, with nets renamed by swap.
+        A compact island also runs its bars out of the opposite ends."""
         rename = lambda net: swap.get(net, net)
         return Island(self.kind, self.l, self.wf,
                       [rename(n) for n in reversed(self.gates)],
-                      [rename(n) for n in reversed(self.stripes)])
+                      [rename(n) for n in reversed(self.stripes)],
+                      self.compact, not self.flipped)
 
     def stripe_x(self, x0, index):
         return x0 + STRIPE / 2 + index * self.pitch
@@ -540,7 +542,7 @@ class Block:
     def _compact(self, island, x0, y0, direction, stubs):
         """Gates on one poly bar with its stub in the middle; sources and
         drains on Metal2 bars that run out past the island's left and right
-        ends, where their stubs rise."""
+        ends (right and left when flipped), where their stubs rise."""
         assert direction == "up"
         draw = self.draw
         top = y0 + island.wf
@@ -562,7 +564,10 @@ class Block:
 
         # source bar high, drain bar low, each past its own end
         reach = 0.80
-        for parity, y_bar, x_end in ((0, top - 0.45, x0 - reach), (1, y0 + 0.45, x0 + island.width + reach)):
+        ends = [x0 - reach, x0 + island.width + reach]
+        if island.flipped:
+            ends.reverse()
+        for parity, y_bar, x_end in ((0, top - 0.45, ends[0]), (1, y0 + 0.45, ends[1])):
             xs = [island.stripe_x(x0, i) for i in range(island.fingers + 1) if i % 2 == parity]
             for x in xs:
                 draw.via("Metal1", x, y_bar)

@@ -212,6 +212,7 @@ def test_planted_mirrored_quad_fails(built, tmp_path):
                         "--spice", str(copy / "build" / "spice"), "ota"], ROOT)
     table = offsets(output)
     assert code == 1, output
-    assert table[("ota", "input pair")] > 30.0, output
+    # the two devices then lie half a tier apart, whatever the pair's size
+    assert table[("ota", "input pair")] > 10 * centroid.LIMIT_UM, output
     assert table[("ota", "nmos sinks")] <= centroid.LIMIT_UM
     assert table[("ota", "pmos sources")] <= centroid.LIMIT_UM
