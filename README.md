@@ -86,17 +86,17 @@ Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulato
 
 Integrator 1's core is drawn: OTA1 (ota), its switched-capacitor CMFB (cmfb) and the three channel banks with their common-centroid array (int1_bank), placed in the assembly int1_core. Each leaf is drawn by its own KLayout script in layout/ from the kit's PCells, with shared helpers in layout/kit.py, and layout/int1_core.py places the three leaves and joins them on fixed tracks. `make layout` writes the leaves' GDS and `make core` the assembly's, both under build/gds/, which is never committed.
 
-The matching is drawn as follows. OTA1's input pair is an ABBA quad in its own well inside a ring of dummies, whose upper tier is the lower one reversed. The NMOS sinks are interdigitated in five rows with end dummies and a dummy finger in the middle of each row, the PMOS top sources in one row whose drains run in ABBA order, and the cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
+The matching is drawn as follows. OTA1's input pair is an ABBA quad in its own well inside a ring of dummies, whose upper tier is the lower one reversed. The NMOS sinks are interdigitated in rows of odd finger counts with end dummies and a dummy finger in the middle of each row, the PMOS top sources in one row whose drains run in ABBA order, and the cascodes are mirrored islands. The chopper's switches at the pair's gates have their own row under the quad, and those at the folding nodes stand between the NMOS cascodes, each row mirrored about OTA1's axis. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
 
-Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 440 extracted fingers, 123 of them shorted dummies, become 24 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
+Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 425 extracted fingers, 69 of them shorted dummies, become 32 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
 
 The pictures below are made from the built GDS by `make pictures` (scripts/layout_picture.py).
 
 | Cell | Size | Picture |
 |---|---|---|
-| int1_core | 558.7 x 995.2 um | doc/int1_core_layout.png |
+| int1_core | 558.7 x 1045.6 um | doc/int1_core_layout.png |
 | int1_bank | 554.2 x 652.1 um | doc/int1_bank_layout.png |
-| ota | 238.1 x 253.9 um | doc/ota_layout.png |
+| ota | 297.1 x 304.3 um | doc/ota_layout.png |
 | cmfb | 86.4 x 59.7 um | doc/cmfb_layout.png |
 
 ![int1_core](doc/int1_core_layout.png)

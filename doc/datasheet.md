@@ -139,7 +139,7 @@ SNDR is measured by scripts/spectrum.py from 2^18 samples a channel with a Hann 
 
 ## 8 Layout
 
-Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assembly int1_core of 558.7 by 995.2 um. OTA1's input pair is an ABBA quad in two tiers inside a ring of dummies, its NMOS sinks and PMOS top sources are interdigitated with end dummies, and the 24 units of Cf1 form a 4 by 6 common-centroid array inside a ring of dummy strips. Summing-side and output-side wires run on different metals and cross only at right angles. The assembly has no DRC violation, matches its schematic in LVS, and settles its full-scale step within the row at every corner on its extracted netlist (int1_core sign-off).
+Integrator 1's core is drawn: OTA1, its CMFB and int1_bank, placed in the assembly int1_core of 558.7 by 1045.6 um. OTA1's input pair is an ABBA quad in two tiers inside a ring of dummies, its chopper's switches are drawn in mirrored pairs, its NMOS sinks and PMOS top sources are interdigitated with end dummies, and the 24 units of Cf1 form a 4 by 6 common-centroid array inside a ring of dummy strips. Summing-side and output-side wires run on different metals and cross only at right angles. The assembly has no DRC violation, matches its schematic in LVS, and settles its full-scale step within the row at every corner on its extracted netlist (int1_core sign-off).
 
 ![int1_core layout](int1_core_layout.png)
 
@@ -152,7 +152,7 @@ The centroids of every matched group are measured from the built GDS, where each
 | ota | PMOS top sources, MPSP and MPSN | 0.000 um |
 | int1_bank | Each bank and side against the array's centre | 0.000 um |
 
-The tables of section 5 were measured before the input quad, the sinks and the sources were redrawn to these centroids. On the redrawn OTA, int1_core passes DRC and LVS, the core alone settles in 185.4 ns at slow (int1_core_step), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop). The other corners and benches have not been rerun.
+The tables of section 5 were measured before the input quad, the sinks and the sources were redrawn to these centroids. On the redrawn OTA, int1_core passes DRC and LVS, the core alone settles in 185.4 ns at slow (int1_core_step), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop). The other corners and benches have not been rerun. The chopped OTA1 has passed DRC and LVS in int1_core and the centroid check, and no bench has been run on it.
 
 ## 9 Curves
 

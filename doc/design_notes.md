@@ -444,3 +444,26 @@ The centroid check that came with the repair (scripts/centroid.py, make centroid
 | Array, each bank and side | 0.000 um | 0.000 um |
 
 The middle dummies widen OTA1 from 229.7 to 238.1 um. The extraction of the repaired OTA carries 329.3 and 331.5 fF on fp and fn (308.1 and 311.1 fF before), 286.1 and 285.1 fF on ip and in (273.2 and 273.2 fF), and 72.7 and 69.7 fF on sp and sn (69.9 and 68.2 fF), counting every extracted capacitor on each node. The sources' palindromic drain order leaves the sp and sn buses of unequal length, which accounts for their 3.0 fF difference. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs), the core alone settles in 185.4 ns at slow (int1_core_step, extracted int1_core), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop, extracted core). The other corners and benches were not rerun on the repaired OTA.
+
+## 62 OTA1's layout with its chopper
+
+The chopped OTA1 is drawn with its eight chopper switches in two rows of four compact NMOS islands. The input chopper has its own row right under the input quad, so gp and gn join the quad's lower buses on short trunks, and the folding-node chopper stands between the two NMOS cascodes in their row, one channel above the sinks, so foldp and foldn need no trunk. In each row the left pair of switches is drawn and the right pair is its mirror image with the nets exchanged, so each of gp, gn, foldp and foldn sees one straight and one crossed switch of the same size. A mirrored compact island now runs its source and drain bars out of the opposite ends, which keeps the mirror exact.
+
+The builders take their finger counts from the schematic. The sinks are split into drain-ended rows of odd counts within 230 um, the fewest rows first, with every count of 1 modulo 4 used an even number of times in rows of alternating direction (65 fingers a device gives one row of 11 and six of 9). The sources take one source-ended row when their count is a multiple of 4 and fits, and drain-ended rows otherwise. The bias devices are packed into rows of the same width.
+
+Two failures were met on the way. The old quad builder assumed an even number of fingers a device in each tier. With 18 fingers a device each tier holds 9, and the last finger of the left device would have stood between two tail stripes on gn, so a tier with an odd half now runs its drains out to both ends and its end dummies stand apart. Those dummies, at the usual 0.6 um from the quad, failed pSD.b (4 notches under 0.31 um, DRC of ota), so every PMOS device with dummies of its own keeps them 1.0 um away. A variant netlist with 20, 22, 64, 25 and 3 fingers for the pair, the sources, the sinks, the tail and the input switches passed DRC of ota, the match of `signoff extract` and the centroid check, and was not committed.
+
+The planted mirrored quad now sits 12.420 um off, against 33.120 um with the 48-finger pair, so its test asks for more than ten times the limit instead of 30 um.
+
+The table below gives the extracted wiring capacitance on each node, every capacitor of build/extracted/ota.spice counted once for each of its nodes (make extracted on the chopped schematic). Device capacitance is in the models and is not counted here.
+
+| Node pair | p side | n side | Difference |
+|---|---|---|---|
+| fp, fn | 341.78 fF | 344.83 fF | -3.05 fF |
+| foldp, foldn | 22.86 fF | 28.32 fF | -5.46 fF |
+| gp, gn | 141.33 fF | 140.85 fF | 0.47 fF |
+| ip, in | 41.28 fF | 40.64 fF | 0.64 fF |
+| op, on | 65.50 fF | 63.29 fF | 2.21 fF |
+| sp, sn | 98.81 fF | 94.76 fF | 4.05 fF |
+
+foldp and foldn have one bus each in a single channel, where the kit's ordering puts one of them nearer the devices, so the other's stubs are longer and cross the nc and vss buses. Moving them into a second channel would even that out at the cost of buses out to trunks at the block's edges on both folding nodes, so the difference is kept. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs). No bench was run on the chopped OTA.
