@@ -284,7 +284,7 @@ class Block:
     """Rows stacked from the bottom, buses in channels, trunks at both edges."""
 
     def __init__(self, name, ports, swap, layout=None, twins=None, balanced=False, pitch=BUS_PITCH,
-                 devices=None):
+                 devices=None, nearest=()):
         self.draw = Layout(name, layout)
         self.devices = devices or {}
         self.ports = ports
@@ -293,6 +293,7 @@ class Block:
         self.twins = dict(twins or {})
         self.twins.update({b: a for a, b in self.twins.items()})
         self.balanced = balanced
+        self.nearest = [net for pair in nearest for net in pair]
         self.pitch = pitch
         self.rows = []
         self.channels = 0
@@ -478,6 +479,10 @@ class Block:
         if below and others and rail in shared:
             shared = [rail] + others + [rail]
         order = below + shared + above
+        # A pair that has this channel alone takes its two tracks next to the
+        # devices, so neither net's stubs cross the other buses of the channel.
+        close = [net for net in order if net in self.nearest]
+        order = close + [net for net in order if net not in close]
         return order[::-1] if direction == "down" else order
 
     def _shielded(self, nets, rail):

@@ -204,7 +204,7 @@ def quad_tier(left, right, gate_left, gate_right, drain_left, drain_right, rail)
 # ==============================================================================
 # Floorplan, bottom to top
 # ==============================================================================
-block = Block("ota", PORTS, SWAP, balanced=True, devices=SIZES)
+block = Block("ota", PORTS, SWAP, balanced=True, devices=SIZES, nearest=[("foldp", "foldn")])
 
 # Bias and CMFB sinks, packed into rows within WIDTH. The CMFB sinks close
 # the first row at its two ends.

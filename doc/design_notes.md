@@ -459,11 +459,11 @@ The table below gives the extracted wiring capacitance on each node, every capac
 
 | Node pair | p side | n side | Difference |
 |---|---|---|---|
-| fp, fn | 341.78 fF | 344.83 fF | -3.05 fF |
-| foldp, foldn | 22.86 fF | 28.32 fF | -5.46 fF |
+| fp, fn | 342.14 fF | 344.75 fF | -2.61 fF |
+| foldp, foldn | 18.13 fF | 19.04 fF | -0.91 fF |
 | gp, gn | 141.33 fF | 140.85 fF | 0.47 fF |
 | ip, in | 41.28 fF | 40.64 fF | 0.64 fF |
-| op, on | 65.50 fF | 63.29 fF | 2.21 fF |
-| sp, sn | 98.81 fF | 94.76 fF | 4.05 fF |
+| op, on | 73.25 fF | 69.34 fF | 3.91 fF |
+| sp, sn | 98.82 fF | 94.76 fF | 4.06 fF |
 
-foldp and foldn have one bus each in a single channel, where the kit's ordering puts one of them nearer the devices, so the other's stubs are longer and cross the nc and vss buses. Moving them into a second channel would even that out at the cost of buses out to trunks at the block's edges on both folding nodes, so the difference is kept. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs). No bench was run on the chopped OTA.
+foldp and foldn have one bus each in a single channel. The kit's ordering first put one of them next to the devices and the other beyond the shared buses, whose stubs then crossed nc and vss, and the folding nodes carried 22.86 and 28.32 fF. The two now take the two tracks next to the devices (nearest in layout/kit.py), which brought them to the figures above, while op and on moved one track out and gained some 6 fF each, small beside their loads. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs). No bench was run on the chopped OTA.
