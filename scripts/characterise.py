@@ -58,6 +58,7 @@ PARAMETERS = [
     ("carry1",           "{:.3e}"),
     ("retain1",          "{:.6f}"),
     ("retain2",          "{:.6f}"),
+    ("ota1_residual_mv", "{:.4f}"),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -426,6 +427,12 @@ def main():
     if not 0 < values["cp_pf"] < 50:
         raise CharacterisationError(f"summing-node parasitic of {values['cp_pf']:.3f} pF")
     values.update(noise_figures(load_raw(folder / "char_noise.raw"), values["a1"]))
+
+    # Chopper residual
+    log = run("char_residual")
+    printed = printed_values(log, ["dc_op", "residual_mv", "chopped_mv"])
+    check_operating_point("char_residual", printed["dc_op"])
+    values["ota1_residual_mv"] = printed["residual_mv"]
 
     # Comparator
     log = run("char_comparator")
