@@ -447,3 +447,27 @@ The middle dummies widen OTA1 from 229.7 to 238.1 um. The extraction of the repa
 ## 62 OTA1 gain lost when its current moved into the output branches
 
 The chopped OTA1 carries half its tail current in each output branch, so a full-scale transfer slews with equal current on both edges, and its 180/1 um pair holds Cp at 1.82 pF a side (model bench characterisation, fast, schematic). Each sink then carries twice a pair device's current, and at fast the folding node's conductance is dominated by the L 8 sinks (29 uS at 124 uA, 0.14 V above Vdsat) and the CMFB sinks (10.5 uS), while the NMOS cascodes give an intrinsic gain of about 21. OTA1's DC gain at fast therefore reads 54.6 dB at 0 V and 47.5 dB at 0.4 V of differential output, against 66 dB as the goal and some 64 and 55.7 dB for the unchopped OTA1 (char_ota_gain through the characterisation, fast, schematic). Cascodes of 96/2 um raised the gain by under 2 dB and took the lowest loop margin at fast from 68.3 to 56.0 deg (ota1_loop, fast, schematic), so they were not kept. The sinks' Vdsat was lowered by doubling the ibias diode, which left the folding node some 0.1 V of room for both margins at fast. The gain goal is missed and the model's SNDR with this gain curve has not been run. A higher output resistance at the folding node, for instance longer sinks that load the node less or a gain-boosted NMOS cascode, would be the next lever.
+
+The model showed that OTA1's DC gain no longer limits the modulator. With gain1 raised by 6 dB at every level and carry1 left at 5.5e-5, the model at fast with the chopper gave 77.1 dB of SNDR and -79.1 dB of crosstalk, the same as before, while halving carry1 alone gave 79.8 dB and -85.3 dB (model bench on edited parameter files, fast, chop 1). The carry-over is therefore the figure to size for.
+
+The carry-over does not follow the gain. In the carry-over deck (char_carry, fast, schematic) the two runs differ by under 5e-9 of the held value at the end of the equalise tick, and the difference builds up again afterwards, about half of it before the next channel's transfer and half during it, with the same sign in channels 2 and 3. NMOS cascodes of 144/2 um, which raise the output resistance, left carry1 at 6.0e-5, and so did an OTA1 with its choppers replaced by shorts. Decoupling the bias lines with 100 pF changed it by under 5%, and doubling the CMFB sinks (with the fixed sinks cut to keep the total) by 4%. Only the gate area of the input pair moved it, as the table below shows. It is also a hot-corner effect, because the same OTA1 gives 1.1e-6 at tt and 5.4e-6 at slow, so a leakage path into the summing nodes is suspected but has not been found.
+
+The following pair sizes were run in the carry-over deck at fast (schematic, same OTA1 otherwise).
+
+| Pair W/L (um) | Gate area (um2) | cp_pf | carry1 |
+|---|---|---|---|
+| 180/1 | 180 | 1.82 | 5.5e-5 |
+| 360/0.5 | 180 | 1.69 | 5.6e-5 |
+| 540/0.5 | 270 | 2.19 | 4.5e-5 |
+| 720/0.5 | 360 | 2.66 | 4.0e-5 |
+| 960/1 | 960 | not run | 2.0e-5 |
+
+The pair is now 720/0.5 um (ng 72), in weak inversion at gm/id 27 at tt, with all other devices unchanged. The lowest margin of the OTA1 loop in any state is 63.6 deg at fast, 64.4 deg at tt and 63.4 deg at slow with the chopper at either phase, and int1_step settles in 127.7 ns at slow (ota1_loop and int1_step, schematic). OTA1's gain reads 58.2 dB at 0 V and 51.3 dB at 0.4 V at fast, so the gain goal and the old OTA1's 63.5 and 57.2 dB are still missed. The NMOS devices of the kit set that limit: at fast an lv NMOS gives an intrinsic gain of about 45 at L 8 and 23 at L 1, and only 29 at L 2, so longer sinks or cascodes do not restore the folding node's resistance, while the PMOS cascodes give 85. The model results with this pair are listed below (model bench, schematic, chop 1).
+
+| Corner | cp_pf | gain1_mid_db | gain1_edge_db | carry1 | sndr_db | crosstalk_db |
+|---|---|---|---|---|---|---|
+| fast | 2.66 | 58.21 | 51.25 | 4.0e-5 | 78.83 | -81.85 |
+| tt | 2.52 | 58.59 | 57.79 | 1.1e-6 | 81.97 | -107.11 |
+| slow | 2.40 | 59.83 | 59.54 | 5.4e-6 | 83.08 | -98.94 |
+
+The SNDR and crosstalk rows hold at every corner, but with under 1 dB of margin at fast, and Cp exceeds its 2.0 pF goal. The 80 dB and -85 dB goals at fast need carry1 near 2.7e-5, which by the table above needs some 600 um2 of pair gate or the source of the hot leakage found and removed. OTA1's layout has not been redrawn for these sizes.
