@@ -66,6 +66,7 @@ The sequencer runs at 16 ticks per slot (29.8 ns a tick) and every phase edge fa
 | phi2, selN and the reference selects | 9.0 to 16.0, selN and phi2e fall at 15.5 |
 | sh, she | ticks 1 to 14 of the idle slot, she half a tick earlier |
 | frame | ticks 4 to 12 of the idle slot |
+| chop | toggles at 1.0 of slot 1 in every frame, inside eq; low through the reset frame |
 
 The framed bits change at 0.0 of the idle slot and hold the three decisions of the frame just converted. After rst_n rises the sequencer holds every bank in reset for one frame, and the first frame marker follows the first converted frame.
 
