@@ -293,11 +293,17 @@ for row in range(ROWS):
 spare = {}
 for name, nets in sorted(UNITS.items()):
     spare.setdefault(nets, []).append(name)
+placed = {}
 for row in range(ROWS):
     for col in range(COLS):
         draw.capacitor(UNIT, UNIT, unit_x[col], unit_y[row])
         group = GRID[row][col]
-        draw.tag(unit_x[col] + UNIT / 2, unit_y[row] + UNIT / 2, spare[("s" + group, "o" + group)].pop(0))
+        placed[group] = placed.get(group, 0) + 1
+        # A group drawn with more units than the schematic names the extra
+        # ones after itself, so LVS and the centroid check both see them.
+        names = spare.get(("s" + group, "o" + group), [])
+        name = names.pop(0) if names else "CF%s%d" % (group.upper(), placed[group])
+        draw.tag(unit_x[col] + UNIT / 2, unit_y[row] + UNIT / 2, name)
 
 # ------------------------------------------------------------------------------
 # Summing plates: TopMetal1 straps into row channel 1 or 3, TopMetal2 tracks
