@@ -13,8 +13,11 @@ Adaplex OTA1 differential and common-mode loop gain in integrator 1
 .param rcf1  = 100meg
 .param rsum2 = 10meg
 .param rcf2  = 100meg
+* 1 prints OTA1's devices, which only the schematic netlist names
+.param print_devices = 0
 
 .include $ROOT/benches/held_states.spice
+vprint print_devices 0 {print_devices}
 
 .control
 set num_threads=1
@@ -47,7 +50,11 @@ foreach st 0 1 2
   set dc_op = "$&dc_op"
 
   * OTA1 operating point in the transfer state
-  if $st = 0
+  let printing = v(print_devices)
+  if $st > 0
+    let printing = 0
+  end
+  if printing > 0.5
     foreach dev mnb mnm mnt mncm mncb mncx mncp mncn mnsp mnsn mnfp mnfn mcip mcin mcxp mcxn mcfp mcfn mcgp mcgn
       let id_ua = 1e6 * abs(@n.xota1.x{$dev}.nsg13_lv_nmos[ids])
       let gm_id = @n.xota1.x{$dev}.nsg13_lv_nmos[gm] / (1e-6 * id_ua + 1e-15)

@@ -90,18 +90,18 @@ C {lab_pin.sym} -20 520 0 0 {name=l46 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 20 550 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 520 0 0 {name=l48 sig_type=std_logic lab=vdda}
 T {100 uA at tt, 59 at slow, 0.2 V above Vdsat at slow} -20 565 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MPIP l=0.5u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MPIP l=1u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 490 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 240 520 0 0 {name=l50 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 280 550 0 0 {name=l51 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 280 520 0 0 {name=l52 sig_type=std_logic lab=tail}
-T {50 uA, gm/id 27 at tt and 37 at slow, 360 um2 of gate for less carry-over, Cp 2.7 pF} 240 565 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPIN l=0.5u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50 uA, gm/id 22 at tt, 360 um2 of gate for less carry-over, L 1 um for the Metal3 stub pitch} 240 565 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPIN l=1u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 520 0 0 {name=l54 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 540 550 0 0 {name=l55 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 540 520 0 0 {name=l56 sig_type=std_logic lab=tail}
-T {50 uA, gm/id 27 at tt and 37 at slow, 360 um2 of gate for less carry-over, Cp 2.7 pF} 500 565 0 0 0 0.2 0.2 {}
+T {50 uA, gm/id 22 at tt, 360 um2 of gate for less carry-over, L 1 um for the Metal3 stub pitch} 500 565 0 0 0 0.2 0.2 {}
 T {folded branches} 0 700 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPSP l=4u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l57 sig_type=std_logic lab=vdda}
