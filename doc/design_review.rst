@@ -219,8 +219,8 @@ The design as signed off was read as netlists, layout and benches, and short ben
    * - R27
      - OTA1's current sits mostly in its pair, so a positive step slews with 17 uA at slow.
      - major
-     - Moved to the rework of OTA1, which moves current into the output branches.
-     - ota1_loop's operating point and int1_step, after the rework.
+     - OTA1's tail current is split equally between the pair and the output branches, 50 uA a side at tt, so a full-scale transfer slews with equal current on both edges. Every size comment of the schematic follows the device print of the loop deck.
+     - ota1_loop with print_devices=1 on the schematic, and int1_step and int1_core_step at every corner (README, section 1).
    * - R28
      - The CMFB's refresh switches read 135 kohm to 2.8 Mohm over 5 mismatch samples at slow.
      - major
@@ -234,8 +234,8 @@ The design as signed off was read as netlists, layout and benches, and short ben
    * - R30
      - OTA1's input quad is not common-centroid, because the upper tier is the lower tier mirrored and renamed.
      - major
-     - Moved to the redraw of OTA1 with its centroid script.
-     - the centroid script on the built GDS, after the redraw.
+     - The upper tier is the lower one reversed with its nets kept, and the sinks and top sources were redrawn with their centroids together. scripts/centroid.py reads each finger's device name from the built GDS and fails beyond 0.1 um.
+     - make centroids: every group of OTA1 and the array at 0.000 um; tests/test_centroid.py with the old mirrored quad planted as a patch, which the script catches.
    * - R31
      - No offset figure was given, and the model fixed OTA1's offset at 0.
      - major
@@ -244,8 +244,8 @@ The design as signed off was read as netlists, layout and benches, and short ben
    * - R32
      - The SNDR row has 1.0 dB of margin at fast, because OTA1's noise is referred by 2.53.
      - major
-     - Moved to the chopper rework of OTA1.
-     - model bench at every corner.
+     - OTA1 is chopped once a frame at 1.0 of slot 1, inside eq, at its input and at its folding nodes, and the model applies the chopper's sign to OTA1's offset and flicker. The pair is 360/1 um, which puts 2.92 pF on each summing node at fast, because a smaller pair raised the carry-over at fast (Design notes, section 63). The flicker leaves the band, but the SNDR at fast is unchanged within 0.3 dB, and the 82 dB goal is missed.
+     - model bench at every corner; make model-budget.
    * - R33
      - An input beyond full scale wound both integrators up, and channel 1 returned to its density for good only 35 frames after the step at slow.
      - major
@@ -279,8 +279,8 @@ Section 7 of the plan was read by one reviewer with the specification, the plan 
    * - R36
      - A smaller Cp raises OTA1's crossover while the folding-node pole stays, which can take the margin below 55 deg.
      - major for ota1_pm
-     - Moved to the rework of OTA1.
-     - ota1_loop in both chopper states, after the rework.
+     - The pair's capacitance fell from 6.55 to 2.92 pF a side, while the folding node keeps its pole above the crossover. The lowest margin at fast rose from 57.9 to 69.4 deg.
+     - ota1_loop at every corner (the chopper states load the two sides alike, and both gave the same margins on the schematic at fast).
    * - R37
      - A test switch in series with each pin adds devices and series resistance to the sampling path.
      - minor
@@ -294,8 +294,8 @@ Section 7 of the plan was read by one reviewer with the specification, the plan 
    * - R39
      - The error that is not noise holds SNDR to about 81.7 dB at fast.
      - minor
-     - Moved to the rework of OTA1, which keeps its gain at 0.4 V.
-     - model bench with noise off at fast, after the rework.
+     - The model shows that the SNDR at fast does not follow OTA1's gain but its carry-over (Design notes, section 63). The chopped OTA1 reads 56.4 dB at 0 V and 49.3 dB at 0.4 V at fast, and the 66 dB goal is missed. The error that is not noise is budgeted by make model-budget (README, section 7).
+     - make model-budget; the characterisation's gain at five levels.
    * - R40
      - A budget of 1500 points per microsecond times 400 devices was already spent at fast, and side-by-side configurations gain nothing on 2 cores.
      - major for CI time

@@ -198,7 +198,12 @@ The table below gives each goal of the margin work with its best figure, at its 
 | Bias starts after 1 us to 10 ms ramps at every corner | 0.024 us worst | bias_start, CI run | met |
 | CMFB switches 2 kohm or less in every mismatch sample at slow | 2.38 Mohm as built; 1.73 kohm in a third resizing that slowed the core's step to 210.0 ns | make switch-ron-mc; int1_core sign-off on a branch | missed after three attempts (Design notes, sections 49 and 53) |
 | Output common mode within 10 mV of vcmo | 35.0 mV (OTA1, slow), 37.6 mV (OTA2, tt) as built; 4.9 and 15.8 mV with the third resizing | ota1_loop, ota2_loop | missed |
-| Integrator 1 step within 155 ns at slow, core alone | 185.4 ns, 400 ppm at the select's fall | int1_core_step, CI run | missed; moves with the rework of OTA1 |
+| Integrator 1 step within 155 ns at slow, core alone, and 250 ppm or less at the select's fall | 140.7 ns, 40.1 ppm | int1_core_step, signoff run of the chopped OTA1 | met |
+| SNDR at -6 dBFS 82 dB or more at every corner (model) | 78.44 dB at fast (82.0 at tt) | model bench, signoff run of the chopped OTA1 | missed after three pair sizes (Design notes, sections 63 and 65) |
+| OTA1 DC gain 66 dB or more out to 0.4 V at fast | 49.3 dB at 0.4 V, 56.4 dB at 0 V | characterisation, fast | missed; the model's SNDR follows the carry-over, not this gain (Design notes, section 63) |
+| OTA1 phase margin 60 deg or more in every state and chopper state | 69.4 deg at fast | ota1_loop, extracted core | met |
+| Cp 2 pF or less a side | 2.92 pF at fast | characterisation | missed; the 180/1 um pair met it at 1.82 pF but raised the carry-over and lost the SNDR and crosstalk rows at fast |
+| Matched groups centred within 0.1 um | 0.000 um in every group | make centroids | met |
 | Overload recovery within 16 frames | 2 frames | make overload, slow and fast | met |
 | Other channels within 2 mV during an overload | 288.9 mV | make overload, slow | missed |
 | Held plates within 0.1 V of the rails | -0.300 V | make overload, slow | missed |

@@ -495,3 +495,9 @@ The table below gives the extracted wiring capacitance on each node, every capac
 | sp, sn | 98.82 fF | 94.76 fF | 4.06 fF |
 
 foldp and foldn have one bus each in a single channel. The kit's ordering first put one of them next to the devices and the other beyond the shared buses, whose stubs then crossed nc and vss, and the folding nodes carried 22.86 and 28.32 fF. The two now take the two tracks next to the devices (nearest in layout/kit.py), which brought them to the figures above, while op and on moved one track out and gained some 6 fF each, small beside their loads. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs). No bench was run on the chopped OTA.
+
+## 65 OTA1's pair at 0.5 um broke the Metal3 spacing
+
+With the pair at 720/0.5 um the drawn OTA1 failed M3.b 904 times (signoff run layout/leaves.toml --only drc), because the finger pitch of 0.88 um leaves 0.14 um between a gate's Metal3 stub and the next stripe's. At 480/0.75 um eight violations were left at the tier ends. The pair is now 360/1 um, the same 360 um2 of gate, whose 1.38 um pitch is clean. At fast it gives Cp 2.92 pF, carry1 4.0e-5, a model SNDR of 78.44 dB and crosstalk of -81.94 dB (model bench, fast, extracted core), against 78.83 dB and -81.85 dB for the 720/0.5 um pair on the schematic.
+
+The loop deck printed OTA1's devices by their schematic names, which the merged extraction does not carry, so ota1_loop stopped on the extracted netlist. The print now runs only with print_devices=1, on the schematic (`signoff sim signoff/adaplex.toml ota1_loop --schematic --at print_devices=1`).
