@@ -87,17 +87,17 @@ Once `make all` has built everything, `signoff sim signoff/adaplex.toml modulato
 
 Integrator 1's core is drawn: OTA1 (ota), its switched-capacitor CMFB (cmfb) and the three channel banks with their common-centroid array (int1_bank), placed in the assembly int1_core. Each leaf is drawn by its own KLayout script in layout/ from the kit's PCells, with shared helpers in layout/kit.py, and layout/int1_core.py places the three leaves and joins them on fixed tracks. `make layout` writes the leaves' GDS and `make core` the assembly's, both under build/gds/, which is never committed.
 
-The matching is drawn as follows. OTA1's input pair is an ABBA quad in its own well inside a ring of dummies, whose upper tier is the lower one reversed. The NMOS sinks are interdigitated in five rows with end dummies and a dummy finger in the middle of each row, the PMOS top sources in one row whose drains run in ABBA order, and the cascodes are mirrored islands. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
+The matching is drawn as follows. OTA1's input pair is an ABBA quad in its own well inside a ring of dummies, whose upper tier is the lower one reversed. The NMOS sinks are interdigitated in rows of odd finger counts with end dummies and a dummy finger in the middle of each row, the PMOS top sources in one row whose drains run in ABBA order, and the cascodes are mirrored islands. The chopper's switches at the pair's gates have their own row under the quad, and those at the folding nodes stand between the NMOS cascodes, each row mirrored about OTA1's axis. The 24 units of 4 pF form a 4 by 6 grid in a ring of dummy strips tied to vss, with each bank's p and n groups on two point-symmetric pairs, so every group's centroid lies at the array's centre. Summing-side wires run on TopMetal1 and TopMetal2 with vss shields between banks, output-side wires run on Metal5 and Metal4, and the two cross only at right angles. In the bank every summing, output and input net runs between two shields, with buses and trunks of equal length on both nets of a pair.
 
-Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 440 extracted fingers, 123 of them shorted dummies, become 24 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
+Every bench of signoff/adaplex.toml simulates the three drawn leaves from their extracted netlists (capacitance only). `make extracted` runs `signoff extract` on each leaf and merges each device's fingers back into one instance with scripts/merge_fingers.py, which keeps every capacitor and drops shorted dummies, so OTA1's 425 extracted fingers, 69 of them shorted dummies, become 32 devices (make all's output). int1.spice adds the assembly's wires between the leaves (31, 31, 68 and 66 fF on sump, sumn, op and on), taken from the int1_core extraction at tt less the leaves' own. signoff/int1_core.toml judges the assembly alone with DRC, LVS and its extracted netlist, and plants one layout fault (a unit pair of bank 2 wired into bank 1), which LVS catches.
 
 The pictures below are made from the built GDS by `make pictures` (scripts/layout_picture.py).
 
 | Cell | Size | Picture |
 |---|---|---|
-| int1_core | 558.7 x 995.2 um | doc/int1_core_layout.png |
+| int1_core | 558.7 x 1045.6 um | doc/int1_core_layout.png |
 | int1_bank | 554.2 x 652.1 um | doc/int1_bank_layout.png |
-| ota | 238.1 x 253.9 um | doc/ota_layout.png |
+| ota | 297.1 x 304.3 um | doc/ota_layout.png |
 | cmfb | 86.4 x 59.7 um | doc/cmfb_layout.png |
 
 ![int1_core](doc/int1_core_layout.png)
@@ -211,7 +211,12 @@ The table below gives each goal of the margin work with its best figure, at its 
 | Bias starts after 1 us to 10 ms ramps at every corner | 0.024 us worst | bias_start, CI run | met |
 | CMFB switches 2 kohm or less in every mismatch sample at slow | 2.38 Mohm as built; 1.73 kohm in a third resizing that slowed the core's step to 210.0 ns | make switch-ron-mc; int1_core sign-off on a branch | missed after three attempts (Design notes, sections 49 and 53) |
 | Output common mode within 10 mV of vcmo | 35.0 mV (OTA1, slow), 37.6 mV (OTA2, tt) as built; 4.9 and 15.8 mV with the third resizing | ota1_loop, ota2_loop | missed |
-| Integrator 1 step within 155 ns at slow, core alone | 185.4 ns, 400 ppm at the select's fall | int1_core_step, CI run | missed; moves with the rework of OTA1 |
+| Integrator 1 step within 155 ns at slow, core alone, and 250 ppm or less at the select's fall | 140.7 ns, 40.1 ppm | int1_core_step, signoff run of the chopped OTA1 | met |
+| SNDR at -6 dBFS 82 dB or more at every corner (model) | 78.44 dB at fast (82.0 at tt) | model bench, signoff run of the chopped OTA1 | missed after three pair sizes (Design notes, sections 63 and 65) |
+| OTA1 DC gain 66 dB or more out to 0.4 V at fast | 49.3 dB at 0.4 V, 56.4 dB at 0 V | characterisation, fast | missed; the model's SNDR follows the carry-over, not this gain (Design notes, section 63) |
+| OTA1 phase margin 60 deg or more in every state and chopper state | 69.4 deg at fast | ota1_loop, extracted core | met |
+| Cp 2 pF or less a side | 2.92 pF at fast | characterisation | missed; the 180/1 um pair met it at 1.82 pF but raised the carry-over and lost the SNDR and crosstalk rows at fast |
+| Matched groups centred within 0.1 um | 0.000 um in every group | make centroids | met |
 | Overload recovery within 16 frames | 2 frames | make overload, slow and fast | met |
 | Other channels within 2 mV during an overload | 288.9 mV | make overload, slow | missed |
 | Held plates within 0.1 V of the rails | -0.300 V | make overload, slow | missed |

@@ -451,3 +451,59 @@ With OTA1's chopper turned on in the model, today's parameters give 79.73 dB at 
 
 The fix lies in the rework of OTA1 and was not simulated here. A referral factor of 1.5 would lower the white noise by some 3.5 times if it scales with the factor squared, which gives an estimated 81 dB at fast with today's gain curve. The 82 dB goal therefore also needs OTA1's gain of 66 dB or more out to 0.4 V at fast, which shrinks the error that is not noise, and each step is judged by rerunning make model-budget with the new characterisation.
 
+## 63 OTA1 gain lost when its current moved into the output branches
+
+The chopped OTA1 carries half its tail current in each output branch, so a full-scale transfer slews with equal current on both edges, and its 180/1 um pair holds Cp at 1.82 pF a side (model bench characterisation, fast, schematic). Each sink then carries twice a pair device's current, and at fast the folding node's conductance is dominated by the L 8 sinks (29 uS at 124 uA, 0.14 V above Vdsat) and the CMFB sinks (10.5 uS), while the NMOS cascodes give an intrinsic gain of about 21. OTA1's DC gain at fast therefore reads 54.6 dB at 0 V and 47.5 dB at 0.4 V of differential output, against 66 dB as the goal and some 64 and 55.7 dB for the unchopped OTA1 (char_ota_gain through the characterisation, fast, schematic). Cascodes of 96/2 um raised the gain by under 2 dB and took the lowest loop margin at fast from 68.3 to 56.0 deg (ota1_loop, fast, schematic), so they were not kept. The sinks' Vdsat was lowered by doubling the ibias diode, which left the folding node some 0.1 V of room for both margins at fast. The gain goal is missed and the model's SNDR with this gain curve has not been run. A higher output resistance at the folding node, for instance longer sinks that load the node less or a gain-boosted NMOS cascode, would be the next lever.
+
+The model showed that OTA1's DC gain no longer limits the modulator. With gain1 raised by 6 dB at every level and carry1 left at 5.5e-5, the model at fast with the chopper gave 77.1 dB of SNDR and -79.1 dB of crosstalk, the same as before, while halving carry1 alone gave 79.8 dB and -85.3 dB (model bench on edited parameter files, fast, chop 1). The carry-over is therefore the figure to size for.
+
+The carry-over does not follow the gain. In the carry-over deck (char_carry, fast, schematic) the two runs differ by under 5e-9 of the held value at the end of the equalise tick, and the difference builds up again afterwards, about half of it before the next channel's transfer and half during it, with the same sign in channels 2 and 3. NMOS cascodes of 144/2 um, which raise the output resistance, left carry1 at 6.0e-5, and so did an OTA1 with its choppers replaced by shorts. Decoupling the bias lines with 100 pF changed it by under 5%, and doubling the CMFB sinks (with the fixed sinks cut to keep the total) by 4%. Only the gate area of the input pair moved it, as the table below shows. It is also a hot-corner effect, because the same OTA1 gives 1.1e-6 at tt and 5.4e-6 at slow, so a leakage path into the summing nodes is suspected but has not been found.
+
+The following pair sizes were run in the carry-over deck at fast (schematic, same OTA1 otherwise).
+
+| Pair W/L (um) | Gate area (um2) | cp_pf | carry1 |
+|---|---|---|---|
+| 180/1 | 180 | 1.82 | 5.5e-5 |
+| 360/0.5 | 180 | 1.69 | 5.6e-5 |
+| 540/0.5 | 270 | 2.19 | 4.5e-5 |
+| 720/0.5 | 360 | 2.66 | 4.0e-5 |
+| 960/1 | 960 | not run | 2.0e-5 |
+
+The pair is now 720/0.5 um (ng 72), in weak inversion at gm/id 27 at tt, with all other devices unchanged. The lowest margin of the OTA1 loop in any state is 63.6 deg at fast, 64.4 deg at tt and 63.4 deg at slow with the chopper at either phase, and int1_step settles in 127.7 ns at slow (ota1_loop and int1_step, schematic). OTA1's gain reads 58.2 dB at 0 V and 51.3 dB at 0.4 V at fast, so the gain goal and the old OTA1's 63.5 and 57.2 dB are still missed. The NMOS devices of the kit set that limit: at fast an lv NMOS gives an intrinsic gain of about 45 at L 8 and 23 at L 1, and only 29 at L 2, so longer sinks or cascodes do not restore the folding node's resistance, while the PMOS cascodes give 85. The model results with this pair are listed below (model bench, schematic, chop 1).
+
+| Corner | cp_pf | gain1_mid_db | gain1_edge_db | carry1 | sndr_db | crosstalk_db |
+|---|---|---|---|---|---|---|
+| fast | 2.66 | 58.21 | 51.25 | 4.0e-5 | 78.83 | -81.85 |
+| tt | 2.52 | 58.59 | 57.79 | 1.1e-6 | 81.97 | -107.11 |
+| slow | 2.40 | 59.83 | 59.54 | 5.4e-6 | 83.08 | -98.94 |
+
+The SNDR and crosstalk rows hold at every corner, but with under 1 dB of margin at fast, and Cp exceeds its 2.0 pF goal. The 80 dB and -85 dB goals at fast need carry1 near 2.7e-5, which by the table above needs some 600 um2 of pair gate or the source of the hot leakage found and removed. OTA1's layout has not been redrawn for these sizes.
+
+## 64 OTA1's layout with its chopper
+
+The chopped OTA1 is drawn with its eight chopper switches in two rows of four compact NMOS islands. The input chopper has its own row right under the input quad, so gp and gn join the quad's lower buses on short trunks, and the folding-node chopper stands between the two NMOS cascodes in their row, one channel above the sinks, so foldp and foldn need no trunk. In each row the left pair of switches is drawn and the right pair is its mirror image with the nets exchanged, so each of gp, gn, foldp and foldn sees one straight and one crossed switch of the same size. A mirrored compact island now runs its source and drain bars out of the opposite ends, which keeps the mirror exact.
+
+The builders take their finger counts from the schematic. The sinks are split into drain-ended rows of odd counts within 230 um, the fewest rows first, with every count of 1 modulo 4 used an even number of times in rows of alternating direction (65 fingers a device gives one row of 11 and six of 9). The sources take one source-ended row when their count is a multiple of 4 and fits, and drain-ended rows otherwise. The bias devices are packed into rows of the same width.
+
+Two failures were met on the way. The old quad builder assumed an even number of fingers a device in each tier. With 18 fingers a device each tier holds 9, and the last finger of the left device would have stood between two tail stripes on gn, so a tier with an odd half now runs its drains out to both ends and its end dummies stand apart. Those dummies, at the usual 0.6 um from the quad, failed pSD.b (4 notches under 0.31 um, DRC of ota), so every PMOS device with dummies of its own keeps them 1.0 um away. A variant netlist with 20, 22, 64, 25 and 3 fingers for the pair, the sources, the sinks, the tail and the input switches passed DRC of ota, the match of `signoff extract` and the centroid check, and was not committed.
+
+The planted mirrored quad now sits 12.420 um off, against 33.120 um with the 48-finger pair, so its test asks for more than ten times the limit instead of 30 um.
+
+The table below gives the extracted wiring capacitance on each node, every capacitor of build/extracted/ota.spice counted once for each of its nodes (make extracted on the chopped schematic). Device capacitance is in the models and is not counted here.
+
+| Node pair | p side | n side | Difference |
+|---|---|---|---|
+| fp, fn | 342.14 fF | 344.75 fF | -2.61 fF |
+| foldp, foldn | 18.13 fF | 19.04 fF | -0.91 fF |
+| gp, gn | 141.33 fF | 140.85 fF | 0.47 fF |
+| ip, in | 41.28 fF | 40.64 fF | 0.64 fF |
+| op, on | 73.25 fF | 69.34 fF | 3.91 fF |
+| sp, sn | 98.82 fF | 94.76 fF | 4.06 fF |
+
+foldp and foldn have one bus each in a single channel. The kit's ordering first put one of them next to the devices and the other beyond the shared buses, whose stubs then crossed nc and vss, and the folding nodes carried 22.86 and 28.32 fF. The two now take the two tracks next to the devices (nearest in layout/kit.py), which brought them to the figures above, while op and on moved one track out and gained some 6 fF each, small beside their loads. int1_core passes DRC and LVS (signoff run signoff/int1_core.toml --only drc,lvs). No bench was run on the chopped OTA.
+
+## 65 OTA1's pair at 0.5 um broke the Metal3 spacing
+
+With the pair at 720/0.5 um the drawn OTA1 failed M3.b 904 times (signoff run layout/leaves.toml --only drc), because the finger pitch of 0.88 um leaves 0.14 um between a gate's Metal3 stub and the next stripe's. At 480/0.75 um eight violations were left at the tier ends. The pair is now 360/1 um, the same 360 um2 of gate, whose 1.38 um pitch is clean. At fast it gives Cp 2.92 pF, carry1 4.0e-5, a model SNDR of 78.44 dB and crosstalk of -81.94 dB (model bench, fast, extracted core), against 78.83 dB and -81.85 dB for the 720/0.5 um pair on the schematic.
+
+The loop deck printed OTA1's devices by their schematic names, which the merged extraction does not carry, so ota1_loop stopped on the extracted netlist. The print now runs only with print_devices=1, on the schematic (`signoff sim signoff/adaplex.toml ota1_loop --schematic --at print_devices=1`).
