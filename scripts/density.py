@@ -42,8 +42,14 @@ def load_table(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasurementError(f"{path}: {data.shape[1] if data.size else 0} columns "
                                f"under {len(header)} names")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time is not increasing or a value is not finite")
+    steps = np.diff(data[:, 0])
+    if not np.all(np.isfinite(data)) or np.any(steps < 0):
+        raise MeasurementError(f"{path}: time runs backwards or a value is not finite")
+    # ngspice can write several points at one instant while it cuts its step
+    # at an edge; the last of them stands
+    data = data[np.append(steps > 0, True)]
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct instants")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

@@ -223,6 +223,21 @@ def test_garbled_row_fails(tmp_path):
         density.load_table(path)
 
 
+def test_repeated_instant_keeps_last_point(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text("time v(a)\n0 0.1\n1e-9 0.2\n1e-9 0.3\n1e-9 0.4\n2e-9 0.5\n")
+    table = density.load_table(str(path))
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [0.1, 0.4, 0.5]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text("time v(a)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(density.MeasurementError):
+        density.load_table(str(path))
+
+
 def test_missing_deck_fails(tmp_path):
     write_table(tmp_path, synthetic_run([HALF, HALF, HALF]))
     os.remove(os.path.join(tmp_path, "run.sp"))

@@ -22,12 +22,12 @@ The table below holds every figure of the current design with the run that made 
 | Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | modulator | extracted core |
 | Integrator 1 peak differential swing | | 0.365 V | 0.368 V | 0.361 V | modulator | extracted core |
 | Integrator 2 peak differential swing | | 0.210 V | 0.208 V | 0.211 V | modulator | extracted core |
-| Integrator 1 step settling to 0.05% | 200 ns max | 87.5 ns | 177.1 ns | 57.2 ns | int1_step | extracted core |
-| Integrator 1 error when the mux select opens (err_window_ppm) | | 10.6 ppm | 334 ppm | 14.6 ppm | int1_step | extracted core |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 58.9 deg | 57.9 deg | ota1_loop | extracted core |
-| OTA1 common-mode loop phase margin | 45 deg min | 80.8 deg | 79.8 deg | 82.4 deg | ota1_loop | extracted core |
-| OTA1 output common mode against vcmo, worst state (cm_error_mv) | | 29.3 mV | 35.0 mV | 8.8 mV | ota1_loop | extracted core |
-| OTA1 supply rejection, 10 Hz to 100 kHz, worst of 20 mismatch samples | 50 dB min | 63.8 dB (20 samples, 63.8 to 87.7 dB) | | | ota1_psrr | extracted core |
+| Integrator 1 step settling to 0.05% | 200 ns max | 97.5 ns | 148.4 ns | 69.7 ns | int1_step | extracted core |
+| Integrator 1 error when the mux select opens (err_window_ppm) | | 3.7 ppm | 17.5 ppm | 18.6 ppm | int1_step | extracted core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 70.2 deg | 69.2 deg | 69.4 deg | ota1_loop | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 83.6 deg | 83.4 deg | 84.1 deg | ota1_loop | extracted core |
+| OTA1 output common mode against vcmo, worst state (cm_error_mv) | | 2.0 mV | 2.2 mV | 3.7 mV | ota1_loop | extracted core |
+| OTA1 supply rejection, 10 Hz to 100 kHz, worst of 20 mismatch samples | 50 dB min | 67.2 dB (20 samples, 67.2 to 86.9 dB) | | | ota1_psrr | extracted core |
 | OTA2 loop phase margin, lowest of three states | 55 deg min | 75.8 deg | 75.7 deg | 74.3 deg | ota2_loop | OTA2 schematic, core extracted |
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | ota2_loop | OTA2 schematic, core extracted |
 | OTA2 output common mode against vcmo, worst state (cm_error_mv) | | 37.6 mV | 35.3 mV | 33.1 mV | ota2_loop | OTA2 schematic, core extracted |
@@ -35,15 +35,15 @@ The table below holds every figure of the current design with the run that made 
 | Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
 | Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | modulator | model and extracted core |
-| SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 80.7 dB | 81.8 dB | 78.7 dB | model | model, parameters from the extracted core |
-| SNDR, stretch | 84 dB, gates nothing | 80.7 dB | 81.8 dB | 78.7 dB | model | model |
-| Crosstalk, worst pair | -80 dB max | -101.6 dB | -99.7 dB | -85.6 dB | model | model |
+| SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 81.9 dB | 82.7 dB | 78.4 dB | model | model, parameters from the extracted core |
+| SNDR, stretch | 84 dB, gates nothing | 81.9 dB | 82.7 dB | 78.4 dB | model | model |
+| Crosstalk, worst pair | -80 dB max | -99.3 dB | -105.4 dB | -81.9 dB | model | model |
 | Sequencer testbench failures, alone and around the model | 0 max | 0 | | | sequencer_sim | Icarus |
 | Sequencer outputs unknown after reset | 0 max | 0 | | | sequencer_sim | Icarus |
 | Sequencer setup and hold slack at slow and fast, 5% derate | 0 ns min | 4.97 / 0.134 ns | | | sequencer_flow | OpenROAD |
 | Sequencer detailed-route violations | 0 max | 0 | | | sequencer_flow | OpenROAD |
-| Core step settling to 0.05%, core alone | 200 ns max | 86.2 ns | 185.4 ns | 58.4 ns | int1_core_step | extracted int1_core |
-| Core error when the mux select opens (err_window_ppm) | | 2.0 ppm | 400 ppm | 6.0 ppm | int1_core_step | extracted int1_core |
+| Core step settling to 0.05%, core alone | 200 ns max | 91.4 ns | 140.7 ns | 65.1 ns | int1_core_step | extracted int1_core |
+| Core error when the mux select opens (err_window_ppm) | | 2.4 ppm | 40.1 ppm | 13.7 ppm | int1_core_step | extracted int1_core |
 
 The figures below have no row of their own. Those marked as characterisation are printed by the model bench in the same CI run, and the others were made by `signoff sim` with the bench and corner given, outside the CI run.
 
@@ -51,9 +51,11 @@ The figures below have no row of their own. Those marked as characterisation are
 |---|---|---|---|---|---|
 | OTA2 DC gain, lowest at 0 and +-0.2 V differential output | 57.3 dB | 58.6 dB | 56.5 dB | ota2_gain | schematic |
 | Integrator 2 step settling to 0.1%, 0.25 V through Cr2 | 96.4 ns | 151.5 ns | 68.3 ns | int2_step | schematic |
-| OTA1 flicker noise at 1 Hz, referred to its input (budget 1.66 uV/rtHz) | 1.35 uV/rtHz | 1.24 uV/rtHz | 1.46 uV/rtHz | model (characterisation) | extracted core |
-| OTA1 summing-node parasitic Cp per side | 6.11 pF | 5.68 pF | 6.55 pF | model (characterisation) | extracted core |
-| OTA1 DC gain at 0 and 0.4 V differential output | 64.3 / 63.3 dB | 65.5 / 65.0 dB | 63.5 / 57.2 dB | model (characterisation) | extracted core |
+| OTA1 flicker noise at 1 Hz, referred to its input, chopped out of band | 2.75 uV/rtHz | 2.51 uV/rtHz | 3.05 uV/rtHz | model (characterisation) | extracted core |
+| OTA1 summing-node parasitic Cp per side | 2.78 pF | 2.63 pF | 2.92 pF | model (characterisation) | extracted core |
+| OTA1 DC gain at 0 and 0.4 V differential output | 56.8 / 56.0 dB | 58.2 / 57.9 dB | 56.4 / 49.3 dB | model (characterisation) | extracted core |
+| Integrator 1 carry-over into the next channel (carry1) | 5.0e-6 | 2.2e-6 | 4.0e-5 | model (characterisation) | extracted core |
+| OTA1 offset left by the chopper, nominal (ota1_residual_mv) | 0.0000 mV | 0.0000 mV | 0.0000 mV | model (characterisation) | extracted core |
 | Worst switch on-resistance, Cs1 path (budget 1 kohm) | 306 ohm | 394 ohm | 236 ohm | switch_ron | extracted core |
 | Worst switch on-resistance, CMFB (budget 2 kohm) | 11.0 kohm | 266.5 kohm | 3.7 kohm | switch_ron | extracted core |
 | Worst switch on-resistance, CMFB, 20 mismatch samples | | 2.38 Mohm | | make switch-ron-mc | extracted core |
@@ -173,9 +175,9 @@ The real-number model (model/) is SystemVerilog with real numbers and runs in Ic
 
 The model bench (scripts/model_bench.py) characterises the blocks and then runs the model with three -6 dBFS tones at bins 25, 35 and 45 of 2^18 for 2^18 frames after 1024 settling frames, and scripts/spectrum.py prints the worst channel's SNDR and the worst pair's crosstalk. The characterisation takes some 55 s and the model some 75 s a corner on one thread (CI run). The modulator bench (scripts/modulator_bench.py) characterises the blocks, runs the transistor deck and then the model without noise on use case 1, and prints agree_ch1..3. `python3 scripts/run_model.py sndr --params FILE` or `uc1 --params FILE` runs the model alone on a parameter file, such as the test case tests/cases/model_params_tt.txt.
 
-OTA1's chopper is in the model and off by default, because today's OTA1 is not chopped. One line of model/adaplex_model.sv (`int  chop = 0;`) sets the default, and the plusarg +chop=1 (`run_model.py --chop 1`) turns it on. The chopper's phase is low after reset and toggles in slot 1's eq tick of every frame, the first frame included. OTA1's offset and flicker are multiplied by its sign (+1 or -1) at every transfer, while the switches' residual offset (ota1_residual_mv, default 0 mV) keeps its sign, and both are referred to the input by (Cs1 + Cp)/Cs1. The loop testbench checks that the phase changes exactly once a frame before the frame's first transfer when the sequencer drives the model.
+OTA1's chopper is in the model and on by default, as in the circuit. One line of model/adaplex_model.sv (`int  chop = 1;`) sets the default, and the plusarg +chop=0 (`run_model.py --chop 0`) turns it off. The characterisation measures OTA1's offset in both chopper states (char_residual) and gives the model their mean as ota1_residual_mv, 0.0000 mV at nominal. The chopper's phase is low after reset and toggles in slot 1's eq tick of every frame, the first frame included. OTA1's offset and flicker are multiplied by its sign (+1 or -1) at every transfer, while the switches' residual offset (ota1_residual_mv, default 0 mV) keeps its sign, and both are referred to the input by (Cs1 + Cp)/Cs1. The loop testbench checks that the phase changes exactly once a frame before the frame's first transfer when the sequencer drives the model.
 
-The error that is not noise is read from the model with its noise off. The table below gives the worst channel's SNDR on the model bench's three tones (`make model-budget`, parameters from the model bench at each corner on the extracted core, seed 1). The ideal loop keeps the corner's comparator offset and sets every other non-ideal term and the noise to zero, so it gives the loop's quantization limit. With the noise off the chopper changes nothing, because the characterisation gives no OTA1 offset.
+The error that is not noise is read from the model with its noise off. The table below gives the worst channel's SNDR on the model bench's three tones (`make model-budget`, parameters from the model bench at each corner on the extracted core of the unchopped OTA1 with its 960/1 um pair, seed 1). The ideal loop keeps the corner's comparator offset and sets every other non-ideal term and the noise to zero, so it gives the loop's quantization limit. With the noise off the chopper changes nothing, because the characterisation gives no OTA1 offset.
 
 | Corner | Ideal loop | Noise off | Noise on, chop 0 | Noise on, chop 1 |
 |---|---|---|---|---|
@@ -210,7 +212,7 @@ The table below gives each goal of the margin work with its best figure, at its 
 |---|---|---|---|
 | Bias starts after 1 us to 10 ms ramps at every corner | 0.024 us worst | bias_start, CI run | met |
 | CMFB switches 2 kohm or less in every mismatch sample at slow | 2.38 Mohm as built; 1.73 kohm in a third resizing that slowed the core's step to 210.0 ns | make switch-ron-mc; int1_core sign-off on a branch | missed after three attempts (Design notes, sections 49 and 53) |
-| Output common mode within 10 mV of vcmo | 35.0 mV (OTA1, slow), 37.6 mV (OTA2, tt) as built; 4.9 and 15.8 mV with the third resizing | ota1_loop, ota2_loop | missed |
+| Output common mode within 10 mV of vcmo | 3.7 mV (OTA1, fast), 37.6 mV (OTA2, tt) | ota1_loop, ota2_loop, signoff run of the chopped OTA1 | met for OTA1, whose CMFB sinks were tripled; missed for OTA2 |
 | Integrator 1 step within 155 ns at slow, core alone, and 250 ppm or less at the select's fall | 140.7 ns, 40.1 ppm | int1_core_step, signoff run of the chopped OTA1 | met |
 | SNDR at -6 dBFS 82 dB or more at every corner (model) | 78.44 dB at fast (82.0 at tt) | model bench, signoff run of the chopped OTA1 | missed after three pair sizes (Design notes, sections 63 and 65) |
 | OTA1 DC gain 66 dB or more out to 0.4 V at fast | 49.3 dB at 0.4 V, 56.4 dB at 0 V | characterisation, fast | missed; the model's SNDR follows the carry-over, not this gain (Design notes, section 63) |

@@ -29,11 +29,12 @@ The blocks are listed in the table below. Leaf cells are xschem schematics, the 
 
 ## 2 Changes from the published modulator
 
-Adaplex carries the multiplexed modulator of the three-phase energy meter described in "Multi-channel sigma-delta A/D converter for an integrated power meter" (Mirković and Petković, sections 3 and 4) to SG13G2. That design keeps the original 524288 Hz sampling rate, adds sample-and-holds ahead of a 3-to-1 mux, and raises the switching rate four times to about 2.1 MHz, which its conclusion names as the limit of its existing OTA (7.3 MHz GBW and 5 V/us). Three things changed here.
+Adaplex carries the multiplexed modulator of the three-phase energy meter described in "Multi-channel sigma-delta A/D converter for an integrated power meter" (Mirković and Petković, sections 3 and 4) to SG13G2. That design keeps the original 524288 Hz sampling rate, adds sample-and-holds ahead of a 3-to-1 mux, and raises the switching rate four times to about 2.1 MHz, which its conclusion names as the limit of its existing OTA (7.3 MHz GBW and 5 V/us). Four things changed here.
 
 - The supply is 1.2 V, so the swing budget is 0.25 to 0.83 V per side. The first integrator's coefficient is a1 = 0.25, with a separate input and reference capacitor in integrator 2, so integrator 1 stays within 0.34 V and integrator 2 within 0.27 V differential at -6 dBFS (model, every corner).
 - The capacitors were rescaled for the fourfold rate and the noise budget. Cs1 = 4 pF sets the sampled kT/C, and Cf1 = 16 pF, Cs2 = 1 pF, Cr2 = 0.5 pF and Cf2 = 2 pF set the coefficients. Each transfer has 194 ns.
-- The OTA is new. OTA1 crosses over at 22.1 MHz in the transfer state with 73 deg of margin (ota1_loop, tt, extracted), integrator 1 slews at 16.7 V/us with a 4.1 ns time constant (characterisation, tt), and its full-scale step settles to 0.05% in 87.5 ns (int1_step, tt, extracted).
+- The OTA is new. OTA1 is a folded cascode whose lowest loop margin is 70.2 deg at tt (ota1_loop, extracted), and its full-scale step settles to 0.05% in 97.5 ns at tt and 148.4 ns at slow (int1_step, extracted).
+- OTA1 is chopped once a frame, at its input and at its folding nodes, inside the eq tick of slot 1, so its offset and flicker reach each channel at half the channel's sample rate. Its pair is then sized for gm and carry-over rather than flicker (360/1 um, Cp 2.78 pF a side at tt).
 
 ## 3 Pins
 
@@ -85,17 +86,17 @@ The table below gives every row of the specification at tt (1.2 V, 27 C), slow (
 | Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | model and transistors |
 | Analog supply current | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | transistors |
-| Integrator 1 step settling to 0.05% | 200 ns max | 87.5 ns | 177.1 ns | 57.2 ns | extracted core |
-| Core step settling, core alone | 200 ns max | 86.2 ns | 185.4 ns | 58.4 ns | extracted int1_core |
-| OTA1 loop phase margin, lowest of three states | 55 deg min | 59.3 deg | 58.9 deg | 57.9 deg | extracted core |
-| OTA1 common-mode loop phase margin | 45 deg min | 80.8 deg | 79.8 deg | 82.4 deg | extracted core |
-| OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 63.8 dB | | | extracted core |
+| Integrator 1 step settling to 0.05% | 200 ns max | 97.5 ns | 148.4 ns | 69.7 ns | extracted core |
+| Core step settling, core alone | 200 ns max | 91.4 ns | 140.7 ns | 65.1 ns | extracted int1_core |
+| OTA1 loop phase margin, lowest of three states | 55 deg min | 70.2 deg | 69.2 deg | 69.4 deg | extracted core |
+| OTA1 common-mode loop phase margin | 45 deg min | 83.6 deg | 83.4 deg | 84.1 deg | extracted core |
+| OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 67.2 dB | | | extracted core |
 | OTA2 loop phase margin | 55 deg min | 75.8 deg | 75.7 deg | 74.3 deg | schematic |
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | schematic |
 | Bias settling, worst of 1 us, 100 us, 1 ms and 10 ms ramps | 20 us max | 0 us | 0.024 us | 0 us | schematic |
-| SNDR at -6 dBFS, worst channel | 78 dB min | 80.7 dB | 81.8 dB | 78.7 dB | model |
-| SNDR stretch | 84 dB, gates nothing | 80.7 dB | 81.8 dB | 78.7 dB | model |
-| Crosstalk, worst pair | -80 dB max | -101.6 dB | -99.7 dB | -85.6 dB | model |
+| SNDR at -6 dBFS, worst channel | 78 dB min | 81.9 dB | 82.7 dB | 78.4 dB | model |
+| SNDR stretch | 84 dB, gates nothing | 81.9 dB | 82.7 dB | 78.4 dB | model |
+| Crosstalk, worst pair | -80 dB max | -99.3 dB | -105.4 dB | -81.9 dB | model |
 
 The sequencer's rows are judged once, since no transistor corner bears on them. Its testbenches report no failure and no unknown output after reset, and the placed and routed sequencer has 4.97 ns of setup slack (slow), 0.134 ns of hold slack (fast) with a 5% derate, and no routing violation (sequencer_sim and sequencer_flow benches).
 
@@ -110,7 +111,7 @@ The table below gives the stepped overload, channel 1 at +1.2 FS for 24 frames a
 | Channel 2 mean, overload and reference | unchanged | -0.250 and -0.219 FS | |
 | Lowest held plate against vss | -0.1 V min | -0.300 V | -0.169 V |
 
-Offset is untrimmed. The table below gives each channel's input-referred offset over 20 fixed-seed mismatch samples at each corner (make offsets: offset bench, six frames from reset with every input at zero, extracted core). Sample 12 at fast stopped with 'timestep too small' at 8.93 us and is left out, so fast holds 19 samples.
+Offset is untrimmed. The table below gives each channel's input-referred offset over 20 fixed-seed mismatch samples at each corner (make offsets: offset bench, six frames from reset with every input at zero, extracted core). Sample 12 at fast stopped with 'timestep too small' at 8.93 us and is left out, so fast holds 19 samples. The sweep was made on the unchopped OTA1 with its 960/1 um pair and has not been rerun on the chopped one.
 
 | Corner | Channel 1 mean / worst | Channel 2 mean / worst | Channel 3 mean / worst | Worst sample |
 |---|---|---|---|---|
@@ -125,16 +126,17 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Part | tt | slow | fast |
 |---|---|---|---|
 | Sampling kT/C per sample, differential input | 2.21e-9 V^2 | 1.59e-9 V^2 | 2.90e-9 V^2 |
-| Transfer white noise per sample, differential input | 9.89e-9 V^2 | 6.27e-9 V^2 | 1.48e-8 V^2 |
-| OTA1 flicker at 1 Hz, at its input | 1.35 uV/rtHz | 1.24 uV/rtHz | 1.46 uV/rtHz |
-| Summing-node parasitic Cp per side | 6.11 pF | 5.68 pF | 6.55 pF |
-| Factor (Cs1 + Cp)/Cs1 | 2.53 | 2.29 | 2.82 |
+| Transfer white noise per sample, differential input | 1.02e-8 V^2 | 6.67e-9 V^2 | 1.47e-8 V^2 |
+| OTA1 flicker at 1 Hz, at its input, chopped to half the channel rate | 2.75 uV/rtHz | 2.51 uV/rtHz | 3.05 uV/rtHz |
+| Summing-node parasitic Cp per side | 2.78 pF | 2.63 pF | 2.92 pF |
+| Factor (Cs1 + Cp)/Cs1 | 1.69 | 1.60 | 1.81 |
+| OTA1 offset left by the chopper, nominal | 0.0000 mV | 0.0000 mV | 0.0000 mV |
 
-The parasitic Cp is mostly the gate capacitance of OTA1's input pair, whose area the flicker budget set, and it is six times the 1 pF that the noise budget assumed. OTA1's in-band flicker referred to the input is therefore some 8e-11 V^2 at tt against the budget's 3e-11. The model's quantization noise alone is 84.5 to 85.4 dB at -6 dBFS, below the linear estimate of 88 dB, so the stretch row of 84 dB is out of reach of this design.
+OTA1's chopper moves its flicker out of the band, so the pair no longer sets Cp for the flicker budget, and the referral factor fell from 2.53 to 1.69 at tt. The SNDR at fast is now held by the transfer white noise, the quantization and integrator 1's carry-over into the next channel, which grows at the hot corner (Design notes, section 63). The model's quantization noise alone is 84.4 to 84.8 dB at -6 dBFS at each corner's comparator offset (make model-budget), below the linear estimate of 88 dB, so the stretch row of 84 dB is out of reach of this design. These figures come from the model bench in the signoff run of the chopped OTA1 on its extracted core.
 
 ## 7 Model
 
-The real-number model (model/) is SystemVerilog and runs in Icarus Verilog. It holds one state for each channel in each integrator and applies, at the events of the sequencer's own outputs, the loop equations with OTA1's and OTA2's DC gain over the output swing, integrator 1's settling and slew within the transfer, the comparator's offset and hysteresis, each integrator's retention over a frame as a leak, the carry-over of integrator 1's state into the next channel, and the three noise parts. OTA1's chopper is modelled as a sign on OTA1's offset and flicker that changes once a frame, and it is off by default until the chopped OTA is built. Its parameters come from five characterisation decks that the model bench and the modulator bench run at their own corner, so a change of a leaf reaches the model. The modulator bench runs the model without noise on use case 1 beside the transistors and prints the agreement of each channel's 64-frame mean.
+The real-number model (model/) is SystemVerilog and runs in Icarus Verilog. It holds one state for each channel in each integrator and applies, at the events of the sequencer's own outputs, the loop equations with OTA1's and OTA2's DC gain over the output swing, integrator 1's settling and slew within the transfer, the comparator's offset and hysteresis, each integrator's retention over a frame as a leak, the carry-over of integrator 1's state into the next channel, and the three noise parts. OTA1's chopper is modelled as a sign on OTA1's offset and flicker that changes once a frame, and the chopper's residual offset from the characterisation keeps its sign. Its parameters come from five characterisation decks that the model bench and the modulator bench run at their own corner, so a change of a leaf reaches the model. The modulator bench runs the model without noise on use case 1 beside the transistors and prints the agreement of each channel's 64-frame mean.
 
 SNDR is measured by scripts/spectrum.py from 2^18 samples a channel with a Hann window, tones at bins 25, 35 and 45 of 2^18 (50, 70 and 90 Hz) at -6 dBFS on the three channels at once, and the band from bin 3 to 2048 Hz. Crosstalk is the power at one channel's tone bins in another channel over that tone's power.
 
@@ -153,7 +155,7 @@ The centroids of every matched group are measured from the built GDS, where each
 | ota | PMOS top sources, MPSP and MPSN | 0.000 um |
 | int1_bank | Each bank and side against the array's centre | 0.000 um |
 
-The tables of section 5 were measured before the input quad, the sinks and the sources were redrawn to these centroids. On the redrawn OTA, int1_core passes DRC and LVS, the core alone settles in 185.4 ns at slow (int1_core_step), and OTA1's lowest loop phase margin at fast is 57.6 deg (ota1_loop). The other corners and benches have not been rerun. The chopped OTA1 has passed DRC and LVS in int1_core and the centroid check, and no bench has been run on it.
+The figures of sections 5 and 6, except the offset sweep, come from the signoff run of both configurations on the chopped OTA1 with these centroids, on its extracted core.
 
 ## 9 Curves
 
