@@ -12,16 +12,16 @@ Adaplex is a three-channel, time-multiplexed, second-order switched-capacitor de
 
 ## 1 Results
 
-The table below holds every figure of the current design with the run that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The sign-off figures come from `signoff run signoff/adaplex.toml` and `signoff run signoff/int1_core.toml` in a fresh-clone run of .ci/run on commit 0aff8df, which ended in SIGNOFF PASS for both (later commits changed only documents), where ota, cmfb and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
+The table below holds every figure of the current design with the run that made it. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The sign-off figures come from `signoff run signoff/adaplex.toml` and `signoff run signoff/int1_core.toml` on the chopped OTA1 (commit 6b90938, whose circuits, benches and model are those of this commit), where ota, cmfb and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. int1_core ended in SIGNOFF PASS. adaplex ended in SIGNOFF FAIL only because the tt modulator bench stopped at density.py (Design notes, section 66), and its tt figures below were read again from its table with the repaired script and the model on the same parameters; every other row passed, and the faults were caught. A row of the specification that is not met, or not measured yet, stands in `signoff/pending` with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0 | 0 | 0 | modulator | extracted core |
-| Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | modulator | extracted core |
+| Channel 1 density error, +0.5 FS, 64 frames from reset | 0.05 FS max | 0.031 | 0.031 | 0 | modulator | extracted core |
+| Channel 2 density error, -0.25 FS | 0.05 FS max | 0 | 0.031 | 0 | modulator | extracted core |
 | Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | modulator | extracted core |
-| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | modulator | extracted core |
-| Integrator 1 peak differential swing | | 0.365 V | 0.368 V | 0.361 V | modulator | extracted core |
-| Integrator 2 peak differential swing | | 0.210 V | 0.208 V | 0.211 V | modulator | extracted core |
+| Analog supply current, last 32 frames | 1.0 mA max at tt | 0.372 mA | 0.225 mA | 0.558 mA | modulator | extracted core |
+| Integrator 1 peak differential swing | | 0.385 V | 0.387 V | 0.375 V | modulator | extracted core |
+| Integrator 2 peak differential swing | | 0.209 V | 0.161 V | 0.212 V | modulator | extracted core |
 | Integrator 1 step settling to 0.05% | 200 ns max | 97.5 ns | 148.4 ns | 69.7 ns | int1_step | extracted core |
 | Integrator 1 error when the mux select opens (err_window_ppm) | | 3.7 ppm | 17.5 ppm | 18.6 ppm | int1_step | extracted core |
 | OTA1 loop phase margin, lowest of three states | 55 deg min | 70.2 deg | 69.2 deg | 69.4 deg | ota1_loop | extracted core |
@@ -32,8 +32,8 @@ The table below holds every figure of the current design with the run that made 
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | ota2_loop | OTA2 schematic, core extracted |
 | OTA2 output common mode against vcmo, worst state (cm_error_mv) | | 37.6 mV | 35.3 mV | 33.1 mV | ota2_loop | OTA2 schematic, core extracted |
 | Bias settling to 1%, worst of ramps of 1 us, 100 us, 1 ms and 10 ms | 20 us max | 0 us | 0.024 us (1 us ramp) | 0 us | bias_start | schematic |
-| Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
-| Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | modulator | model and extracted core |
+| Model against transistors, channel 1 64-frame mean | 0.05 FS max | 0 | 0.031 | 0.031 | modulator | model and extracted core |
+| Model against transistors, channel 2 | 0.05 FS max | 0 | 0.031 | 0.031 | modulator | model and extracted core |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | modulator | model and extracted core |
 | SNDR at -6 dBFS in 2048 Hz, worst channel | 78 dB min | 81.9 dB | 82.7 dB | 78.4 dB | model | model, parameters from the extracted core |
 | SNDR, stretch | 84 dB, gates nothing | 81.9 dB | 82.7 dB | 78.4 dB | model | model |
@@ -133,15 +133,15 @@ The first run found integrator 1's step 2.6% short at ff_hot_low, because OTA1's
 
 ## 5 Run time
 
-The whole-circuit run holds 416 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
+The whole-circuit run holds 428 MOS devices and simulates 64 frames after reset, about 128 us. Its cost is set by the time points, because nearly all of its CPU time goes into device evaluation. The deck clocks the sequencer from a smooth 200 ps edge that sets no breakpoints, behind 100 ohm and 5 fF of pin load, and runs at reltol 1e-3 with trtol restored to 7 (ngspice lowers it to 1 for any XSPICE device). Each bank's park switches take their gates from the bank's own output-side driver, so no driver is spent on them.
 
-The table below gives the run at each corner on one thread in the same fresh-clone CI run (modulator bench, extracted core). Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient. The bench also characterises the blocks first and runs the model on use case 1 afterwards, which adds the characterisation's time and about 2 s.
+The table below gives the run at each corner on one thread in the signoff run of the chopped OTA1 (modulator bench, extracted core), which shared the machine with a second whole signoff run. At tt the bench stopped at density.py (Design notes, section 66), and its figures were read again from its table, which does not print the characterisation's time. Run time is counted from the deck being written to the waveform table being written, and time points are the accepted and rejected points of the transient. The bench also characterises the blocks first and runs the model on use case 1 afterwards, which adds the characterisation's time and about 2 s.
 
 | Corner | Run time | Characterisation | Time points per simulated us | MOS devices | Product |
 |---|---|---|---|---|---|
-| tt | 1981 s | 132 s | 1410 | 416 | 5.87e5 |
-| slow | 1854 s | 137 s | 1309 | 416 | 5.44e5 |
-| fast | 2087 s | 138 s | 1508 | 416 | 6.27e5 |
+| tt | 2130 s | not printed | 1400 | 428 | 5.99e5 |
+| slow | 2044 s | 252 s | 1293 | 428 | 5.54e5 |
+| fast | 2339 s | 249 s | 1499 | 428 | 6.42e5 |
 
 The budget is what CI can carry: each corner within 30 minutes on one thread, which is a product of time points per simulated microsecond and devices of 7.0e5 or less, and all bench times within 200 minutes of one core. The modulator bench prints the product as points_devices, and every corner meets it. The run times above were taken with the other configuration and an offset sweep running beside them on the same 8 cores, and each corner took 31 to 35 minutes, so the 30-minute budget is missed under that load and stands in the open items. The split reset lines, their drivers and the overload pins added 20 devices to the 396 of the first signed-off design. The first cut (pulse clock, reltol 1e-4, 405 devices) took 2716 to 2775 s a corner and 3170 points a microsecond at tt.
 

@@ -75,17 +75,17 @@ A channel whose decisions keep one value for more than 24 frames is overloaded, 
 
 ## 5 Performance
 
-The table below gives every row of the specification at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). OTA1, its CMFB and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. Transistor figures come from the modulator, int1_step, ota1_loop, ota2_loop, ota1_psrr and bias_start benches of `signoff run signoff/adaplex.toml`, model figures from its model bench, and the core's figure from `signoff run signoff/int1_core.toml`, in the CI run named in the README.
+The table below gives every row of the specification at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). OTA1, its CMFB and int1_bank are simulated from their extracted netlists and the other leaves from their schematics. Transistor figures come from the modulator, int1_step, ota1_loop, ota2_loop, ota1_psrr and bias_start benches of `signoff run signoff/adaplex.toml`, model figures from its model bench, and the core's figure from `signoff run signoff/int1_core.toml`, in the signoff run of the chopped OTA1 named in the README.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Channel 1 density error, +0.5 FS, 64 frames | 0.05 FS max | 0 | 0 | 0 | transistors |
-| Channel 2 density error, -0.25 FS | 0.05 FS max | 0.031 | 0.031 | 0.031 | transistors |
+| Channel 1 density error, +0.5 FS, 64 frames | 0.05 FS max | 0.031 | 0.031 | 0 | transistors |
+| Channel 2 density error, -0.25 FS | 0.05 FS max | 0 | 0.031 | 0 | transistors |
 | Channel 3 density error, +0.125 FS | 0.05 FS max | 0 | 0 | 0 | transistors |
-| Model against transistors, channel 1 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
-| Model against transistors, channel 2 | 0.05 FS max | 0 | 0 | 0.031 | model and transistors |
+| Model against transistors, channel 1 | 0.05 FS max | 0 | 0.031 | 0.031 | model and transistors |
+| Model against transistors, channel 2 | 0.05 FS max | 0 | 0.031 | 0.031 | model and transistors |
 | Model against transistors, channel 3 | 0.05 FS max | 0 | 0 | 0 | model and transistors |
-| Analog supply current | 1.0 mA max at tt | 0.397 mA | 0.240 mA | 0.595 mA | transistors |
+| Analog supply current | 1.0 mA max at tt | 0.372 mA | 0.225 mA | 0.558 mA | transistors |
 | Integrator 1 step settling to 0.05% | 200 ns max | 97.5 ns | 148.4 ns | 69.7 ns | extracted core |
 | Core step settling, core alone | 200 ns max | 91.4 ns | 140.7 ns | 65.1 ns | extracted int1_core |
 | OTA1 loop phase margin, lowest of three states | 55 deg min | 70.2 deg | 69.2 deg | 69.4 deg | extracted core |

@@ -507,3 +507,7 @@ foldp and foldn have one bus each in a single channel. The kit's ordering first 
 With the pair at 720/0.5 um the drawn OTA1 failed M3.b 904 times (signoff run layout/leaves.toml --only drc), because the finger pitch of 0.88 um leaves 0.14 um between a gate's Metal3 stub and the next stripe's. At 480/0.75 um eight violations were left at the tier ends. The pair is now 360/1 um, the same 360 um2 of gate, whose 1.38 um pitch is clean. At fast it gives Cp 2.92 pF, carry1 4.0e-5, a model SNDR of 78.44 dB and crosstalk of -81.94 dB (model bench, fast, extracted core), against 78.83 dB and -81.85 dB for the 720/0.5 um pair on the schematic.
 
 The loop deck printed OTA1's devices by their schematic names, which the merged extraction does not carry, so ota1_loop stopped on the extracted netlist. The print now runs only with print_devices=1, on the schematic (`signoff sim signoff/adaplex.toml ota1_loop --schematic --at print_devices=1`).
+
+## 66 Several points at one instant in the modulator's table
+
+The modulator bench at tt on the chopped OTA1 ended with 'time is not increasing', because ngspice wrote five points at 108.37779 us while it cut its step at an edge, and density.py refused every table whose time did not rise at each row (signoff run of the chopped OTA1, extracted core). density.py now refuses only a time that runs backwards and keeps the last point of each instant, and tests/test_density.py holds both cases. The tt figures of that run were read again from its table with the repaired script.
