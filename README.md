@@ -213,10 +213,10 @@ The table below gives each goal of the margin work with its best figure, at its 
 | Bias starts after 1 us to 10 ms ramps at every corner | 0.024 us worst | bias_start, CI run | met |
 | CMFB switches 2 kohm or less in every mismatch sample at slow | 2.38 Mohm as built; 1.73 kohm in a third resizing that slowed the core's step to 210.0 ns | make switch-ron-mc; int1_core sign-off on a branch | missed after three attempts (Design notes, sections 49 and 53) |
 | Output common mode within 10 mV of vcmo | 3.7 mV (OTA1, fast), 37.6 mV (OTA2, tt) | ota1_loop, ota2_loop, signoff run of the chopped OTA1 | met for OTA1, whose CMFB sinks were tripled; missed for OTA2 |
-| Integrator 1 step within 155 ns at slow, core alone, and 250 ppm or less at the select's fall | 140.7 ns, 40.1 ppm | int1_core_step, signoff run of the chopped OTA1 | met |
+| Integrator 1 step within 155 ns at slow, core alone, and 250 ppm or less at the select's fall | 140.7 ns, 40.1 ppm; int1_step 148.4 ns with the chopper low and 148.9 ns with it high | int1_core_step and int1_step (`--at chop=1`), signoff run of the chopped OTA1 | met |
 | SNDR at -6 dBFS 82 dB or more at every corner (model) | 78.44 dB at fast (82.0 at tt) | model bench, signoff run of the chopped OTA1 | missed after three pair sizes (Design notes, sections 63 and 65) |
 | OTA1 DC gain 66 dB or more out to 0.4 V at fast | 49.3 dB at 0.4 V, 56.4 dB at 0 V | characterisation, fast | missed; the model's SNDR follows the carry-over, not this gain (Design notes, section 63) |
-| OTA1 phase margin 60 deg or more in every state and chopper state | 69.4 deg at fast | ota1_loop, extracted core | met |
+| OTA1 phase margin 60 deg or more in every state and chopper state | 69.2 deg at slow with the chopper high, 69.4 deg at fast with it low | ota1_loop at every corner with chop 0 (signoff run) and chop 1 (`--at chop=1`), extracted core | met |
 | Cp 2 pF or less a side | 2.92 pF at fast | characterisation | missed; the 180/1 um pair met it at 1.82 pF but raised the carry-over and lost the SNDR and crosstalk rows at fast |
 | Matched groups centred within 0.1 um | 0.000 um in every group | make centroids | met |
 | Overload recovery within 16 frames | 2 frames | make overload, slow and fast | met |
