@@ -511,3 +511,7 @@ The loop deck printed OTA1's devices by their schematic names, which the merged 
 ## 66 Several points at one instant in the modulator's table
 
 The modulator bench at tt on the chopped OTA1 ended with 'time is not increasing', because ngspice wrote five points at 108.37779 us while it cut its step at an edge, and density.py refused every table whose time did not rise at each row (signoff run of the chopped OTA1, extracted core). density.py now refuses only a time that runs backwards and keeps the last point of each instant, and tests/test_density.py holds both cases. The tt figures of that run were read again from its table with the repaired script.
+
+## 67 The misplaced-unit fault stopped int1_bank's script
+
+Once int1_bank tagged each capacitor unit with a schematic unit of its group, the planted fault int1_bank_unit_in_wrong_bank (two of bank 2's p units drawn in bank 1's p group) made the script pop a name from bank 1's empty list, so the fault's build failed and signoff counted it as not caught (signoff run signoff/int1_core.toml on the chopped OTA1). A group drawn with more units than the schematic now names the extra ones after the group (CF1P5, CF1P6), so the faulty layout builds and its LVS fails as intended. The fault passed again in `signoff run signoff/int1_core.toml --only faults` and in the fresh-clone CI run of 2b9df1f.
