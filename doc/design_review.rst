@@ -261,6 +261,11 @@ The design as signed off was read as netlists, layout and benches, and short ben
      - major for CI
      - The comparator had no wire loads on its latch and StrongARM nodes. With 1 to 2 fF estimated on each, the run that stopped at 3.682 us at fast (one reset a bank, a tie at the first strobe of channel 2) runs through.
      - modulator bench at fast, 64 frames; and the modulator bench at fast for 8 frames with every driver's delay raised by 1 ns through the deck parameter drive_delay, which ran through in 361 s with the model's densities (agree 0 on each channel).
+   * - R41
+     - A deck including the top level loads no sequencer, the bias settling figures named no load, and README section 3 kept a stale sentence.
+     - minor
+     - Stated in README sections 1 to 3 and datasheet section 5.
+     - Design notes, section 68.
 
 6 Reading of the plan for margin and modes
 ==========================================

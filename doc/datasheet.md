@@ -93,7 +93,7 @@ The table below gives every row of the specification at tt (1.2 V, 27 C), slow (
 | OTA1 supply rejection, worst of 20 mismatch samples | 50 dB min | 67.2 dB | | | extracted core |
 | OTA2 loop phase margin | 55 deg min | 75.8 deg | 75.7 deg | 74.3 deg | schematic |
 | OTA2 common-mode loop phase margin | 45 deg min | 83.1 deg | 83.9 deg | 82.8 deg | schematic |
-| Bias settling, worst of 1 us, 100 us, 1 ms and 10 ms ramps | 20 us max | 0 us | 0.024 us | 0 us | schematic |
+| Bias settling to 1%, each bias output into a 2/1 um diode, worst of 1 us, 100 us, 1 ms and 10 ms ramps | 20 us max | 0 us | 0.024 us | 0 us | schematic |
 | SNDR at -6 dBFS, worst channel | 78 dB min | 81.9 dB | 82.7 dB | 78.4 dB | model |
 | SNDR stretch | 84 dB, gates nothing | 81.9 dB | 82.7 dB | 78.4 dB | model |
 | Crosstalk, worst pair | -80 dB max | -99.3 dB | -105.4 dB | -81.9 dB | model |

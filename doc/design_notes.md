@@ -515,3 +515,11 @@ The modulator bench at tt on the chopped OTA1 ended with 'time is not increasing
 ## 67 The misplaced-unit fault stopped int1_bank's script
 
 Once int1_bank tagged each capacitor unit with a schematic unit of its group, the planted fault int1_bank_unit_in_wrong_bank (two of bank 2's p units drawn in bank 1's p group) made the script pop a name from bank 1's empty list, so the fault's build failed and signoff counted it as not caught (signoff run signoff/int1_core.toml on the chopped OTA1). A group drawn with more units than the schematic now names the extra ones after the group (CF1P5, CF1P6), so the faulty layout builds and its LVS fails as intended. The fault passed again in `signoff run signoff/int1_core.toml --only faults` and in the fresh-clone CI run of 2b9df1f.
+
+## 68 Three statements of the README that did not hold
+
+The README did not say how the top level finds its sequencer. spice/adaplex.spice names `$ROOT/build/seq.vvp` in its d_cosim model, and ngspice neither expands the variable nor keeps the case of that path, so a deck that includes the top level as shipped loads no sequencer and runs on with every bridge output low after two warnings. A small deck with the same model printed "Unable to open input file" for a path with capitals and loaded the sequencer from a lower-case one (ngspice 45, outside the benches). The benches work only because scripts/decks.py links build/seq.vvp into the run folder as seq.vvp, and README section 2 now says so.
+
+The bias settling row gave no load. bias_start ends each bias output in a 2/1 um diode, which stands in for the OTAs' bias devices (OTA1's MNB is 48/8 um in 12 fingers), so its figures hold for that load only and the row in README section 1 and the datasheet's section 5 now names it. Settling into the OTAs themselves was not measured by any bench of the project.
+
+README section 3 still said that the figures of section 1 came before the redrawn input quad and gave a phase margin of 57.6 deg at fast, while section 1 names the sign-off run of 6b90938, which holds that quad, and 69.4 deg. The two sentences are withdrawn.
